@@ -1,0 +1,32 @@
+* pd: power-down supply current with CLK running
+
+.include ../netlist/noa_lift_core.spice
+.include ../build/rtl/wake_seq_gl.spice
+
+* macro supply, measured
+VDD vdd 0 {vdd}
+RVDD vdd vd 1
+
+* the link logic's own supply drives CLK and PD
+VBENCH vb 0 {vdd}
+VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+XBCLK clkin 0 0 vb vb clk sky130_fd_sc_hd__clkbuf_4
+VPD pdin 0 {vdd}
+XBPD pdin 0 0 vb vb pd sky130_fd_sc_hd__buf_2
+VREF vref_src 0 {vref}
+RREF vref_src vref 1k
+
+* sequencer as the kit's transistors, and the core
+XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_gl
+XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
+
+* dark photodiode and output capacitor
+CL vout 0 50p
+BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
+
+.ic v(vout)=0 v(xdut.fb)=0
+
+.save i(vdd)
+.tran 1n 1u
+.meas tran idd_a avg i(vdd) from=0.5u to=1u
+.meas tran idd param='-idd_a * 1e6'

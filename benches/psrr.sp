@@ -1,0 +1,11 @@
+* psrr: 1 MHz supply ripple at the output
+
+VDD vdd 0 sin({vdd} 50m 1meg 0.5u)
+.include common/regulating.spice
+
+.control
+set num_threads=1
+save v(vout)
+tran 0.5n 4.5u
+wrdata vout.txt v(vout)
+.endc

@@ -1,0 +1,38 @@
+* wake: start-up from power-down with the sequencer acting
+
+.include ../netlist/noa_lift_core.spice
+.include ../netlist/wake_seq_cosim.spice
+
+* supply, reference and clock
+VDD vdd 0 {vdd}
+RVDD vdd vd 1
+VREF vref_src 0 {vref}
+RREF vref_src vref 1k
+VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__clkbuf_4
+
+* power-down released at 0.5 us
+VPD pdin 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2
+
+* sequencer and macro core
+XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_cosim
+XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
+
+* photodiode load, 20 uA falling to zero below 0.3 V
+CL vout 0 50p
+BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
+
+.ic v(vout)=0 v(xdut.fb)=0
+
+.control
+set num_threads=1
+save v(vout) v(ready)
+tran 0.5n 12.5u
+meas tran t_ready_s when v(ready)=0.9 rise=1
+meas tran vout_peak max v(vout) from=0.5u to=12.5u
+meas tran vout_final avg v(vout) from=10.5u to=12.5u
+let t_ready = (t_ready_s - 0.5u) * 1e6
+print t_ready vout_peak vout_final
+wrdata vout.txt v(vout)
+.endc

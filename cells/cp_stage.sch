@@ -1,0 +1,71 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cp_stage: typed out by scripts/draw_schematic.py from cp_stage.cell} 0 -200 0 0 0.4 0.4 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=IN}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=A}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=B}
+C {ipin.sym} -200 160 0 0 {name=p5 lab=PLA}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=PLB}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA model=cap_mim_m3_1 W=18 L=18}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=A}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=PLA}
+T {0.41 pF, about 0.35 pC into VOUT per half-period at ff_hot from one half-pump} -60 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CB model=cap_mim_m3_1 W=18 L=18}
+C {lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=B}
+C {lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=PLB}
+T {matches CA} 340 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MNA model=nfet_g5v0d10v5 W=4 L=0.5}
+C {lab_pin.sym} 820 -30 0 0 {name=l5 sig_type=std_logic lab=A}
+C {lab_pin.sym} 780 0 0 0 {name=l6 sig_type=std_logic lab=B}
+C {lab_pin.sym} 820 30 0 0 {name=l7 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 820 0 0 0 {name=l8 sig_type=std_logic lab=IN}
+T {recharges 0.4 pF in under 2 ns with one VDD of gate drive at ss_cold} 740 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MNB model=nfet_g5v0d10v5 W=4 L=0.5}
+C {lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=IN}
+T {matches MNA} 1140 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MPA model=pfet_g5v0d10v5 W=8 L=0.5}
+C {lab_pin.sym} 1620 30 0 0 {name=l13 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1580 0 0 0 {name=l14 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1620 -30 0 0 {name=l15 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1620 0 0 0 {name=l16 sig_type=std_logic lab=OUT}
+T {delivers in under 3 ns at ss_cold, twice MNA for the lower hole mobility} 1540 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MPB model=pfet_g5v0d10v5 W=8 L=0.5}
+C {lab_pin.sym} 2020 30 0 0 {name=l17 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2020 -30 0 0 {name=l19 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2020 0 0 0 {name=l20 sig_type=std_logic lab=OUT}
+T {matches MPA} 1940 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/diode.sym} 0 300 0 0 {name=DDNW model=model__parasitic__diode_ps2dn area=200e-12 perim=60e-6}
+C {lab_pin.sym} 0 330 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 270 0 0 {name=l22 sig_type=std_logic lab=IN}
+T {estimate, deep n-well of 20 x 10 um on the stage input} -60 360 0 0 0.15 0.15 {}
+C {capa.sym} 400 300 0 0 {name=CWNW value=15f}
+C {lab_pin.sym} 400 270 0 0 {name=l23 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 400 330 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {estimated n-well of MPA and MPB to substrate} 340 360 0 0 0.15 0.15 {}
+C {capa.sym} 800 300 0 0 {name=CWA value=8f}
+C {lab_pin.sym} 800 270 0 0 {name=l25 sig_type=std_logic lab=A}
+C {lab_pin.sym} 800 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {estimated wiring of node A} 740 360 0 0 0.15 0.15 {}
+C {capa.sym} 1200 300 0 0 {name=CWB value=8f}
+C {lab_pin.sym} 1200 270 0 0 {name=l27 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1200 330 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {estimated wiring of node B} 1140 360 0 0 0.15 0.15 {}
+C {capa.sym} 1600 300 0 0 {name=CWPA value=12f}
+C {lab_pin.sym} 1600 270 0 0 {name=l29 sig_type=std_logic lab=PLA}
+C {lab_pin.sym} 1600 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {estimated bottom plate and wiring to substrate} 1540 360 0 0 0.15 0.15 {}
+C {capa.sym} 2000 300 0 0 {name=CWPB value=12f}
+C {lab_pin.sym} 2000 270 0 0 {name=l31 sig_type=std_logic lab=PLB}
+C {lab_pin.sym} 2000 330 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {estimated bottom plate and wiring to substrate} 1940 360 0 0 0.15 0.15 {}

@@ -1,0 +1,1 @@
+"""noa-lift measurements and behavioural model."""

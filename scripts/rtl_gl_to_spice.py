@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Gate-level netlist to SPICE subcircuit.
+
+Reads the Yosys JSON netlist of a design mapped onto sky130_fd_sc_hd and
+writes a SPICE subcircuit that instantiates the kit cells in the pin order
+of the kit's own SPICE library. The kit's cell definitions are not copied.
+"""
+
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+RAILS = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
+CONSTANTS = {"0": "VSS", "1": "VDD"}
+
+
+def read_pin_orders(path):
+    """Cell name -> pin list, from the .subckt cards of the kit library."""
+    orders = {}
+    card = None
+    for line in path.read_text().splitlines():
+        if card is not None and line.startswith("+"):
+            card += line[1:].split()
+            continue
+        if card:
+            orders[card[0]] = card[1:]
+        card = line.split()[1:] if line.lower().startswith(".subckt") else None
+    if card:
+        orders[card[0]] = card[1:]
+    return orders
+
+
+def spice_name(name):
+    """SPICE-safe form of a Yosys net name: bus[3] -> bus_3."""
+    name = name.lstrip("\\")
+    name = re.sub(r"\[(\d+)\]", r"_\1", name)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def name_nets(module):
+    """Bit number -> net name. Ports win, then named wires, then n<bit>."""
+    names = {}
+    for port, info in module["ports"].items():
+        for index, bit in enumerate(info["bits"]):
+            names.setdefault(bit, port if len(info["bits"]) == 1 else f"{port}_{index}")
+    for net, info in sorted(module["netnames"].items()):
+        if info.get("hide_name"):
+            continue
+        for index, bit in enumerate(info["bits"]):
+            if isinstance(bit, int):
+                label = net if len(info["bits"]) == 1 else f"{net}[{index}]"
+                names.setdefault(bit, spice_name(label))
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", type=Path, help="Yosys JSON netlist")
+    parser.add_argument("output", type=Path, help="SPICE file to write")
+    parser.add_argument("--top", required=True, help="module to convert")
+    parser.add_argument("--subckt", required=True, help="name of the subcircuit")
+    parser.add_argument("--kit-spice", type=Path, default=KIT_SPICE)
+    parser.add_argument("--buffer-outputs", metavar="CELL",
+                        help="drive every output port through this kit buffer (pins A and X)")
+    args = parser.parse_args()
+
+    print(f"reading {args.netlist}")
+    module = json.loads(args.netlist.read_text())["modules"][args.top]
+    orders = read_pin_orders(args.kit_spice)
+    names = name_nets(module)
+
+    # output ports behind buffers are driven inside under another name
+    ports = list(module["ports"].items())
+    buffered = {}
+    if args.buffer_outputs:
+        for port, info in ports:
+            if info["direction"] == "output":
+                for bit in info["bits"]:
+                    buffered[bit] = names[bit]
+                    names[bit] = f"{names[bit]}_logic"
+
+    def net(bit):
+        if isinstance(bit, str):
+            if bit not in CONSTANTS:
+                sys.exit(f"error: undriven constant '{bit}' in {args.top}")
+            return CONSTANTS[bit]
+        return names.setdefault(bit, f"n{bit}")
+
+    # one card per cell, pins in kit order
+    cards = []
+    for number, (cell_name, cell) in enumerate(sorted(module["cells"].items()), start=1):
+        kind = cell["type"]
+        if kind not in orders:
+            sys.exit(f"error: {cell_name} is a {kind}, which the kit library does not define")
+        instance = f"X{number}"
+        nodes = []
+        for pin in orders[kind]:
+            if pin in RAILS:
+                nodes.append(RAILS[pin])
+            elif pin in cell["connections"]:
+                bits = cell["connections"][pin]
+                if len(bits) != 1:
+                    sys.exit(f"error: {cell_name}.{pin} is {len(bits)} bits wide")
+                nodes.append(net(bits[0]))
+            elif cell["port_directions"].get(pin, "output") == "output":
+                nodes.append(f"{instance}_{pin}")
+            else:
+                sys.exit(f"error: input {pin} of {cell_name} ({kind}) is left open")
+        cards.append(f"{instance} {' '.join(nodes)} {kind}")
+
+    # output buffers
+    for number, (bit, port) in enumerate(buffered.items(), start=len(cards) + 1):
+        kind = args.buffer_outputs
+        pins = {"A": names[bit], "X": port}
+        nodes = [RAILS.get(pin) or pins[pin] for pin in orders[kind]]
+        cards.append(f"X{number} {' '.join(nodes)} {kind}")
+
+    port_list = [net(bit) if bit not in buffered else buffered[bit]
+                 for _, info in ports for bit in info["bits"]]
+    lines = [
+        f"* {args.subckt}, gate-level netlist of {args.top} on sky130_fd_sc_hd",
+        f"* generated by scripts/rtl_gl_to_spice.py from {args.netlist}, do not edit",
+        "",
+        f".subckt {args.subckt} {' '.join(port_list)} VDD VSS",
+        *cards,
+        f".ends {args.subckt}",
+    ]
+    args.output.write_text("\n".join(lines) + "\n")
+    print(f"wrote {args.output}: {len(cards)} cells, ports {' '.join(port_list)} VDD VSS")
+
+
+if __name__ == "__main__":
+    main()
