@@ -31,12 +31,15 @@ BREV reverse 0 v = max(-i(VOUT2), 0)
 
 .control
 set num_threads=1
-save v(vout) i(vout2) v(reverse)
+save v(vout) i(vout2) v(reverse) v(vin2) v(xq.a1) v(xq.b1)
 tran 0.5n 1.6u
 meas tran vout_25u avg v(vout) from=1.2u to=1.6u
 meas tran iout_a avg i(vout2) from=1.2u to=1.6u
 meas tran reverse_c integ v(reverse) from=1.2u to=1.6u
 let packet_pc = iout_a * 10n * 1e12
 let reverse_pct = 100 * reverse_c / (iout_a * 400n)
-print vout_25u packet_pc reverse_pct
+meas tran a1_min min v(xq.a1) from=1.2u to=1.6u
+meas tran vin_mean avg v(vin2) from=1.2u to=1.6u
+let undershoot_mv = (vin_mean - a1_min) * 1e3
+print vout_25u packet_pc reverse_pct undershoot_mv
 .endc

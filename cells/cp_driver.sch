@@ -77,12 +77,12 @@ C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=GPA}
 C {lab_pin.sym} 1620 270 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 300 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {rises 0.45 pF of plate in 0.3 ns at ss_cold, hvt for power-down leakage} 1540 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MONA model=nfet_01v8 W=12 L=0.15 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MONA model=nfet_01v8 W=16 L=0.25 nf=4}
 C {lab_pin.sym} 2020 270 0 0 {name=l45 sig_type=std_logic lab=PLA}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=GNA}
 C {lab_pin.sym} 2020 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {falls 0.45 pF of plate in 0.3 ns at ss_cold} 1940 360 0 0 0.15 0.15 {}
+T {falls 0.7 pF of plate in 0.3 ns at ss_cold, 0.25 um long for a tenth of the leakage at ff_hot} 1940 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MI1PB model=pfet_01v8 W=2 L=0.15}
 C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=YB}
 C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=XB}
@@ -125,7 +125,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 20 870 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 900 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {matches side A} -60 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MONB model=nfet_01v8 W=12 L=0.15 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MONB model=nfet_01v8 W=16 L=0.25 nf=4}
 C {lab_pin.sym} 420 870 0 0 {name=l77 sig_type=std_logic lab=PLB}
 C {lab_pin.sym} 380 900 0 0 {name=l78 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 420 930 0 0 {name=l79 sig_type=std_logic lab=VSS}

@@ -16,7 +16,7 @@ C {iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA model=cap_mim_m3_1 W=18 L=18}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=PLA}
-T {0.41 pF, about 0.35 pC into VOUT per half-period at ff_hot from one half-pump} -60 60 0 0 0.15 0.15 {}
+T {0.67 pF, so both half-pumps give 25 uA at 5.4 V at ss_cold (0.41 pF gave 4.6 V)} -60 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CB model=cap_mim_m3_1 W=18 L=18}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=B}
 C {lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=PLB}

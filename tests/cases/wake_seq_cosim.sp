@@ -14,6 +14,7 @@ Vpd supply_pd 0 {vdd}
 Rpd supply_pd vdd_pd 1
 
 * stimulus through kit buffers
+* CLK starts 5 ns late, so that PD falls in a high phase and not on an edge.
 Vclk clk_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Vpdown pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 Vabove above_source 0 pwl(0 0 3u 0 3.0002u {vdd})
@@ -65,7 +66,7 @@ meas tran t_ready_gl_s trig v(pd) val=$&vhalf fall=1 targ v(ready_gl) val=$&vhal
 * supply current, power-down and after READY
 meas tran idd_pd_a avg vpd#branch from=1.5u to=2.5u
 meas tran idd_ready_a avg vgl#branch from=3.2u to=4.2u
-meas tran disch_pd_min min v(disch_pd) from=1.5u to=2.5u
+meas tran disch_pd_min_v min v(disch_pd) from=1.5u to=2.5u
 
 let t_disch_ns = t_disch_s * 1e9
 let t_bias_ns = t_bias_s * 1e9
@@ -79,8 +80,8 @@ let t_run_gl_ns = t_run_gl_s * 1e9
 let t_ready_gl_ns = t_ready_gl_s * 1e9
 let idd_pd_na = -idd_pd_a * 1e9
 let idd_ready_na = -idd_ready_a * 1e9
-let edges_in_order = (t_disch_ns < t_pump_on_ns) & (t_bias_ns < t_pump_on_ns) & (t_pump_on_ns < t_run_ns) & (t_run_ns < t_ready_ns)
-let edges_in_order_gl = (t_disch_gl_ns < t_pump_on_gl_ns) & (t_bias_gl_ns < t_pump_on_gl_ns) & (t_pump_on_gl_ns < t_run_gl_ns) & (t_run_gl_ns < t_ready_gl_ns)
+let edges_in_order = (t_disch_ns lt t_pump_on_ns) and (t_bias_ns lt t_pump_on_ns) and (t_pump_on_ns lt t_run_ns) and (t_run_ns lt t_ready_ns)
+let edges_in_order_gl = (t_disch_gl_ns lt t_pump_on_gl_ns) and (t_bias_gl_ns lt t_pump_on_gl_ns) and (t_pump_on_gl_ns lt t_run_gl_ns) and (t_run_gl_ns lt t_ready_gl_ns)
 print t_disch_ns t_bias_ns t_pump_on_ns t_run_ns t_ready_ns edges_in_order
 print t_disch_gl_ns t_bias_gl_ns t_pump_on_gl_ns t_run_gl_ns t_ready_gl_ns edges_in_order_gl
 print idd_pd_na idd_ready_na
