@@ -11,8 +11,18 @@ CLOAD vout 0 50p
 VIDIV vout vdiv 0
 XDIV vdiv fb 0 divider
 
-* comparator input and FB route, estimate
-CFB fb 0 20f
+* comparator on FB, biased as in regulation
+VSUP sup 0 {vdd}
+RSUP sup vdd 1
+VREF vref_src 0 {vref}
+RREF vref_src vref 1k
+VBIAS bias 0 {vdd}
+XBBIAS bias 0 0 vdd vdd bias_on sky130_fd_sc_hd__buf_2
+XCMP fb vref bias_on pump above vdd 0 comparator
+CPUMP pump 0 10f
+
+* FB route, estimate
+CFB fb 0 5f
 
 * start the resistor chain at 0 V, its behavioural bodies find no operating point of their own
 .ic v(vout)=0 v(vdiv)=0 v(fb)=0

@@ -27,3 +27,13 @@ RV1 v1 0 200k
 .meas tran skew_up_ps param='(t_pla_rise - t_plb_fall) * 1e12'
 .meas tran skew_down_ps param='(t_pla_fall - t_plb_rise) * 1e12'
 .meas tran edge_ps param='(t_rise_90 - t_rise_10) * 1e12'
+
+* two more drivers held in each phase, for power-down leakage
+VDDH vdh 0 {vdd}
+VDDL vdl 0 {vdd}
+XDH vdh hia hib vdh 0 cp_driver
+XDL 0 loa lob vdl 0 cp_driver
+.save i(vddh) i(vddl)
+.meas tran leak_high avg i(vddh) from=50n to=65n
+.meas tran leak_low avg i(vddl) from=50n to=65n
+.meas tran leak_na param='-min(leak_high, leak_low) * 1e9'

@@ -2,6 +2,7 @@
 
 VDD vdd 0 sin({vdd} 50m 1meg 0.5u)
 .include common/regulating.spice
+.include common/ready_state.spice
 
 .control
 set num_threads=1

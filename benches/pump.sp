@@ -32,6 +32,8 @@ BREV reverse 0 v = max(-i(VOUT2), 0)
 .control
 set num_threads=1
 save v(vout) i(vout2) v(reverse) v(vin2) v(xq.a1) v(xq.b1)
++ @m.xq.x3.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xq.x3.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xq.x3.xmea.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xq.x3.xmeb.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.5n 1.6u
 meas tran vout_25u avg v(vout) from=1.2u to=1.6u
 meas tran iout_a avg i(vout2) from=1.2u to=1.6u
@@ -41,5 +43,20 @@ let reverse_pct = 100 * reverse_c / (iout_a * 400n)
 meas tran a1_min min v(xq.a1) from=1.2u to=1.6u
 meas tran vin_mean avg v(vin2) from=1.2u to=1.6u
 let undershoot_mv = (vin_mean - a1_min) * 1e3
-print vout_25u packet_pc reverse_pct undershoot_mv
+
+* charge returned through the top stage's output PMOS and assist PMOS
+* ngspice gives a PMOS a positive drain current while it conducts from source
+* to drain. Each of these has its source on the node that it takes charge from,
+* so a negative drain current is charge flowing the wrong way.
+let id_mpa = @m.xq.x3.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id]
+let id_mpb = @m.xq.x3.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id]
+let id_mea = @m.xq.x3.xmea.msky130_fd_pr__pfet_g5v0d10v5[id]
+let id_meb = @m.xq.x3.xmeb.msky130_fd_pr__pfet_g5v0d10v5[id]
+let rev_out = -id_mpa*pos(-id_mpa) - id_mpb*pos(-id_mpb)
+let rev_assist = -id_mea*pos(-id_mea) - id_meb*pos(-id_meb)
+meas tran rev_out_c integ rev_out from=1.2u to=1.6u
+meas tran rev_assist_c integ rev_assist from=1.2u to=1.6u
+let output_reverse_pct = 100 * rev_out_c / (iout_a * 400n)
+let assist_reverse_pct = 100 * rev_assist_c / (iout_a * 400n)
+print vout_25u packet_pc reverse_pct output_reverse_pct assist_reverse_pct undershoot_mv
 .endc

@@ -2,6 +2,7 @@
 
 VDD vdd 0 {vdd}
 .include common/regulating.spice
+.include common/ready_state.spice
 
 .control
 set num_threads=1

@@ -11,12 +11,12 @@ C {opin.sym} -200 40 0 0 {name=p2 lab=PLA}
 C {opin.sym} -200 80 0 0 {name=p3 lab=PLB}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSPA model=pfet_01v8 W=0.84 L=0.15}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MSPA model=pfet_01v8_hvt W=1.26 L=0.15}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {phase split, inverter into side A} -60 60 0 0 0.15 0.15 {}
+T {phase split, inverter into side A, hvt because a plain PMOS leaks 90 nA/um at ff 105 C} -60 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSNA model=nfet_01v8 W=0.42 L=0.15}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=P}
@@ -35,12 +35,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=P}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {transmission gate into side B, wider NMOS for the falling input at ss_cold} 1140 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MI1PA model=pfet_01v8 W=2 L=0.15}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 0 0 0 {name=MI1PA model=pfet_01v8_hvt W=3 L=0.15}
 C {lab_pin.sym} 1620 30 0 0 {name=l17 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {buffer, drives about 15 fF of predriver gates} 1540 60 0 0 0.15 0.15 {}
+T {buffer, drives about 15 fF of predriver gates, hvt for power-down leakage} 1540 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MI1NA model=nfet_01v8 W=1 L=0.15}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=XA}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=GNA}
 C {lab_pin.sym} 2020 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {falls 0.7 pF of plate in 0.3 ns at ss_cold, 0.25 um long for a tenth of the leakage at ff_hot} 1940 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MI1PB model=pfet_01v8 W=2 L=0.15}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=MI1PB model=pfet_01v8_hvt W=3 L=0.15}
 C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=YB}
 C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 20 570 0 0 {name=l51 sig_type=std_logic lab=VDD}

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Schematic writer for the leaf cells.
-
-Reads a cell description (cells/NAME.cell) and types out the xschem
-schematic cells/NAME.sch. Every device pin gets a net label, so the
-schematic netlists exactly as the description reads.
-
-Description lines:
-  .port NAME in|out|inout      ports, in subcircuit order
-  M... D G S B model W= L= [nf=]  ; reason
-  C... top bottom cap_mim_m3_1 W= L=  ; reason
-  R... end end body model L= [W=]  ; reason
-  D... anode cathode model area= perim=  ; reason
-  X... PIN=net ... sky130_fd_sc_hd__cell  ; reason
-  W... a b value  ; estimated wire load (an ideal capacitor)
-"""
+"""Schematic writer for the leaf cells."""
 
 import argparse
 import os
@@ -71,6 +57,14 @@ def symbol_path(symbol):
     raise FileNotFoundError(symbol)
 
 
+# Cell description lines, each device with its reason after a semicolon:
+#   .port NAME in|out|inout                  in subcircuit order
+#   M... D G S B model W= L= [nf=]
+#   C... top bottom cap_mim_m3_1 W= L=
+#   R... end end body model L= [W=]
+#   D... anode cathode model area= perim=
+#   X... PIN=net ... sky130_fd_sc_hd__cell
+#   W... a b value                           estimated wire load, an ideal capacitor
 def parse(path):
     ports, devices = [], []
     for number, raw in enumerate(path.read_text().splitlines(), 1):

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Gate-level netlist to SPICE subcircuit.
-
-Reads the Yosys JSON netlist of a design mapped onto sky130_fd_sc_hd and
-writes a SPICE subcircuit that instantiates the kit cells in the pin order
-of the kit's own SPICE library. The kit's cell definitions are not copied.
-"""
+"""Gate-level netlist to SPICE subcircuit."""
 
 import argparse
 import json

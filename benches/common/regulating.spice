@@ -9,20 +9,12 @@ RREF vref_src vref 1k
 VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__clkbuf_4
 
-* control pins held in the READY state by static buffers
-VHI hi 0 {vdd}
-XBRUN hi 0 0 vd vd run sky130_fd_sc_hd__buf_2
-XBPON hi 0 0 vd vd pump_on sky130_fd_sc_hd__buf_2
-XBBIAS hi 0 0 vd vd bias_on sky130_fd_sc_hd__buf_2
-XBDIS 0 0 0 vd vd disch sky130_fd_sc_hd__buf_2
-
 * macro core, ABOVE loaded by the sequencer's input
 XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
 XABOVE above 0 0 vd vd above_seq sky130_fd_sc_hd__buf_2
 
-* photodiode load, 20 uA falling to zero below 0.3 V
+* output capacitor
 CL vout 0 50p
-BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
 
 * start near regulation
 .ic v(vout)=5.0 v(xdut.fb)=1.2 v(xdut.vin)={vdd}

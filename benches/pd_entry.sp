@@ -1,0 +1,27 @@
+* pd_entry: power-down entered from regulation, dark photodiode
+
+VDD vdd 0 {vdd}
+.include common/regulating.spice
+
+* control pins leave the READY state at 0.5 us
+* The sequencer's asynchronous reset sets all four at once when PD rises, so
+* they switch together here.
+VON on 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+VOFF off 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+XBRUN on 0 0 vd vd run sky130_fd_sc_hd__buf_2
+XBPON on 0 0 vd vd pump_on sky130_fd_sc_hd__buf_2
+XBBIAS on 0 0 vd vd bias_on sky130_fd_sc_hd__buf_2
+XBDIS off 0 0 vd vd disch sky130_fd_sc_hd__buf_2
+
+* photodiode load, dark from power-down on
+BLOAD vout 0 i = (time < 0.5u ? 20u : 0) * min(1, max(0, v(vout) / 0.3))
+
+.control
+set num_threads=1
+save v(vout) v(disch)
+tran 0.5n 5u
+meas tran vout_start avg v(vout) from=0.3u to=0.5u
+meas tran t_low_s when v(vout)=0.1 fall=1
+let t_discharge = (t_low_s - 0.5u) * 1e6
+print vout_start t_discharge
+.endc

@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry below is a failure met while the first circuit was built, with its
+cause and the fix that now stands. Figures are from ``signoff sim`` on the
+schematics with estimated wire loads, at the corner named.
+
+Pump
+----
+
+Pump too weak at ss_cold
+   With 0.41 pF per pump capacitor, as first planned, both half-pumps gave
+   4.59 V open loop at 25 uA at ss_cold (pump bench), against 5.15 V. The MIM
+   spread and the 1.62 V supply take more of the strength than the first
+   estimate allowed. Three attempts were made:
+
+   1. Wider switches (NMOS 8 um, PMOS 16 um) with 0.41 pF gave 4.18 V. The
+      larger drain and gate capacitance on the pump nodes costs more swing
+      than the lower resistance gains, and more charge flows back on each edge.
+   2. NMOS 10 um and PMOS 20 um gave 3.94 V, for the same reason.
+   3. Capacitors of 0.67 pF (18 x 18 um) with the first switches gave 5.41 V.
+
+   The third stands. It raises the packet of one half-pump at ff_hot to
+   0.64 pC, above the plan's 0.5 pC, while the ripple row is still met at
+   26.7 mV (steady bench, ff_hot).
+
+Plates both high for 240 ps
+   The first driver took the phase and its inverse as two inputs. At ss_cold
+   the two paths differed enough that both plates stayed high for 240 ps on
+   each edge, which turns on the input NMOS of a cross-connected stage
+   backwards. The driver now takes one input and splits it inside, through an
+   inverter into side A and a transmission gate into side B.
+
+Transmission-gate side late
+   In the first split the transmission gate side lagged by 169 ps at ss_cold.
+   The split inverter was made weaker (0.84/0.42 um, now an hvt PMOS of
+   1.26 um) and the predrivers' pull-ups were sized per edge, so that the plate
+   crossings lie within 52 ps at tt, ss_cold and ff_hot (driver bench).
+
+Latching keeper
+   A cross-coupled pair between the two sides, meant to pull the crossings
+   together, latched at ss_cold and held both plates. It was removed.
+
+Power-down leakage of the drivers
+   The pd bench read 1.43 uA at ff_hot and 105 C against 1 uA. A first fix
+   lengthened the output NMOS to 0.25 um, which gave only 1.31 uA. A per-device
+   operating point of one driver then showed the cause. The standard-Vt
+   pfet_01v8 of the phase split and of the buffers leaks about 90 nA per um
+   at ff and 105 C, about 0.2 uA per driver. Those three PMOS are now
+   pfet_01v8_hvt, slightly wider, and the whole macro reads 0.058 uA
+   (pd bench, ff_hot, 105 C).
+
+Header
+------
+
+Header far too weak
+   A first header of 50 um could not carry the pump's input current with
+   less than a few hundred millivolts of drop. At 1200 um the on-resistance
+   is 15.5 ohm at ss_cold (header bench).
+
+Header inrush
+   A fast gate inverter turned the 1200 um header on in well under a
+   nanosecond, so the pump input drew about 15 mA from VDD in one step. The
+   inverter's pull-down is now 1 um long, and the header turns on over 30 to
+   55 ns.
+
+Divider and discharge
+---------------------
+
+Divider low after the wake-up ramp
+   The substrate capacitance of the res_xhigh_po units takes charge from the
+   upper part of the chain during a ramp, so FB read 127 mV low (in VOUT
+   terms) after the ramp and relaxed with a time constant near 15 us. The
+   capacitance from FB to VSS was trimmed so that the MIM divider's own error
+   cancels the substrate charge.
+
+Trim set without the comparator
+   The trim was first set with an estimate of 20 fF for the comparator's
+   input. With the comparator itself on FB (divider bench), FB still read
+   23 mV low at ff_hot 1 us after the ramp. The trim capacitor was reduced
+   to 9.1 x 9.1 um, and the error 1 us after the ramp is now between
+   -8 mV and +6 mV of the final value at tt, ss_cold and ff_hot.
+
+Discharge switch leakage
+   A 0.5 um long switch leaked 3.5 nA at 5 V and 105 C. At 1 um it leaks
+   0.26 nA and still sinks 0.34 mA at ss_cold.
+
+Simulation
+----------
+
+Slow transient runs
+   A forced 20 ps step with reltol of 1e-4 and gear integration took 470 s
+   per simulated microsecond of the whole macro. The default settings take
+   about 65 s and give the same mean output within 1 mV at tt, so the benches
+   use them.
+
+Power-down current read negative
+   With a 1 ns step the pd bench gave -2.6 nA at -40 C. The clock edges
+   couple charge into the sequencer's input gates, and the integration error
+   of that charge was larger than the leakage itself. The bench now limits
+   the step to 0.2 ns and averages over 1 us, 50 whole clock periods.
+
+Measures under a control-section transient
+   A ``.meas`` with a parameter expression failed on its second evaluation
+   when the transient was started from the control section. The benches use
+   either dot-card ``.tran`` and ``.meas`` or control-section ``meas`` with
+   ``let``.
+
+Leaf netlists without a subcircuit card
+   xschem wrote a leaf without its ``.subckt`` card unless ``top_is_subckt``
+   was set. The Makefile sets it and checks the card.
