@@ -52,7 +52,7 @@ $(BUILD)/rtl/wake_seq_gl.spice: $(BUILD)/rtl/wake_seq_gl.json scripts/rtl_gl_to_
 
 # Python tests
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 # one bench at one corner, e.g. make bench BENCH=steady CORNER=ss_cold
 wake: all

@@ -31,7 +31,7 @@ BREV reverse 0 v = max(-i(VOUT2), 0)
 
 .control
 set num_threads=1
-save v(vout) i(vout2) v(reverse) v(vin2) v(xq.a1) v(xq.b1)
+save v(vout) i(vout2) v(reverse) v(vin2) v(xq.a1) v(xq.b1) v(vout2) v(xq.a3) v(xq.b3) v(xq.v2)
 + @m.xq.x3.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xq.x3.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xq.x3.xmea.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xq.x3.xmeb.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.5n 1.6u
@@ -45,15 +45,14 @@ meas tran vin_mean avg v(vin2) from=1.2u to=1.6u
 let undershoot_mv = (vin_mean - a1_min) * 1e3
 
 * charge returned through the top stage's output PMOS and assist PMOS
-* ngspice gives a PMOS a positive drain current while it conducts from source
-* to drain. Each of these has its source on the node that it takes charge from,
-* so a negative drain current is charge flowing the wrong way.
+* ngspice gives the size of a device's channel current, not its direction, so
+* the direction comes from the voltage across the device.
 let id_mpa = @m.xq.x3.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id]
 let id_mpb = @m.xq.x3.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id]
 let id_mea = @m.xq.x3.xmea.msky130_fd_pr__pfet_g5v0d10v5[id]
 let id_meb = @m.xq.x3.xmeb.msky130_fd_pr__pfet_g5v0d10v5[id]
-let rev_out = -id_mpa*pos(-id_mpa) - id_mpb*pos(-id_mpb)
-let rev_assist = -id_mea*pos(-id_mea) - id_meb*pos(-id_meb)
+let rev_out = abs(id_mpa)*pos(v(vout2) - v(xq.a3)) + abs(id_mpb)*pos(v(vout2) - v(xq.b3))
+let rev_assist = abs(id_mea)*pos(v(xq.a3) - v(xq.v2)) + abs(id_meb)*pos(v(xq.b3) - v(xq.v2))
 meas tran rev_out_c integ rev_out from=1.2u to=1.6u
 meas tran rev_assist_c integ rev_assist from=1.2u to=1.6u
 let output_reverse_pct = 100 * rev_out_c / (iout_a * 400n)

@@ -41,6 +41,23 @@ Latching keeper
    A cross-coupled pair between the two sides, meant to pull the crossings
    together, latched at ss_cold and held both plates. It was removed.
 
+Assist PMOS returns charge on each edge
+   The pump bench integrates the channel current of the top stage's assist
+   PMOS while its node stands above the stage input, which is charge sent
+   back into stage 2. For half-pump 0 delivering into 5.0 V this was 2.3% of
+   the delivered charge at ff_hot and 14% at ss_cold, against the 1% that
+   the design review sets. The assist turns off only when the opposite
+   node has fallen far enough to switch its gate inverter, and by then its
+   own node is already rising. Attempts so far:
+
+   1. Gate inverter pull-up (MGPA, MGPB) from 1 um to 4 um. The assist's
+      share fell to 1.3% at ff_hot and 7.9% at ss_cold, but the charge
+      flowing back out of VOUT as a whole rose from 4.8% to 11.6% at
+      ff_hot, above the 10% of row pump_reverse, and the open-loop output at
+      ss_cold fell by 25 mV. Reverted.
+
+   The row assist_reverse stays on the pending list.
+
 Power-down leakage of the drivers
    The pd bench read 1.43 uA at ff_hot and 105 C against 1 uA. A first fix
    lengthened the output NMOS to 0.25 um, which gave only 1.31 uA. A per-device
@@ -97,8 +114,11 @@ Slow transient runs
 Power-down current read negative
    With a 1 ns step the pd bench gave -2.6 nA at -40 C. The clock edges
    couple charge into the sequencer's input gates, and the integration error
-   of that charge was larger than the leakage itself. The bench now limits
-   the step to 0.2 ns and averages over 1 us, 50 whole clock periods.
+   of that charge was larger than the leakage itself. A 0.2 ns step still
+   gave -0.5 nA at tt and -40 C. The bench now limits the step to 0.2 ns,
+   tightens reltol to 1e-4 and chgtol to 1e-16, and averages over 1 us, 50
+   whole clock periods, which gave +1.1 nA there. A 0.05 ns step with the
+   default tolerances gave +0.7 nA at the same point and took twice as long.
 
 Measures under a control-section transient
    A ``.meas`` with a parameter expression failed on its second evaluation
