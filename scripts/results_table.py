@@ -1,56 +1,123 @@
 #!/usr/bin/env python3
-"""Results table for the README."""
+"""Results table of the README, typed out from one signoff run.
+
+The rows and their limits come from the limits file or the project's
+configuration, the figures from the
+run's values.csv, and each row's verdict from the run's report.json. A row
+that the run did not measure is printed as not measured, never left out.
+"""
 
 import argparse
 import csv
+import json
 import sys
+import tomllib
 from pathlib import Path
 
 
-def read_rows(table_path):
-    """Row title -> (limit, worst, unit, where, status), from signoff's table.md."""
-    rows = {}
-    for line in table_path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            raise SystemExit(f"{table_path}: cannot read line: {line}")
-        title, limit, worst, unit, where, _least, _greatest, status = cells
-        rows.setdefault(title, []).append((limit, worst, unit, where, status))
+def read_rows(limits_path):
+    """The [[spec]] rows of a limits file, in order."""
+    with limits_path.open("rb") as handle:
+        rows = tomllib.load(handle).get("spec")
+    if not rows:
+        raise SystemExit(f"{limits_path}: no [[spec]] rows")
     return rows
 
 
-def read_typical(values_path):
-    """Row name -> list of (where, value, unit) at tt, from signoff's values.csv."""
-    typical = {}
+def read_values(values_path):
+    """Row name -> list of (where, value, unit, netlist), from values.csv."""
+    values = {}
     with values_path.open() as handle:
         for record in csv.DictReader(handle):
-            if record["where"].split()[0] == "tt":
-                typical.setdefault(record["row"], []).append(
-                    (record["where"], record["value"], record["unit"], record["netlist"]))
-    return typical
+            values.setdefault(record["row"], []).append(
+                (record["where"], float(record["value"]), record["unit"], record["netlist"]))
+    return values
+
+
+def read_verdicts(report_path):
+    """Row name -> pass, fail or note, from the spec check of report.json."""
+    report = json.loads(report_path.read_text())
+    return {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+
+
+def limit_text(row):
+    """The row's limits as the specification writes them."""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+def outside(row, value):
+    """How far a figure lies outside the row's limits; 0 when inside."""
+    below = row["min"] - value if "min" in row else 0.0
+    above = value - row["max"] if "max" in row else 0.0
+    return max(below, above, 0.0)
+
+
+def worst(row, figures):
+    """The figure furthest outside, or nearest to, the row's limits."""
+    def margin(figure):
+        value = figure[1]
+        if outside(row, value) > 0:
+            return -outside(row, value)
+        return min(value - row["min"] if "min" in row else float("inf"),
+                   row["max"] - value if "max" in row else float("inf"))
+    return min(figures, key=margin)
+
+
+def status(row, verdicts, figures):
+    """met, missed, or missed (stretch), as the figures and the verdict say."""
+    missed = any(outside(row, value) > 0 for _where, value, _unit, _netlist in figures)
+    if row.get("stretch"):
+        return "missed (stretch)" if missed else "met (stretch)"
+    if row["name"] not in verdicts:
+        raise SystemExit(f"row {row['name']} has no verdict in the report")
+    if verdicts[row["name"]] == "pass" and not missed:
+        return "met"
+    return "missed, on the pending list" if missed else "failed"
+
+
+def typical_text(figures):
+    """The figures at tt; two figures of one place (mean minus and plus 3 sigma) as a span."""
+    places = {}
+    for where, value, unit, _netlist in figures:
+        if where.replace(",", " ").split()[0] == "tt":
+            places.setdefault(where[2:].strip(" ,"), []).append((value, unit))
+    texts = []
+    for place, found in places.items():
+        unit = found[0][1]
+        low, high = min(value for value, _ in found), max(value for value, _ in found)
+        text = f"{low:.4g} {unit}" if len(found) == 1 else f"{low:.4g} to {high:.4g} {unit}"
+        texts.append(text + (f" ({place})" if place else ""))
+    return texts
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", type=Path, help="spec folder of a signoff run")
-    parser.add_argument("rows", nargs="+", help="row=title pairs, in table order")
+    parser.add_argument("limits", type=Path, help="a file of [[spec]] rows: the limits file or the project configuration")
+    parser.add_argument("run", type=Path, help="build/signoff/NAME of one signoff run")
     args = parser.parse_args()
 
-    # read both files that signoff leaves
-    table = read_rows(args.spec / "table.md")
-    typical = read_typical(args.spec / "values.csv")
+    rows = read_rows(args.limits)
+    values = read_values(args.run / "spec" / "values.csv")
+    verdicts = read_verdicts(args.run / "report.json")
 
-    # print one line per row
-    print("| Row | Limit | At tt | Worst corner | Status |")
-    print("|---|---|---|---|---|")
-    for pair in args.rows:
-        name, _, title = pair.partition("=")
-        if title not in table or name not in typical:
-            raise SystemExit(f"row {name} ({title}) is missing from {args.spec}")
-        for limit, worst, unit, where, status in table[title]:
-            at_tt = ", ".join(f"{float(value):.4g} {unit}" + (f" ({' '.join(place.split()[1:])})" if len(place.split()) > 1 else "")
-                              for place, value, unit, _netlist in typical[name])
-            print(f"| {title} | {limit} {unit} | {at_tt} | {float(worst):.4g} {unit} at {where} | {status} |")
+    print("| Row | Limit | At tt | Worst, where | Netlist | Status |")
+    print("|---|---|---|---|---|---|")
+    for row in rows:
+        name = row["name"]
+        if name not in values:
+            print(f"| {row['about']} | {limit_text(row)} | not measured | | | pending |")
+            continue
+        figures = values[name]
+        typical = typical_text(figures)
+        where, value, unit, _netlist = worst(row, figures)
+        netlists = sorted({netlist for _where, _value, _unit, netlist in figures})
+        print(f"| {row['about']} | {limit_text(row)} | {', '.join(typical) or 'not run at tt'} "
+              f"| {value:.4g} {unit}, {where} | {', '.join(netlists)} | {status(row, verdicts, figures)} |")
     return 0
 
 
