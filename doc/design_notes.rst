@@ -111,6 +111,15 @@ Slow transient runs
    about 65 s and give the same mean output within 1 mV at tt, so the benches
    use them.
 
+CI above its aim of 30 minutes
+   The clean-clone CI run took 2080 s at commit 7f9a3fd and 2231 s at commit
+   f78f0b0. The wake bench at ss_cold alone took 1733 s and 1798 s there.
+   Moving the wake bench first in the configuration did not start it
+   earlier: the wake runs still began after the steady and psrr runs, as
+   the first rows of the limits file come from those benches, and the order
+   was put back. The time stays above the aim; a shorter
+   wake run at ss_cold is the way left.
+
 Power-down current read negative
    With a 1 ns step the pd bench gave -2.6 nA at -40 C. The clock edges
    couple charge into the sequencer's input gates, and the integration error

@@ -5,8 +5,8 @@ The plan of the macro was reviewed against the specification before any
 circuit was drawn, and a second review of the plan followed. The table
 gives each fault that was shown with a failing case, how it was fixed, and
 the bench or row that covers it now. Figures are from the schematics with
-estimated wire loads, from ``signoff sim`` of the named bench at the named
-corner, unless the ``signoff run`` of CI is named.
+estimated wire loads, from the ``signoff run`` of ``.ci/run`` on a clean
+clone of commit f78f0b0, unless another run is named.
 
 First review
 ------------
@@ -30,8 +30,9 @@ First review
        stage-3 node and the stage-2 node of the same phase, switched by the
        opposite stage-3 node (cp_stage_top).
      - pump bench, charge returned through the assist PMOS as a share of the
-       delivered charge: R1_FIGURES. Row pump_strength: both half-pumps give
-       PUMP_SS V at 25 uA at ss_cold, above the 4.86 V ceiling of the fault.
+       delivered charge: 2.3 % at ff_hot and 14.1 % at ss_cold, against the project's
+       limit of 1 % (row assist_reverse, missed and on the pending list). Row pump_strength: both half-pumps give
+       5.43 V at 25 uA at ss_cold, above the 4.86 V ceiling of the fault.
        Rows vout_mean and wake at ss_cold.
    * - R2
      - One fixed pump has no window between the strength needed at ss_cold
@@ -39,11 +40,11 @@ First review
      - serious
      - Two equal half-pumps. The second joins after eight consecutive
        enabled edges (BOOST) and leaves at the first skipped edge.
-     - pump bench: both half-pumps give PUMP_SS V at 25 uA at ss_cold (row
-       pump_strength, at least 5.15 V). One half-pump gives PACKET_FF pC per
+     - pump bench: both half-pumps give 5.43 V at 25 uA at ss_cold (row
+       pump_strength, at least 5.15 V). One half-pump gives 0.64 pC per
        half-period at ff_hot, above the plan's 0.5 pC because the pump
        capacitors grew to 0.67 pF (design notes, pump too weak at ss_cold).
-       The ripple row holds at ff_hot with RIPPLE_FF mV.
+       The ripple row holds at ff_hot with 27.1 mV (19.8 mV at tt).
    * - R3
      - Non-overlapping plate clocks turn on the output PMOS of the other
        node with both plates low, and the input NMOS with both high, so
@@ -53,10 +54,13 @@ First review
        complementary edges. The non-overlap stays inside each output
        inverter.
      - driver bench, rows driver_skew_up, driver_skew_down and driver_edge
-       at every corner: crossings within DRIVER_SKEW ps, edges at most
-       DRIVER_EDGE ps. pump bench, row pump_reverse at ff_hot:
-       REVERSE_FF % of the delivered charge flows back out of VOUT
-       (displacement current included). The ripple and supply_current rows.
+       at every corner: crossings from -15.5 to 52.0 ps, edges at most
+       87.8 ps (ss_cold). pump bench, row pump_reverse at ff_hot:
+       4.8 % of the delivered charge flows back out of VOUT
+       (displacement current included). The same measure at ss_cold gives
+       34 %, almost all of it displacement current: the charge that flows
+       back through the output PMOS themselves is 0.02 % at ss_cold and
+       0.47 % at ff_hot. The ripple and supply_current rows.
    * - R4
      - With the deep n-well on the stage output, the n+/p-well/deep n-well
        NPN carries charge from the output backwards when a node undershoots
@@ -66,7 +70,7 @@ First review
        PMOS n-wells stay on the stage output.
      - cp_stage and cp_stage_top schematics (deep n-well diode on IN). pump
        bench, undershoot of the first stage's node below its input at
-       ff_hot: UNDERSHOOT_FF mV, recorded in the stage sizing notes. The
+       ff_hot: 715 mV (286 mV at ss_cold), recorded in the stage sizing notes. The
        LVS of the drawn core is not run yet, because the core is not drawn.
    * - R5
      - The ripple budget added up to more than 40 mV, and a delay quoted for
@@ -77,7 +81,10 @@ First review
        most 5 ns for a 2 mV step and at most 10 ns on both ramps.
      - comparator bench, rows comparator_delay_fall, _rise, _step,
        _hysteresis at every corner and comparator_offset over mismatch at
-       tt: COMPARATOR_FIGURES. The ripple row.
+       tt: delays on the falling ramp 6.6 ns at tt and 9.2 ns at
+       ss_cold, on the rising ramp 6.4 and 7.2 ns, for the step 4.2 ns at
+       every corner; hysteresis 1.69 to 2.33 mV; offset from -7.6 to +6.9 mV
+       (mean and 3 sigma of 8 samples). The ripple row.
    * - R6
      - The sequencer's flip-flops, clocked in power-down, would draw about
        10 uA, and a pd bench with the sequencer in d_cosim would not see it.
@@ -85,7 +92,8 @@ First review
      - PD blocks the sequencer's clock at one gate. The pd bench uses the
        sequencer's gate-level netlist as the kit's transistors. The driver
        output stages use hvt PMOS.
-     - Row pd_current at every corner at -40 C and 105 C: PD_FIGURES. Row
+     - Row pd_current at every corner at -40 C and 105 C: from 0.0008 uA (ss_cold, -40 C) to
+       0.048 uA (ff_hot, 105 C), 0.011 uA at tt and 105 C. Row
        driver_leakage at every corner, with the planted fault of the
        standard-Vt buffer PMOS aimed at it.
    * - R7
@@ -96,18 +104,19 @@ First review
      - Units 1.41 um wide, and speed-up and matching capacitors sized so
        that FB lags by at most 0.15 V on the fastest ramp.
      - divider bench on a 7 V/us ramp, row divider_lag at every corner:
-       DIVIDER_LAG V. Row wake_peak at every corner: WAKE_PEAK V.
+       -0.026 to -0.029 V, FB slightly ahead of VOUT. Row wake_peak at every corner: 5.003 to 5.025 V, the highest at ff_hot.
    * - R8
      - The efficiency goal of 50% leaves about 27 uA beside the pump, far
        below the comparator's bias.
      - minor
      - None. The stretch row is expected unmet.
-     - Row efficiency at tt, printed: EFFICIENCY_TT %.
+     - Row efficiency at tt, printed: 27.4 %.
    * - R9
      - The CI run would have taken about 94 minutes on 2 cores.
      - minor
      - Settling cut to 0.5 us, and no planted fault on the mismatch row.
-     - The CI time recorded in the README.
+     - The CI time recorded in the README: 2231 s on 8 cores, above the
+       aim of 30 minutes.
 
 Second review
 -------------
@@ -131,9 +140,11 @@ Second review
        so that the divider's error after the ramp is a few millivolts. The
        final value of the wake bench is then the regulated value.
      - divider bench, row divider_tail at every corner, FB error in VOUT
-       terms 1 us after the ramp: DIVIDER_TAIL mV. The wake bench's final
+       terms 1 us after the ramp: +2.1 mV at tt, +10.3 mV at ss_cold and -3.9 mV at ff_hot. The wake bench's final
        value against the steady bench's mean at the same corner:
-       WAKE_VS_STEADY.
+       4.9987 V against 4.9988 V at tt, 4.9884 V against
+       4.9925 V at ss_cold, 5.0061 V against 5.0021 V at ff_hot, so the
+       settling band of 2 % is taken about the regulated value.
    * - 2
      - No bench entered power-down from a charged output, so a discharge
        switch that never turns on would pass every row.
@@ -141,8 +152,9 @@ Second review
      - A bench starts the macro regulated at 5.0 V, takes it into
        power-down with a dark photodiode and times VOUT to 0.1 V.
      - pd_entry bench, row pd_entry_discharge at every corner:
-       PD_ENTRY_FIGURES. discharge bench, row discharge_time at every
-       corner: DISCHARGE_FIGURES.
+       2.13 us at tt, 1.85 us at ss_cold,
+       2.59 us at ff_hot. discharge bench, row discharge_time at every
+       corner: 1.91, 1.71 and 2.27 us.
    * - 3
      - With PD tied low at power-up, the sequencer's flip-flops can start
        with READY high and the pump stopped, and stay there because READY

@@ -23,10 +23,58 @@ takes the macro out of power-down in a fixed order and raises READY.
 ## Results
 
 Every figure below comes from the schematics with estimated wire loads, in
-the `signoff run` of `.ci/run` on this commit (report in
-`build/signoff/noa_lift/report.json`). No part of the macro is drawn yet.
+the `signoff run` of `.ci/run` on a clean clone of commit f78f0b0 on
+2026-12-25 (report in `build/signoff/noa_lift/report.json`). No part of the
+macro is drawn yet. "At tt" is the typical corner; "worst" is the figure
+nearest to, or furthest outside, the limit over the corners tt, ss_cold
+(1.62 V, -40 C, ss) and ff_hot (1.98 V, 105 C, ff). The tables were typed out
+from that run by `scripts/results_table.py`.
 
-RESULTS_TABLE
+Rows of the specification:
+
+| Row | Limit | At tt | Worst, where | Netlist | Status |
+|---|---|---|---|---|---|
+| Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.992 V, ss_cold | schematic | met |
+| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.972 to 5.014 V (3sigma of 8 samples) | 4.964 V, ss_cold, 3sigma of 8 samples | schematic | met |
+| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.83 mV | 27.12 mV, ff_hot | schematic | met |
+| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.83 mV | 27.12 mV, ff_hot | schematic | missed (stretch) |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 0.8573 mV | 3.612 mV, ss_cold | schematic | met |
+| Output within 2% of final after PD release | ≤ 8 us | 3.211 us | 6.855 us, ss_cold | schematic | met |
+| READY high after PD release | ≤ 8 us | 3.361 us | 7.241 us, ss_cold | schematic | met |
+| Highest output during wake-up | ≤ 5.3 V | 5.014 V | 5.025 V, ff_hot | schematic | met |
+| Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.999 V, tt | schematic | met |
+| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.988 V, ss_cold | schematic | met |
+| Supply current at 20 uA load | ≤ 300 uA | 203 uA | 203 uA, tt | schematic | met |
+| Power efficiency at 20 uA load | ≥ 50 % | 27.36 % | 27.36 %, tt | schematic | missed (stretch) |
+| Power-down supply current, CLK running | ≤ 1 uA | 0.001068 uA (temp=-40), 0.01142 uA (temp=105) | 0.0477 uA, ff_hot temp=105 | schematic | met |
+| Model mean output against the transistors | ≤ 1 % | not measured | | | pending |
+| Self-checking sequencer bench, failed checks | ≤ 0 | not measured | | | pending |
+| Unknown outputs after reset | ≤ 0 | not measured | | | pending |
+| Routing and antenna violations after the flow | ≤ 0 | not measured | | | pending |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | not measured | | | pending |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | not measured | | | pending |
+
+Rows of the blocks, which the project adds to cover the design review:
+
+| Row | Limit | At tt | Worst, where | Netlist | Status |
+|---|---|---|---|---|---|
+| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.433 V, ss_cold | schematic | met |
+| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 4.79 %, ff_hot | schematic | met |
+| Charge returned through the top stage's assist PMOS, share of the delivered charge | ≤ 1 % | not run at tt | 14.14 %, ss_cold | schematic | missed, on the pending list |
+| Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 19.15 ps | 27.6 ps, ff_hot | schematic | met |
+| Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 31.81 ps | 52 ps, ss_cold | schematic | met |
+| Plate edge, 10% to 90% | ≤ 300 ps | 55.53 ps | 87.83 ps, ss_cold | schematic | met |
+| Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.03624 nA | 2.331 nA, ff_hot | schematic | met |
+| Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.645 ns | 9.218 ns, ss_cold | schematic | met |
+| Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 6.359 ns | 7.162 ns, ss_cold | schematic | met |
+| Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 4.188 ns | 4.192 ns, ss_cold | schematic | met |
+| Hysteresis at FB | ≥ 1 and ≤ 3 mV | 1.96 mV | 2.33 mV, ff_hot | schematic | met |
+| Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -7.643 to 6.905 mV (3sigma of 8 samples) | -7.643 mV, tt, 3sigma of 8 samples | schematic | met |
+| FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02597 V | -0.02914 V, ff_hot | schematic | met |
+| FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | 2.127 mV | 10.25 mV, ss_cold | schematic | met |
+| DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.914 us | 2.274 us, ff_hot | schematic | met |
+| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.126 us | 2.589 us, ff_hot | schematic | met |
+| Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
 
 The rows that are not met yet, and the parts that are not built yet, are
 listed in `signoff/pending`, which CI prints.
@@ -78,7 +126,11 @@ Run the checks that CI runs, as CI runs them:
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
 `make check` builds everything and runs the tests and the whole sign-off.
 
-CI_TIME
+On this machine's 8 cores, `.ci/run` on a clean clone took 2231 s (37 min)
+at commit f78f0b0 and 2080 s at commit 7f9a3fd, above the aim of 30 minutes.
+The wake bench at ss_cold alone runs for about 29 minutes: 12.5 us of the
+whole macro on transistors, with the sequencer in Icarus. `signoff run`
+starts it after the steady and psrr benches.
 
 ## Layout of the repository
 
