@@ -112,8 +112,8 @@ Slow transient runs
    use them.
 
 CI above its aim of 30 minutes
-   The clean-clone CI run took 2080 s at commit 7f9a3fd and 2231 s at commit
-   f78f0b0. The wake bench at ss_cold alone took 1733 s and 1798 s there.
+   The clean-clone CI run took 2080 s at commit 7f9a3fd, 2231 s at commit
+   f78f0b0 and 1988 s at commit 1558bcd. The wake bench at ss_cold alone took 1733 s and 1798 s there.
    Moving the wake bench first in the configuration did not start it
    earlier: the wake runs still began after the steady and psrr runs, as
    the first rows of the limits file come from those benches, and the order

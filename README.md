@@ -126,8 +126,10 @@ Run the checks that CI runs, as CI runs them:
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
 `make check` builds everything and runs the tests and the whole sign-off.
 
-On this machine's 8 cores, `.ci/run` on a clean clone took 2231 s (37 min)
-at commit f78f0b0 and 2080 s at commit 7f9a3fd, above the aim of 30 minutes.
+On this machine's 8 cores, `.ci/run` on a clean clone took 1988 s (33 min)
+at commit 1558bcd, 2231 s at commit f78f0b0 and 2080 s at commit 7f9a3fd,
+above the aim of 30 minutes. The run at 1558bcd gave the same figures as the
+tables above.
 The wake bench at ss_cold alone runs for about 29 minutes: 12.5 us of the
 whole macro on transistors, with the sequencer in Icarus. `signoff run`
 starts it after the steady and psrr benches.
