@@ -36,4 +36,4 @@ XDL 0 loa lob vdl 0 cp_driver
 .save i(vddh) i(vddl)
 .meas tran leak_high avg i(vddh) from=50n to=65n
 .meas tran leak_low avg i(vddl) from=50n to=65n
-.meas tran leak_na param='-min(leak_high, leak_low) * 1e9'
+.meas tran leak_na param='max(abs(leak_high), abs(leak_low)) * 1e9'

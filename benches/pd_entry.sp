@@ -6,12 +6,9 @@ VDD vdd 0 {vdd}
 * control pins leave the READY state at 0.5 us
 * The sequencer's asynchronous reset sets all four at once when PD rises, so
 * they switch together here.
-VON on 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
-VOFF off 0 pwl(0 0 0.5u 0 0.5002u {vdd})
-XBRUN on 0 0 vd vd run sky130_fd_sc_hd__buf_2
-XBPON on 0 0 vd vd pump_on sky130_fd_sc_hd__buf_2
-XBBIAS on 0 0 vd vd bias_on sky130_fd_sc_hd__buf_2
-XBDIS off 0 0 vd vd disch sky130_fd_sc_hd__buf_2
+VON pins_on 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+VOFF pins_off 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+.include common/control_pins.spice
 
 * photodiode load, dark from power-down on
 BLOAD vout 0 i = (time < 0.5u ? 20u : 0) * min(1, max(0, v(vout) / 0.3))

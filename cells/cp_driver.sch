@@ -76,7 +76,7 @@ C {lab_pin.sym} 1620 330 0 0 {name=l41 sig_type=std_logic lab=PLA}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=GPA}
 C {lab_pin.sym} 1620 270 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 300 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {rises 0.45 pF of plate in 0.3 ns at ss_cold, hvt for power-down leakage} 1540 360 0 0 0.15 0.15 {}
+T {rises 0.7 pF of plate in 0.3 ns at ss_cold, hvt for power-down leakage} 1540 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MONA model=nfet_01v8 W=16 L=0.25 nf=4}
 C {lab_pin.sym} 2020 270 0 0 {name=l45 sig_type=std_logic lab=PLA}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=GNA}

@@ -26,7 +26,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l5 sig_type=std_logic lab=A}
 C {lab_pin.sym} 780 0 0 0 {name=l6 sig_type=std_logic lab=B}
 C {lab_pin.sym} 820 30 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 820 0 0 0 {name=l8 sig_type=std_logic lab=IN}
-T {recharges 0.4 pF in under 2 ns with one VDD of gate drive at ss_cold} 740 60 0 0 0.15 0.15 {}
+T {recharges the 0.67 pF node well within the half-period at ss_cold with one VDD of gate drive} 740 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MNB model=nfet_g5v0d10v5 W=4 L=0.5}
 C {lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=A}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1620 30 0 0 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1580 0 0 0 {name=l14 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1620 -30 0 0 {name=l15 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1620 0 0 0 {name=l16 sig_type=std_logic lab=OUT}
-T {delivers in under 3 ns at ss_cold, twice MNA for the lower hole mobility} 1540 60 0 0 0.15 0.15 {}
+T {twice MNA for the lower hole mobility, delivers within the half-period at ss_cold} 1540 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MPB model=pfet_g5v0d10v5 W=8 L=0.5}
 C {lab_pin.sym} 2020 30 0 0 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=A}

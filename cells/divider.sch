@@ -169,7 +169,7 @@ T {same unit} 740 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CLT model=cap_mim_m3_1 W=9.1 L=9.1}
 C {lab_pin.sym} 1200 1470 0 0 {name=l92 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1200 1530 0 0 {name=l93 sig_type=std_logic lab=VSS}
-T {trim with the comparator input on FB, cancels the units' substrate charge after a ramp} 1140 1560 0 0 0.15 0.15 {}
+T {about 0.17 pF, trimmed with the comparator input on FB so that the MIM ratio cancels the units' substrate charge after a ramp} 1140 1560 0 0 0.15 0.15 {}
 C {capa.sym} 1600 1500 0 0 {name=CWCU value=35f}
 C {lab_pin.sym} 1600 1470 0 0 {name=l94 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1600 1530 0 0 {name=l95 sig_type=std_logic lab=VSS}

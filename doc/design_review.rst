@@ -21,90 +21,92 @@ First review
      - Fix
      - Test or run, and its figure
    * - R1
-     - The top stage's assist PMOS had its gate on the stage-2 node of its
-       own phase. While the node delivers, the assist sees about one VDD
-       between source and gate and returns the packet into stage 2, so at
-       ss_cold the output cannot pass about 3 x VDD = 4.86 V.
+     - The top stage's assist PMOS had its gate on the stage-2 node of its own
+       phase. While the node delivers, the assist sees about one VDD between
+       source and gate and returns the packet into stage 2, so at ss_cold the
+       output cannot pass about 3 x VDD = 4.86 V.
      - serious
-     - Each assist gate is driven by a small inverter between its own
-       stage-3 node and the stage-2 node of the same phase, switched by the
-       opposite stage-3 node (cp_stage_top).
+     - Each assist gate is driven by a small inverter between its own stage-3
+       node and the stage-2 node of the same phase, switched by the opposite
+       stage-3 node (cp_stage_top).
      - pump bench, charge returned through the assist PMOS as a share of the
-       delivered charge: 2.3 % at ff_hot and 14.1 % at ss_cold, against the project's
-       limit of 1 % (row assist_reverse, missed and on the pending list). Row pump_strength: both half-pumps give
-       5.43 V at 25 uA at ss_cold, above the 4.86 V ceiling of the fault.
-       Rows vout_mean and wake at ss_cold.
+       delivered charge: 2.3 % at ff_hot and 14.1 % at ss_cold, against the
+       project's limit of 1 % (row assist_reverse, missed and on the pending
+       list). Row pump_strength: both half-pumps give 5.43 V at 25 uA at
+       ss_cold, above the 4.86 V ceiling of the fault. Rows vout_mean and wake
+       at ss_cold.
    * - R2
-     - One fixed pump has no window between the strength needed at ss_cold
-       and the packet allowed at ff_hot.
+     - One fixed pump has no window between the strength needed at ss_cold and
+       the packet allowed at ff_hot.
      - serious
-     - Two equal half-pumps. The second joins after eight consecutive
-       enabled edges (BOOST) and leaves at the first skipped edge.
+     - Two equal half-pumps. The second joins after eight consecutive enabled
+       edges (BOOST) and leaves at the first skipped edge.
      - pump bench: both half-pumps give 5.43 V at 25 uA at ss_cold (row
        pump_strength, at least 5.15 V). One half-pump gives 0.64 pC per
        half-period at ff_hot, above the plan's 0.5 pC because the pump
        capacitors grew to 0.67 pF (design notes, pump too weak at ss_cold).
        The ripple row holds at ff_hot with 27.1 mV (19.8 mV at tt).
    * - R3
-     - Non-overlapping plate clocks turn on the output PMOS of the other
-       node with both plates low, and the input NMOS with both high, so
-       charge flows back on every edge.
+     - Non-overlapping plate clocks turn on the output PMOS of the other node
+       with both plates low, and the input NMOS with both high, so charge
+       flows back on every edge.
      - serious
      - One driver per stage drives both plates from one input with
-       complementary edges. The non-overlap stays inside each output
-       inverter.
-     - driver bench, rows driver_skew_up, driver_skew_down and driver_edge
-       at every corner: crossings from -15.5 to 52.0 ps, edges at most
-       87.8 ps (ss_cold). pump bench, row pump_reverse at ff_hot:
-       4.8 % of the delivered charge flows back out of VOUT
-       (displacement current included). The same measure at ss_cold gives
-       34 %, almost all of it displacement current: the charge that flows
-       back through the output PMOS themselves is 0.02 % at ss_cold and
-       0.47 % at ff_hot. The ripple and supply_current rows.
+       complementary edges. The non-overlap stays inside each output inverter.
+     - driver bench, rows driver_skew_up, driver_skew_down and driver_edge at
+       every corner: crossings from -15.5 to 52.0 ps, edges at most 87.8 ps
+       (ss_cold). pump bench, row pump_reverse at ff_hot: 4.8 % of the
+       delivered charge flows back out of VOUT (displacement current
+       included). The same measure at ss_cold gives 34 %, almost all of it
+       displacement current: the charge that flows back through the output
+       PMOS themselves is 0.02 % at ss_cold and 0.47 % at ff_hot. The ripple
+       and supply_current rows.
    * - R4
-     - With the deep n-well on the stage output, the n+/p-well/deep n-well
-       NPN carries charge from the output backwards when a node undershoots
-       its p-well.
+     - With the deep n-well on the stage output, the n+/p-well/deep n-well NPN
+       carries charge from the output backwards when a node undershoots its
+       p-well.
      - serious
      - The NMOS p-well and its deep n-well are tied to the stage input. The
        PMOS n-wells stay on the stage output.
      - cp_stage and cp_stage_top schematics (deep n-well diode on IN). pump
-       bench, undershoot of the first stage's node below its input at
-       ff_hot: 715 mV (286 mV at ss_cold), recorded in the stage sizing notes. The
-       LVS of the drawn core is not run yet, because the core is not drawn.
+       bench, undershoot of the first stage's node below its input at ff_hot:
+       715 mV (286 mV at ss_cold), recorded in the stage sizing notes. The LVS
+       of the drawn core is not run yet, because the core is not drawn.
    * - R5
-     - The ripple budget added up to more than 40 mV, and a delay quoted for
-       a step does not apply to the slow ramps on which the comparator
-       decides.
+     - The ripple budget added up to more than 40 mV, and a delay quoted for a
+       step does not apply to the slow ramps on which the comparator decides.
      - serious
-     - Per-edge gating, hysteresis at FB near 1.5 mV, comparator delay at
-       most 5 ns for a 2 mV step and at most 10 ns on both ramps.
-     - comparator bench, rows comparator_delay_fall, _rise, _step,
-       _hysteresis at every corner and comparator_offset over mismatch at
-       tt: delays on the falling ramp 6.6 ns at tt and 9.2 ns at
-       ss_cold, on the rising ramp 6.4 and 7.2 ns, for the step 4.2 ns at
-       every corner; hysteresis 1.69 to 2.33 mV; offset from -7.6 to +6.9 mV
-       (mean and 3 sigma of 8 samples). The ripple row.
+     - Per-edge gating, hysteresis at FB near 1.5 mV, comparator delay at most
+       5 ns for a 2 mV step and at most 10 ns on both ramps.
+     - comparator bench, rows comparator_delay_fall, _rise, _step, _hysteresis
+       at every corner and comparator_offset over mismatch at tt: delays on
+       the falling ramp 6.6 ns at tt and 9.2 ns at ss_cold, on the rising ramp
+       6.4 and 7.2 ns, for the step 4.2 ns at every corner; hysteresis 1.69 to
+       2.33 mV; offset from -7.6 to +6.9 mV (mean and 3 sigma of 8 samples).
+       The ripple row.
    * - R6
-     - The sequencer's flip-flops, clocked in power-down, would draw about
-       10 uA, and a pd bench with the sequencer in d_cosim would not see it.
+     - The sequencer's flip-flops, clocked in power-down, would draw about 10
+       uA, and a pd bench with the sequencer in d_cosim would not see it.
      - serious
      - PD blocks the sequencer's clock at one gate. The pd bench uses the
        sequencer's gate-level netlist as the kit's transistors. The driver
        output stages use hvt PMOS.
-     - Row pd_current at every corner at -40 C and 105 C: from 0.0008 uA (ss_cold, -40 C) to
-       0.048 uA (ff_hot, 105 C), 0.011 uA at tt and 105 C. Row
-       driver_leakage at every corner, with the planted fault of the
-       standard-Vt buffer PMOS aimed at it.
+     - Row pd_current at every corner at -40 C and 105 C: from 0.0008 uA
+       (ss_cold, -40 C) to 0.048 uA (ff_hot, 105 C), 0.011 uA at tt and 105 C.
+       Row pd_current_drawn holds every one of those figures above zero, so
+       that integration error cannot pass as low leakage. Row driver_leakage
+       at every corner, with the planted fault of the standard-Vt buffer PMOS
+       aimed at it.
    * - R7
      - Wide res_xhigh_po units carry several pF to substrate, so on the
        wake-up ramp FB lags VOUT by about 1.6 V and the first trip comes far
        above 5.3 V.
      - serious
-     - Units 1.41 um wide, and speed-up and matching capacitors sized so
-       that FB lags by at most 0.15 V on the fastest ramp.
-     - divider bench on a 7 V/us ramp, row divider_lag at every corner:
-       -0.026 to -0.029 V, FB slightly ahead of VOUT. Row wake_peak at every corner: 5.003 to 5.025 V, the highest at ff_hot.
+     - Units 1.41 um wide, and speed-up and matching capacitors sized so that
+       FB lags by at most 0.15 V on the fastest ramp.
+     - divider bench on a 7 V/us ramp, row divider_lag at every corner: -0.026
+       to -0.029 V, FB slightly ahead of VOUT. Row wake_peak at every corner:
+       5.003 to 5.025 V, the highest at ff_hot.
    * - R8
      - The efficiency goal of 50% leaves about 27 uA beside the pump, far
        below the comparator's bias.
@@ -115,8 +117,8 @@ First review
      - The CI run would have taken about 94 minutes on 2 cores.
      - minor
      - Settling cut to 0.5 us, and no planted fault on the mismatch row.
-     - The CI time recorded in the README: 2231 s on 8 cores, above the
-       aim of 30 minutes.
+     - The CI time recorded in the README: 2231 s on 8 cores, above the aim of
+       30 minutes.
 
 Second review
 -------------
@@ -131,36 +133,35 @@ Second review
      - Fix
      - Test or run, and its figure
    * - 1
-     - The wake bench takes its final value 10 to 12 us after release. If
-       the divider still carries a 15 us tail from the substrate charge of
-       its units, that value is itself off, and a settling time judged
-       against it hides the tail.
+     - The wake bench takes its final value 10 to 12 us after release. If the
+       divider still carries a 15 us tail from the substrate charge of its
+       units, that value is itself off, and a settling time judged against it
+       hides the tail.
      - serious
      - The capacitance from FB to VSS is trimmed, with the comparator on FB,
        so that the divider's error after the ramp is a few millivolts. The
        final value of the wake bench is then the regulated value.
-     - divider bench, row divider_tail at every corner, FB error in VOUT
-       terms 1 us after the ramp: +2.1 mV at tt, +10.3 mV at ss_cold and -3.9 mV at ff_hot. The wake bench's final
-       value against the steady bench's mean at the same corner:
-       4.9987 V against 4.9988 V at tt, 4.9884 V against
+     - divider bench, row divider_tail at every corner, FB error in VOUT terms
+       1 us after the ramp: +2.1 mV at tt, +10.3 mV at ss_cold and -3.9 mV at
+       ff_hot. The wake bench's final value against the steady bench's mean at
+       the same corner: 4.9987 V against 4.9988 V at tt, 4.9884 V against
        4.9925 V at ss_cold, 5.0061 V against 5.0021 V at ff_hot, so the
        settling band of 2 % is taken about the regulated value.
    * - 2
      - No bench entered power-down from a charged output, so a discharge
        switch that never turns on would pass every row.
      - serious
-     - A bench starts the macro regulated at 5.0 V, takes it into
-       power-down with a dark photodiode and times VOUT to 0.1 V.
-     - pd_entry bench, row pd_entry_discharge at every corner:
-       2.13 us at tt, 1.85 us at ss_cold,
-       2.59 us at ff_hot. discharge bench, row discharge_time at every
-       corner: 1.91, 1.71 and 2.27 us.
+     - A bench starts the macro regulated at 5.0 V, takes it into power-down
+       with a dark photodiode and times VOUT to 0.1 V.
+     - pd_entry bench, row pd_entry_discharge at every corner: 2.13 us at tt,
+       1.85 us at ss_cold, 2.59 us at ff_hot. discharge bench, row
+       discharge_time at every corner: 1.91, 1.71 and 2.27 us.
    * - 3
-     - With PD tied low at power-up, the sequencer's flip-flops can start
-       with READY high and the pump stopped, and stay there because READY
-       stops the sequencer's clock.
+     - With PD tied low at power-up, the sequencer's flip-flops can start with
+       READY high and the pump stopped, and stay there because READY stops the
+       sequencer's clock.
      - serious
-     - The pin table of the README states that PD must be high while VDD
-       rises and that the first wake-up starts when PD falls.
-     - No run. The sequencer's reset test, which starts with PD high, is
-       not built yet and is on the pending list.
+     - The pin table of the README states that PD must be high while VDD rises
+       and that the first wake-up starts when PD falls.
+     - No run. The sequencer's reset test, which starts with PD high, is not
+       built yet and is on the pending list.

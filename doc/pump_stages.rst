@@ -72,9 +72,10 @@ These figures come from the phase levels above, not from a simulation of
 every node.
 
 After a plate falls, the node on it undershoots the stage input, so the
-junction from the node to its p-well is forward biased for a moment. The
-pump bench records that undershoot for the first stage of half-pump 0
-delivering into 5.0 V (``signoff sim`` of the pump bench): 537 mV at tt,
-286 mV at ss_cold and 715 mV at ff_hot. With the deep n-well on the stage
+junction from the node to its p-well is forward biased for a moment. The pump
+bench records that undershoot for the first stage of the half-pump that
+delivers into 5.0 V. It is 286 mV at ss_cold and 715 mV at ff_hot in the
+clean-clone CI run of commit f78f0b0, and 537 mV at tt in a ``signoff sim``
+run of the pump bench on the same circuit. With the deep n-well on the stage
 input, the vertical NPN that this junction starts collects from the stage
 input, not from the stage output.

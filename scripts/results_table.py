@@ -101,6 +101,7 @@ def main():
     parser.add_argument("run", type=Path, help="build/signoff/NAME of one signoff run")
     args = parser.parse_args()
 
+    print(f"results_table: rows of {args.limits}, figures of {args.run}", file=sys.stderr)
     rows = read_rows(args.limits)
     values = read_values(args.run / "spec" / "values.csv")
     verdicts = read_verdicts(args.run / "report.json")

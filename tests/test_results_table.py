@@ -72,6 +72,20 @@ def test_passed_verdict_with_figure_outside_is_not_met(tmp_path):
     assert done.stdout.splitlines()[2].endswith("| 4.9 V, ss_cold | schematic | met |")
 
 
+def test_worst_in_either_order(tmp_path):
+    # worst figure first, then last
+    for values in (VALUES, VALUES.replace("level,ss_cold,4.80,V,schematic\nlevel,ff_hot,5.10,V,schematic",
+                                          "level,ff_hot,5.10,V,schematic\nlevel,ss_cold,4.80,V,schematic")):
+        done = run(tmp_path, report("fail"), values=values)
+        assert "| 4.8 V, ss_cold |" in done.stdout.splitlines()[2]
+
+    # inside the limits, the figure nearest to either limit
+    done = run(tmp_path, report("pass"), values=VALUES.replace("4.80", "5.12").replace("5.10", "4.90"))
+    assert "| 5.12 V, ss_cold |" in done.stdout.splitlines()[2]
+    done = run(tmp_path, report("pass"), values=VALUES.replace("4.80", "5.02").replace("5.10", "4.87"))
+    assert "| 4.87 V, ff_hot |" in done.stdout.splitlines()[2]
+
+
 def test_missing_verdict_or_garbled_values_fail(tmp_path):
     done = run(tmp_path, {"checks": {"spec": {"items": []}}})
     assert done.returncode != 0 and "no verdict" in done.stderr

@@ -54,7 +54,7 @@ Rows of the specification:
 | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | not measured | | | pending |
 | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | not measured | | | pending |
 
-Rows of the blocks, which the project adds to cover the design review:
+Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
