@@ -2,12 +2,7 @@
 
 .include ../../netlist/noa_lift_core.spice
 
-* reference and clock
-RVDD vdd vd 1
-VREF vref_src 0 {vref}
-RREF vref_src vref 1k
-VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__clkbuf_4
+.include sources.spice
 
 * macro core, ABOVE loaded by the sequencer's input
 XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
