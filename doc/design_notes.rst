@@ -122,12 +122,14 @@ Slow transient runs
 
 CI above its aim of 30 minutes
    The clean-clone CI run took 2080 s at commit 7f9a3fd, 2231 s at commit
-   f78f0b0 and 1988 s at commit 1558bcd. The wake bench at ss_cold alone
-   took 1733 s and 1798 s in the first two. Moving the wake bench first in
-   the configuration did not start it earlier. The wake runs still began
-   after the steady and psrr runs, as the first rows of the limits file come
-   from those benches, and the order was put back. The time stays above the
-   aim, and a shorter wake run at ss_cold is the way left.
+   f78f0b0, 1988 s at commit 1558bcd and 3243 s at commit 9eb8e50. The wake
+   bench at ss_cold alone took 1733 s at 7f9a3fd, 1798 s at f78f0b0 and 2712 s
+   at 9eb8e50 on the same circuit, against its time-out of 60 minutes. Moving
+   the wake bench first in the configuration did not start it earlier. The
+   wake runs still began after the steady and psrr runs, as the first rows of
+   the limits file come from those benches, and the order was put back. The
+   time stays above the aim, and a shorter wake run at ss_cold is the way
+   left. It is needed before the time-out is reached on a slow day.
 
 Power-down current read negative
    With a 1 ns step the pd bench gave -2.6 nA at -40 C. The clock edges

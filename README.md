@@ -23,7 +23,7 @@ takes the macro out of power-down in a fixed order and raises READY.
 ## Results
 
 Every figure below comes from the schematics with estimated wire loads, in
-the `signoff run` of `.ci/run` on a clean clone of commit f78f0b0 on
+the `signoff run` of `.ci/run` on a clean clone of commit 9eb8e50 on
 2026-12-25 (report in `build/signoff/noa_lift/report.json`). No part of the
 macro is drawn yet. "At tt" is the typical corner; "worst" is the figure
 nearest to, or furthest outside, the limit over the corners tt, ss_cold
@@ -35,10 +35,10 @@ Rows of the specification:
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
 | Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.992 V, ss_cold | schematic | met |
-| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.972 to 5.014 V (3sigma of 8 samples) | 4.964 V, ss_cold, 3sigma of 8 samples | schematic | met |
-| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.83 mV | 27.12 mV, ff_hot | schematic | met |
-| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.83 mV | 27.12 mV, ff_hot | schematic | missed (stretch) |
-| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 0.8573 mV | 3.612 mV, ss_cold | schematic | met |
+| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.973 to 5.014 V (3sigma of 8 samples) | 4.964 V, ss_cold, 3sigma of 8 samples | schematic | met |
+| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.83 mV | 27.11 mV, ff_hot | schematic | met |
+| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.83 mV | 27.11 mV, ff_hot | schematic | missed (stretch) |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 0.9491 mV | 3.608 mV, ss_cold | schematic | met |
 | Output within 2% of final after PD release | ≤ 8 us | 3.211 us | 6.855 us, ss_cold | schematic | met |
 | READY high after PD release | ≤ 8 us | 3.361 us | 7.241 us, ss_cold | schematic | met |
 | Highest output during wake-up | ≤ 5.3 V | 5.014 V | 5.025 V, ff_hot | schematic | met |
@@ -58,6 +58,7 @@ Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
+| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001068 uA (temp=-40), 0.01142 uA (temp=105) | 0.0007665 uA, ss_cold temp=-40 | schematic | met |
 | Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.433 V, ss_cold | schematic | met |
 | Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 4.79 %, ff_hot | schematic | met |
 | Charge returned through the top stage's assist PMOS, share of the delivered charge | ≤ 1 % | not run at tt | 14.14 %, ss_cold | schematic | missed, on the pending list |
@@ -126,12 +127,12 @@ Run the checks that CI runs, as CI runs them:
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
 `make check` builds everything and runs the tests and the whole sign-off.
 
-On this machine's 8 cores, `.ci/run` on a clean clone took 1988 s (33 min)
-at commit 1558bcd, 2231 s at commit f78f0b0 and 2080 s at commit 7f9a3fd,
-above the aim of 30 minutes. The run at 1558bcd gave the same figures as the
-tables above.
-The wake bench at ss_cold alone runs for about 29 minutes: 12.5 us of the
-whole macro on transistors, with the sequencer in Icarus. `signoff run`
+On this machine's 8 cores, `.ci/run` on a clean clone took 3243 s (54 min)
+at commit 9eb8e50, 1988 s at 1558bcd, 2231 s at f78f0b0 and 2080 s at
+7f9a3fd, all above the aim of 30 minutes. The wake bench at ss_cold alone
+simulates 12.5 us of the whole macro on transistors, with the sequencer in
+Icarus, and took from 29 minutes (7f9a3fd) to 45 minutes (9eb8e50) on the
+same circuit. Its time-out in the configuration is 60 minutes. `signoff run`
 starts it after the steady and psrr benches.
 
 ## Layout of the repository
