@@ -2,30 +2,26 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/noa_lift.toml
 CORNER ?= tt
 
 CELLS := cp_header cp_stage cp_stage_top cp_driver clock_gen comparator divider discharge
-SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 RTL := $(BUILD)/rtl/wake_seq.vvp $(BUILD)/rtl/wake_seq_gl.spice
+DRAWN := cp_stage cp_stage_top cp_driver
+LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all setup schematics netlists rtl test wake bench signoff check clean
+.PHONY: all setup netlists layout rtl test wake bench signoff check clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl
+all: netlists layout rtl
 
 # Python packages
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
-
-# schematics, typed out from the cell descriptions
-schematics: $(SCHEMATICS)
-
-cells/%.sch: cells/%.cell scripts/draw_schematic.py
-	$(PYTHON) scripts/draw_schematic.py $<
 
 # netlists from the schematics
 # top_is_subckt keeps the .subckt card of a leaf, and undo_type memory lets several xschem runs start together.
@@ -35,6 +31,15 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# drawn pump core, one Magic script per cell
+# Each script writes the GDS named by LAYOUT_GDS and sources shared procedures from layout/.
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	cd $(@D) && LAYOUT_GDS=$(abspath $@) LAYOUT_DIR=$(abspath layout) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $(abspath $(@D))/$*.log 2>&1 < /dev/null || { tail -20 $(abspath $(@D))/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # sequencer for d_cosim, and its gate-level netlist as kit cells
 rtl: $(RTL)

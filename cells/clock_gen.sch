@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {clock_gen: typed out by scripts/draw_schematic.py from clock_gen.cell} 0 -200 0 0 0.4 0.4 {}
+T {clock_gen} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=RUN}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=PUMP}

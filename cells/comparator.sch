@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: typed out by scripts/draw_schematic.py from comparator.cell} 0 -200 0 0 0.4 0.4 {}
+T {comparator} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=FB}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=VREF}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=BIAS_ON}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp_driver: typed out by scripts/draw_schematic.py from cp_driver.cell} 0 -200 0 0 0.4 0.4 {}
+T {cp_driver} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=P}
 C {opin.sym} -200 40 0 0 {name=p2 lab=PLA}
 C {opin.sym} -200 80 0 0 {name=p3 lab=PLB}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp_header: typed out by scripts/draw_schematic.py from cp_header.cell} 0 -200 0 0 0.4 0.4 {}
+T {cp_header} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {opin.sym} -200 40 0 0 {name=p2 lab=VIN}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=PUMP_ON}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp_stage_top: typed out by scripts/draw_schematic.py from cp_stage_top.cell} 0 -200 0 0 0.4 0.4 {}
+T {cp_stage_top} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=A}

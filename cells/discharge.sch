@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {discharge: typed out by scripts/draw_schematic.py from discharge.cell} 0 -200 0 0 0.4 0.4 {}
+T {discharge} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VOUT}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=DISCH}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VSS}

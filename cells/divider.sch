@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {divider: typed out by scripts/draw_schematic.py from divider.cell} 0 -200 0 0 0.4 0.4 {}
+T {divider} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=VOUT}
 C {opin.sym} -200 40 0 0 {name=p2 lab=FB}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VSS}
