@@ -74,3 +74,6 @@ check: all test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# block benches at the crossings of the ranges, outside CI
+-include crossings/crossings.mk

@@ -35,6 +35,9 @@ set num_threads=1
 save v(vout) v(disch) v(vdd) i(vileak)
 tran 2n 6u
 
+* VOUT before DISCH rises
+meas tran vout_start find v(vout) at=0.19u
+
 * DISCH edge to VOUT below 0.1 V
 meas tran vdd_v find v(vdd) at=0.1u
 let half = vdd_v/2
@@ -45,6 +48,6 @@ let t_discharge_us = t_discharge_s*1e6
 meas tran ileak_a avg i(vileak) from=4u to=6u
 let leak_na = ileak_a*1e9
 
-print t_discharge_us leak_na
+print vout_start t_discharge_us leak_na
 .endc
 .end

@@ -8,5 +8,7 @@ VDD vdd 0 sin({vdd} 50m 1meg 0.5u)
 set num_threads=1
 save v(vout)
 tran 0.5n 4.5u
+meas tran vout_start find v(vout) at=0.5u
+print vout_start
 wrdata vout.txt v(vout)
 .endc

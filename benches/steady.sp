@@ -8,6 +8,7 @@ VDD vdd 0 {vdd}
 set num_threads=1
 save v(vout) i(vdd) v(vdd)
 tran 0.5n 2.5u
+meas tran vout_start find v(vout) at=0.5u
 meas tran vout_mean avg v(vout) from=0.5u to=2.5u
 meas tran vout_max max v(vout) from=0.5u to=2.5u
 meas tran vout_min min v(vout) from=0.5u to=2.5u
@@ -16,5 +17,5 @@ meas tran vdd_v avg v(vdd) from=0.5u to=2.5u
 let ripple_pp = (vout_max - vout_min) * 1e3
 let idd = -idd_a * 1e6
 let efficiency = 100 * vout_mean * 20e-6 / (vdd_v * -idd_a)
-print vout_mean ripple_pp idd efficiency
+print vout_start vout_mean ripple_pp idd efficiency
 .endc

@@ -21,7 +21,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=PUMP_ON}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {weak on purpose, the header turns on over 30 to 55 ns and 50 pF on VIN charges with 4 to 7 mA, not 15 mA} 340 60 0 0 0.15 0.15 {}
+T {weak on purpose, so the header turns on over tens of nanoseconds and the pump input does not draw 15 mA in one step} 340 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MSW model=pfet_g5v0d10v5 W=1200 L=0.5 nf=24}
 C {lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=GATE}

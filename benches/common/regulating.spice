@@ -15,3 +15,14 @@ CL vout 0 50p
 .ic v(vout)=5.0 v(xdut.fb)=1.2 v(xdut.vin)={vdd}
 + v(xdut.xp0.v1)={2*vdd-0.1} v(xdut.xp0.v2)={3*vdd-0.2}
 + v(xdut.xp1.v1)={2*vdd-0.1} v(xdut.xp1.v2)={3*vdd-0.2}
+
+* start the divider taps on the chain's own ratio
+* Without them a mismatch sample at ff, 1.98 V and -40 C found a singular
+* matrix inside a res_xhigh_po unit and fell back to a transient operating point.
+.ic v(xdut.xdiv.up1)=1.4 v(xdut.xdiv.up2)=1.6 v(xdut.xdiv.up3)=1.8 v(xdut.xdiv.up4)=2
++ v(xdut.xdiv.up5)=2.2 v(xdut.xdiv.up6)=2.4 v(xdut.xdiv.up7)=2.6 v(xdut.xdiv.up8)=2.8
++ v(xdut.xdiv.up9)=3 v(xdut.xdiv.up10)=3.2 v(xdut.xdiv.up11)=3.4 v(xdut.xdiv.up12)=3.6
++ v(xdut.xdiv.up13)=3.8 v(xdut.xdiv.up14)=4 v(xdut.xdiv.up15)=4.2 v(xdut.xdiv.up16)=4.4
++ v(xdut.xdiv.up17)=4.6 v(xdut.xdiv.up18)=4.8
++ v(xdut.xdiv.lo1)=0.2 v(xdut.xdiv.lo2)=0.4 v(xdut.xdiv.lo3)=0.6 v(xdut.xdiv.lo4)=0.8
++ v(xdut.xdiv.lo5)=1
