@@ -4,17 +4,19 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD := build
 CONFIG := signoff/noa_lift.toml
+CORE_CONFIG := signoff/pump_core.toml
 CORNER ?= tt
 
 CELLS := cp_header cp_stage cp_stage_top cp_driver clock_gen comparator divider discharge
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
-RTL := $(BUILD)/rtl/wake_seq.vvp $(BUILD)/rtl/wake_seq_gl.spice
+RTL := $(BUILD)/rtl/wake_seq_gl.spice
 DRAWN := cp_stage cp_stage_top cp_driver
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all setup netlists layout rtl test wake bench signoff check clean
+.PHONY: all setup netlists layout figures rtl test wake bench signoff check clean
 .DELETE_ON_ERROR:
 
 all: netlists layout rtl
@@ -41,12 +43,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	cd $(@D) && LAYOUT_GDS=$(abspath $@) LAYOUT_DIR=$(abspath layout) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $(abspath $(@D))/$*.log 2>&1 < /dev/null || { tail -20 $(abspath $(@D))/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# sequencer for d_cosim, and its gate-level netlist as kit cells
-rtl: $(RTL)
+# pictures of the drawn cells for the datasheet, committed
+# PYTHON_EXE is the kit tools' Python, which has the klayout module.
+figures: $(DRAWN:%=doc/figures/%.png)
 
-$(BUILD)/rtl/wake_seq.vvp: rtl/wake_seq.sv
+doc/figures/%.png: $(BUILD)/layout/%.gds scripts/layout_png.py
 	@mkdir -p $(@D)
-	iverilog -g2012 -DCOSIM -o $@ $<
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# sequencer as its gate-level netlist on kit cells
+rtl: $(RTL)
 
 $(BUILD)/rtl/wake_seq_gl.json: rtl/wake_seq.sv rtl/synth.tcl
 	@mkdir -p $(@D)
@@ -66,8 +72,10 @@ wake: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)_$(CORNER)
 
-# whole sign-off
+# whole sign-off, the drawn core first
+# Each run gives its own verdict, and both must come back with exit 0.
 signoff: all
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 check: all test signoff

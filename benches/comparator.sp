@@ -81,7 +81,7 @@ print trip_up_mv trip_down_mv hyst_mv offset_mv
 alter vtrip dc = $fb_up
 alter @vpattern[pwl] = [ 0 8m 150n 8m 350n -12m 450n -12m 550n 8m 650n 8m 670n -12m 850n -1m 1050n -1m 1050.1n $kick 1050.9n $kick 1051n 2m 1300n 2m ]
 alter @venable[pwl] = [ 0 $supply 1.3u $supply 1.301u 0 ]
-tran 0.1n 4u 0 1n
+tran 0.1n 4u 0 0.1n
 
 * delays from the static trip points to PUMP at mid-supply
 meas tran t_fall_cross when v(fb)=$fb_down fall=1

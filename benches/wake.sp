@@ -1,7 +1,11 @@
 * wake: start-up from power-down with the sequencer acting
 
+* The sequencer is its gate-level netlist on the kit's cells. Any XSPICE
+* instance in the deck, even an idle bridge, made ngspice take 2.5 times as
+* many time points, which cost more than the sequencer's transistors.
+.options klu
 .include ../netlist/noa_lift_core.spice
-.include ../netlist/wake_seq_cosim.spice
+.include ../build/rtl/wake_seq_gl.spice
 
 * supply, reference and clock
 VDD vdd 0 {vdd}
@@ -12,7 +16,7 @@ VPD pdin 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2
 
 * sequencer and macro core
-XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_cosim
+XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_gl
 XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
 
 * photodiode load, 20 uA falling to zero below 0.3 V
@@ -24,10 +28,10 @@ BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
 .control
 set num_threads=1
 save v(vout) v(ready)
-tran 0.5n 12.5u
+tran 2n 10u
 meas tran t_ready_s when v(ready)=0.9 rise=1
-meas tran vout_peak max v(vout) from=0.5u to=12.5u
-meas tran vout_final avg v(vout) from=10.5u to=12.5u
+meas tran vout_peak max v(vout) from=0.5u to=10u
+meas tran vout_final avg v(vout) from=9u to=10u
 let t_ready = (t_ready_s - 0.5u) * 1e6
 print t_ready vout_peak vout_final
 wrdata vout.txt v(vout)

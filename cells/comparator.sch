@@ -31,11 +31,11 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=BIAS_OFF}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {under 5 mV drop at 2.4 uA, negligible beside the resistor} 740 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RREF model=res_high_po_0p35 L=460}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RREF model=res_high_po_0p35 L=400}
 C {lab_pin.sym} 1200 30 0 0 {name=l13 sig_type=std_logic lab=RTOP}
 C {lab_pin.sym} 1200 -30 0 0 {name=l14 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {2.4 uA from VDD less one VGS at tt, poly for low temperature drift} 1140 60 0 0 0.15 0.15 {}
+T {2.8 uA from VDD less one VGS at tt, so the step delay stays under 5 ns at 1.62 V, poly for low temperature drift} 1140 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MREF model=nfet_01v8 W=2 L=1 nf=2}
 C {lab_pin.sym} 1620 -30 0 0 {name=l16 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 sig_type=std_logic lab=NBIAS}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l24 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} -20 300 0 0 {name=l25 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {half the reference, 1.2 uA into the PMOS bias diode} -60 360 0 0 0.15 0.15 {}
+T {half the reference, 1.4 uA into the PMOS bias diode} -60 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MPB model=pfet_01v8 W=2 L=2}
 C {lab_pin.sym} 420 330 0 0 {name=l28 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 380 300 0 0 {name=l29 sig_type=std_logic lab=PBIAS}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l36 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1180 300 0 0 {name=l37 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1220 330 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {12 times the reference, 29 uA tail at tt} 1140 360 0 0 0.15 0.15 {}
+T {12 times the reference, about 33 uA tail at tt} 1140 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MIN1 model=nfet_01v8 W=20 L=1 nf=4}
 C {lab_pin.sym} 1620 270 0 0 {name=l40 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1580 300 0 0 {name=l41 sig_type=std_logic lab=FB}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l72 sig_type=std_logic lab=HYST}
 C {lab_pin.sym} -20 900 0 0 {name=l73 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 930 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {0.24 uA at tt, 2*I/gm of the pair gives 1.8 mV of hysteresis} -60 960 0 0 0.15 0.15 {}
+T {about 0.28 uA at tt, 2*I/gm of the pair gives 1.8 mV of hysteresis} -60 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MHYS1 model=nfet_01v8 W=0.42 L=0.15}
 C {lab_pin.sym} 420 870 0 0 {name=l76 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 380 900 0 0 {name=l77 sig_type=std_logic lab=ABOVE}

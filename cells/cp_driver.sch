@@ -131,11 +131,3 @@ C {lab_pin.sym} 380 900 0 0 {name=l78 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 420 930 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {matches side A} 340 960 0 0 0.15 0.15 {}
-C {capa.sym} 800 900 0 0 {name=CWPA value=20f}
-C {lab_pin.sym} 800 870 0 0 {name=l81 sig_type=std_logic lab=PLA}
-C {lab_pin.sym} 800 930 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {estimated wiring from the driver to the plate} 740 960 0 0 0.15 0.15 {}
-C {capa.sym} 1200 900 0 0 {name=CWPB value=20f}
-C {lab_pin.sym} 1200 870 0 0 {name=l83 sig_type=std_logic lab=PLB}
-C {lab_pin.sym} 1200 930 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {estimated wiring from the driver to the plate} 1140 960 0 0 0.15 0.15 {}

@@ -45,27 +45,3 @@ C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2020 -30 0 0 {name=l19 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 sig_type=std_logic lab=OUT}
 T {matches MPA} 1940 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 0 300 0 0 {name=DDNW model=model__parasitic__diode_ps2dn area=200e-12 perim=60e-6}
-C {lab_pin.sym} 0 330 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 0 270 0 0 {name=l22 sig_type=std_logic lab=IN}
-T {estimate, deep n-well of 20 x 10 um on the stage input} -60 360 0 0 0.15 0.15 {}
-C {capa.sym} 400 300 0 0 {name=CWNW value=15f}
-C {lab_pin.sym} 400 270 0 0 {name=l23 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 400 330 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {estimated n-well of MPA and MPB to substrate} 340 360 0 0 0.15 0.15 {}
-C {capa.sym} 800 300 0 0 {name=CWA value=8f}
-C {lab_pin.sym} 800 270 0 0 {name=l25 sig_type=std_logic lab=A}
-C {lab_pin.sym} 800 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {estimated wiring of node A} 740 360 0 0 0.15 0.15 {}
-C {capa.sym} 1200 300 0 0 {name=CWB value=8f}
-C {lab_pin.sym} 1200 270 0 0 {name=l27 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1200 330 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {estimated wiring of node B} 1140 360 0 0 0.15 0.15 {}
-C {capa.sym} 1600 300 0 0 {name=CWPA value=12f}
-C {lab_pin.sym} 1600 270 0 0 {name=l29 sig_type=std_logic lab=PLA}
-C {lab_pin.sym} 1600 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {estimated bottom plate and wiring to substrate} 1540 360 0 0 0.15 0.15 {}
-C {capa.sym} 2000 300 0 0 {name=CWPB value=12f}
-C {lab_pin.sym} 2000 270 0 0 {name=l31 sig_type=std_logic lab=PLB}
-C {lab_pin.sym} 2000 330 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {estimated bottom plate and wiring to substrate} 1940 360 0 0 0.15 0.15 {}

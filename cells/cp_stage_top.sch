@@ -47,13 +47,13 @@ C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2020 -30 0 0 {name=l19 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 sig_type=std_logic lab=OUT}
 T {matches MPA} 1940 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MEA model=pfet_g5v0d10v5 W=4 L=0.5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MEA model=pfet_g5v0d10v5 W=1 L=1}
 C {lab_pin.sym} 20 330 0 0 {name=l21 sig_type=std_logic lab=A}
 C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 20 270 0 0 {name=l23 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=OUT}
-T {assist beside MNA, halves the recharge resistance at ss_cold} -60 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 300 0 0 {name=MEB model=pfet_g5v0d10v5 W=4 L=0.5}
+T {assist beside MNA, narrow and long so that it turns off before its node has risen far and returns under 1 % of the packet} -60 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 300 0 0 {name=MEB model=pfet_g5v0d10v5 W=1 L=1}
 C {lab_pin.sym} 420 330 0 0 {name=l25 sig_type=std_logic lab=B}
 C {lab_pin.sym} 380 300 0 0 {name=l26 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 420 270 0 0 {name=l27 sig_type=std_logic lab=IN}
@@ -83,43 +83,3 @@ C {lab_pin.sym} 1980 300 0 0 {name=l42 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2020 330 0 0 {name=l43 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 2020 300 0 0 {name=l44 sig_type=std_logic lab=B2}
 T {matches MGNA} 1940 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 0 600 0 0 {name=DDNW model=model__parasitic__diode_ps2dn area=250e-12 perim=70e-6}
-C {lab_pin.sym} 0 630 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 0 570 0 0 {name=l46 sig_type=std_logic lab=IN}
-T {estimate, deep n-well of 25 x 10 um on the stage input} -60 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 400 600 0 0 {name=DPWA model=model__parasitic__diode_pw2dn area=10e-12 perim=13e-6}
-C {lab_pin.sym} 400 630 0 0 {name=l47 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 400 570 0 0 {name=l48 sig_type=std_logic lab=IN}
-T {p-well of MGNA on A2 inside the deep n-well} 340 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 800 600 0 0 {name=DPWB model=model__parasitic__diode_pw2dn area=10e-12 perim=13e-6}
-C {lab_pin.sym} 800 630 0 0 {name=l49 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 800 570 0 0 {name=l50 sig_type=std_logic lab=IN}
-T {p-well of MGNB on B2 inside the deep n-well} 740 660 0 0 0.15 0.15 {}
-C {capa.sym} 1200 600 0 0 {name=CWNW value=20f}
-C {lab_pin.sym} 1200 570 0 0 {name=l51 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1200 630 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {estimated n-well of the PMOS to substrate} 1140 660 0 0 0.15 0.15 {}
-C {capa.sym} 1600 600 0 0 {name=CWA value=10f}
-C {lab_pin.sym} 1600 570 0 0 {name=l53 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1600 630 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {estimated wiring of node A} 1540 660 0 0 0.15 0.15 {}
-C {capa.sym} 2000 600 0 0 {name=CWB value=10f}
-C {lab_pin.sym} 2000 570 0 0 {name=l55 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2000 630 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {estimated wiring of node B} 1940 660 0 0 0.15 0.15 {}
-C {capa.sym} 0 900 0 0 {name=CWGA value=3f}
-C {lab_pin.sym} 0 870 0 0 {name=l57 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 0 930 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {estimated wiring of the assist gate} -60 960 0 0 0.15 0.15 {}
-C {capa.sym} 400 900 0 0 {name=CWGB value=3f}
-C {lab_pin.sym} 400 870 0 0 {name=l59 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 400 930 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {estimated wiring of the assist gate} 340 960 0 0 0.15 0.15 {}
-C {capa.sym} 800 900 0 0 {name=CWPA value=12f}
-C {lab_pin.sym} 800 870 0 0 {name=l61 sig_type=std_logic lab=PLA}
-C {lab_pin.sym} 800 930 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {estimated bottom plate and wiring to substrate} 740 960 0 0 0.15 0.15 {}
-C {capa.sym} 1200 900 0 0 {name=CWPB value=12f}
-C {lab_pin.sym} 1200 870 0 0 {name=l63 sig_type=std_logic lab=PLB}
-C {lab_pin.sym} 1200 930 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {estimated bottom plate and wiring to substrate} 1140 960 0 0 0.15 0.15 {}

@@ -1,12 +1,13 @@
 Design notes
 ============
 
-Each entry below is a failure met while the first circuit was built, with its
-cause and the fix that now stands. Figures are from the schematics with
-estimated wire loads. A figure of a failed step comes from a ``signoff sim``
-run of the bench named beside it, on the design as it stood then, and those
-runs are not kept. A figure of the design as it stands names the clean-clone
-CI run of commit f78f0b0, whose tables are in the README.
+Each entry below is a failure met while the circuit and its layout were
+built, with its cause and the fix that now stands. A figure of a failed step
+comes from a ``signoff sim`` run of the bench and corner named beside it, on
+the design as it stood then, and those runs are not kept. Entries written
+before the pump core was drawn give figures of the schematics with estimated
+wire loads, and name the clean-clone CI run of commit f78f0b0 for the design
+as it stood then.
 
 Pump
 ----
@@ -46,22 +47,152 @@ Latching keeper
    A cross-coupled pair between the two sides, meant to pull the crossings
    together, latched at ss_cold and held both plates. It was removed.
 
+The next three entries give figures of the schematics as they stood once
+the estimated wire loads and parasitic diodes had left the drawn cells, each
+from a ``signoff sim`` run of the bench and corner named beside it. The pump
+bench gives ``vout_25u`` and ``reverse_pct``, and the assist bench gives
+``assist_reverse_pct``.
+
+Device probes in the pump bench
+   The pump bench read the channel currents of the top stage's output and
+   assist PMOS (``@m.xq.x3.xmea...[id]``). An extraction renumbers the
+   devices, so once cp_stage_top is simulated from its layout those probes
+   would void the whole run, and rows pump_strength and pump_reverse with it
+   (review finding R11). The pump bench now reads ports and nets only. The
+   assist's charge is measured by the assist bench
+   (``scripts/assist_bench.py``), a command bench that takes every other cell from signoff and includes the
+   schematic netlist of cp_stage_top on purpose. It drives one half-pump from
+   its own header into 5.0 V, as the pump bench does with its second
+   half-pump, but from a supply of its own.
+
+Reverse shares set by the time step
+   At the pump bench's former step of 0.5 ns the trapezoidal rule rang on
+   every plate edge, and the rectified current of VOUT2 turned that ringing
+   into reverse charge. The table gives the reverse share of the pump bench
+   for the present circuit, from copies of the deck that differ only in the
+   step and the method.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Integration
+        - ss_cold
+        - ff_hot
+      * - Trapezoidal, 0.5 ns
+        - 96.1 %
+        - 13.0 %
+      * - Trapezoidal, 20 ps
+        - 7.85 %
+        - 2.56 %
+      * - Gear, 0.2 ns
+        - 8.05 %
+        - 2.46 %
+
+   Gear at 0.2 ns moves ``vout_25u`` by less than 11 mV against the
+   trapezoidal rule at 20 ps and takes 1.8 minutes instead of 7 at ff_hot, so
+   the pump bench now uses it. The assist share was overstated in the same
+   way. Its deck, run by hand at ss_cold, gave 8.5 % at 0.5 ns, 4.43 % at
+   20 ps and 4.46 % at 10 ps, and gear read it about a tenth high, so the
+   assist bench keeps the trapezoidal rule at 20 ps. The earlier shares of
+   this project (assist 14 % and 2.3 %, reverse 4.8 % and 34 %, and 11.6 %
+   in the first attempt) were read at 0.5 ns on the earlier circuit and
+   cannot be compared with the figures below.
+
 Assist PMOS returns charge on each edge
-   The pump bench integrates the channel current of the top stage's assist
-   PMOS while its node stands above the stage input, which is charge sent back
-   into stage 2. For the half-pump that delivers into 5.0 V this is 2.3% of
-   the delivered charge at ff_hot and 14% at ss_cold (CI run of f78f0b0),
-   against the 1% of the project's row for review finding R1. The assist turns
-   off only when the opposite node has fallen far enough to switch its gate
-   inverter, and by then its own node is already rising. Attempts so far:
+   The charge flows on the rising edge of each node. Until the opposite node
+   B has fallen, MGNA still holds GA at A2, and A2 rises with A, so the assist
+   MEA sees about 1.1 V from source to gate, just above its threshold, and
+   sends part of the packet back into stage 2. MGPA pulls GA up to A only
+   after that. Three attempts were made, each on a copy of the top stage's
+   netlist.
 
-   1. Gate inverter pull-up (MGPA, MGPB) from 1 um to 4 um. The assist's
-      share fell to 1.3% at ff_hot and 7.9% at ss_cold, but the charge
-      flowing back out of VOUT as a whole rose from 4.8% to 11.6% at
-      ff_hot, above the 10% of row pump_reverse, and the open-loop output at
-      ss_cold fell by 25 mV (pump bench). Reverted.
+   1. Gate inverter pull-up (MGPA, MGPB) from 1 um to 4 um, run again on the
+      present circuit and benches. The assist share falls but stays above
+      the limit at ss_cold, ``vout_25u`` at ss_cold falls by 33 mV, and the
+      reverse share rises at both corners. Reverted.
+   2. Assist PMOS MEA and MEB removed, their gate inverters kept. The pump is
+      stronger without the assist at both corners, and less charge flows
+      back. At the 25 uA operating point the assist returns more charge than
+      its recharge current adds. The assist stays in the design.
+   3. Assist PMOS MEA and MEB narrowed and lengthened, from W = 4 um,
+      L = 0.5 um to W = 2 um, L = 1 um, and in a second run to W = 1 um,
+      L = 1 um. This cuts the current that the assist conducts while it
+      turns off late, as it keeps only a quarter or an eighth of its width
+      over length. At 2 by 1 um its gate area, and so the load on GA, is
+      unchanged. Both sizes meet every row, and the pump is a little stronger
+      than as drawn. The 1 by 1 um assist now stands, for its margin at the
+      crossings of the ranges (below).
 
-   The row assist_reverse stays on the pending list.
+   .. list-table::
+      :header-rows: 1
+
+      * - Top stage
+        - ``vout_25u``, ss_cold
+        - ``vout_25u``, ff_hot
+        - ``reverse_pct``, ss_cold
+        - ``reverse_pct``, ff_hot
+        - ``assist_reverse_pct``, ss_cold
+        - ``assist_reverse_pct``, ff_hot
+      * - As drawn, assist 4 by 0.5 um
+        - 5.536 V
+        - 7.073 V
+        - 8.05 %
+        - 2.46 %
+        - 4.43 %
+        - 1.33 %
+      * - Attempt 1, pull-up 4 um
+        - 5.502 V
+        - 7.056 V
+        - 9.98 %
+        - 2.94 %
+        - 3.43 %
+        - 0.75 %
+      * - Attempt 2, no assist
+        - 5.578 V
+        - 7.137 V
+        - 5.81 %
+        - 1.91 %
+        - none
+        - none
+      * - Attempt 3, assist 2 by 1 um
+        - 5.556 V
+        - 7.109 V
+        - 7.25 %
+        - 2.28 %
+        - 0.76 %
+        - 0.24 %
+      * - Attempt 3, assist 1 by 1 um
+        - 5.566 V
+        - 7.123 V
+        - 6.45 %
+        - 2.12 %
+        - 0.41 %
+        - 0.11 %
+
+   The limits are 5.15 V for ``vout_25u`` at ss_cold (pump_strength), 10 %
+   for ``reverse_pct`` at ff_hot (pump_reverse) and 1 % for
+   ``assist_reverse_pct`` at ss_cold and ff_hot (assist_reverse). The assist
+   bench's current into 5.0 V is 21.3 uA at ss_cold and 65.4 uA at ff_hot as
+   drawn, 21.7 uA and 65.7 uA at 2 by 1 um, and 21.9 uA and 65.9 uA at 1 by
+   1 um. The wake bench at ss_cold, where the assist was meant to help most,
+   settles in 6.42 us as drawn, 6.37 us at 2 by 1 um and 6.29 us at 1 by
+   1 um, and READY rises at 6.76 us, 6.70 us and 6.60 us.
+
+   At the crossings of the ranges (``crossings/crossings.toml``), which the
+   row does not cover, the assist share is highest at ss_hot: 4.91 % as
+   drawn, 0.91 % at 2 by 1 um and 0.42 % at 1 by 1 um. At the other
+   crossings and at tt it is at most 0.71 % at 2 by 1 um and 0.33 % at 1 by
+   1 um (ff_hot_1v62 for both).
+
+   A capacitor of 4 by 4 um (cap_mim_m3_1) from each node to its assist gate
+   was tried in a hand-run copy of the assist bench's deck, by the gear
+   method at 0.1 ns. It cut the share at ss_cold from 4.93 % to 0.84 % but
+   left 1.30 % at ff_hot, against 1.38 %, and lowered the current into
+   5.0 V at both corners, so the topology stays.
+
+   Note that a stronger gate inverter pull-down makes the charge worse,
+   because MGNA is what holds GA at A2 during the edge. With MGNA and MGNB at
+   4 um the assist bench gave 7.21 % at ss_cold and 1.51 % at ff_hot.
 
 Power-down leakage of the drivers
    The pd bench read 1.43 uA at ff_hot and 105 C against 1 uA. A first fix
@@ -72,6 +203,28 @@ Power-down leakage of the drivers
    pfet_01v8_hvt, slightly wider, and the whole macro read 0.058 uA
    (pd bench, ff_hot, 105 C). With the bench's present tolerances it reads
    0.048 uA there (CI run of f78f0b0).
+
+Comparator
+----------
+
+Step delay over 5 ns at 1.62 V
+   At the corner crossings, the comparator bench gave a step delay of 5.19 ns
+   both at ss with high resistance and capacitance (ss_cold_rc_high) and at ff,
+   105 C and 1.62 V (ff_hot_1v62), against the 5 ns of row
+   comparator_delay_step. Two causes were found:
+
+   1. The bench's third transient, which times the ramps and the step, had a
+      maximum step of 1 ns, so the output edge was interpolated over 1 ns and
+      every delay came out in steps of about 1 ns (4.19 ns and 5.19 ns). With
+      a maximum step of 0.1 ns the same circuit gave 4.89 ns at
+      ss_cold_rc_high and 5.08 ns at ff_hot_1v62, and 9.83 ns on the falling
+      ramp at ss_cold_rc_high against 10 ns. The bench now uses 0.1 ns.
+   2. The bias current is VDD less one VGS across the reference resistor, so
+      at 1.62 V it falls by about a sixth. The reference resistor was
+      shortened from 460 um to 400 um, which raises every bias by 15 %. The
+      step delay is then 4.56 ns at ss_cold_rc_high and 4.71 ns at
+      ff_hot_1v62, the falling ramp 9.56 ns and 7.78 ns, and the comparator's
+      supply current at ss_cold_rc_high rose from 30.9 uA to 35.0 uA.
 
 Header
 ------
@@ -111,6 +264,137 @@ Discharge switch leakage
    ff_hot). At 1 um it leaks 0.26 nA there, and the discharge still takes
    only 1.71 us at ss_cold (CI run of f78f0b0).
 
+Layout
+------
+
+Driver crossings late on the first layout
+   The first drawn cp_driver gave plate crossings of 90 to 117 ps on its
+   extraction, against the 100 ps of row plate_skew, at ss_cold and ff_hot.
+   The split inverter of side A is weak on purpose, so every femtofarad on
+   its output node XA delays side A by about 23 ps at tt. Every device but
+   the output stages was moved against the channel between the two rows,
+   which cut the wiring of XA from about 2.9 fF to 2.1 fF, and the crossings
+   fell to the schematic's figures (plate_edge bench, 62, 85 and 88 ps at tt,
+   ss_cold and ff_hot).
+
+Plate edge into a held top plate
+   The plate_edge bench loads each driver output with a stage's MIM whose top
+   plate is held at ground. Into that load the rising edge took 330 ps at
+   tt, 476 ps at ss_cold and 411 ps at ff_hot, beyond the 300 ps that the
+   driver bench holds in a stage. In a stage the pump node follows its plate
+   through the edge, so the driver moves far less charge, and the driver
+   bench reads 50 to 83 ps there on the extraction at the five corner
+   crossings. The drawn core's
+   configuration therefore judges the driver alone on its crossing only, and
+   the edge stays judged in the stage by row driver_edge.
+
+Stage halves unequal
+   The cross-coupling of each stage crosses the mirror axis, with node A on
+   metal 2 and node B on metal 3. The two nodes differ by 0.22 fF of about
+   39 fF in cp_stage and 0.23 fF in cp_stage_top (Magic extraction). A first
+   layout strapped the substrate ring to VSS only at the bottom, which gave
+   PLA 8.24 fF and PLB 7.93 fF to VSS. The ring is now strapped at both
+   ends, and the plates are equal.
+
+Design rules of the medium-voltage devices
+   The kit's medium-voltage substrate tap ring is 0.17 um wide, and its
+   thick-oxide layer then breaks the 0.6 um minimum width of the kit's
+   KLayout deck (hvi.1). The taps are widened to 0.3 um before the ring is
+   drawn. A MIM capacitor must stand 1.34 um from unrelated metal 3
+   (capm.11), so the capacitors were moved off the via stacks, and metal 3
+   wires of 0.4 um that met a 0.48 um via pad made a notch (met3.2), so the
+   wires are 0.48 um wide.
+
+Generated devices off centre
+   Without its far gate contact, the kit's generator shifts a
+   medium-voltage device by 0.18 um and shrinks its ring, and Magic's box of
+   an NMOS reaches 0.265 um beyond its guard ring against 0.21 um in the
+   GDS. Positions placed from the parameters alone left a PMOS n-well fill
+   as a separate low-voltage well (nwell.4, nwell.8, hvi.5) and the driver's
+   NMOS 0.055 um off. Both scripts now place from the drawn geometry.
+
+Capacitance beside each pump capacitor
+   The extraction gives 29.3 fF from each pump node to its plate besides the
+   MIM device, about 4.5 % of the 648 fF capacitor, which looks like the
+   metal 4 top plate over the metal 3 bottom plate inside the MIM. If the
+   MIM model already holds that capacitance, the extracted pump is 4.5 %
+   stronger than the silicon. This is the kit's device drawn by its own
+   generator, and the extraction is the sign-off's, so the figure stands as
+   extracted.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once outside CI by ``make crossings``, at
+five crossings of the ranges that the three locked corners leave out:
+ss_cold_rc_high (ss, 1.62 V, -40 C, resistors and capacitors high),
+ff_hot_rc_low (ff, 1.98 V, 105 C, low), ff_hot_1v62 (ff, 1.62 V, 105 C,
+high), ss_hot (ss, 1.62 V, 105 C, low) and ff_cold (ff, 1.98 V, -40 C, high),
+and the steady bench at ff_cold with its 8 mismatch samples. The comparator
+missed its step delay at two crossings on the first run (comparator, step
+delay over 5 ns at 1.62 V). The table gives the worst figure of every row
+over the five crossings as the design stands, the driver and the pump on the
+extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the crossings
+   * - comparator_delay_fall
+     - at most 10 ns
+     - 9.56 ns, ss_cold_rc_high
+   * - comparator_delay_rise
+     - at most 10 ns
+     - 7.30 ns, ss_cold_rc_high
+   * - comparator_delay_step
+     - at most 5 ns
+     - 4.71 ns, ff_hot_1v62
+   * - comparator_hysteresis
+     - 1 to 3 mV
+     - 1.69 mV, ss_cold_rc_high, and 2.39 mV, ff_hot_rc_low
+   * - divider_lag
+     - -0.15 to 0.15 V
+     - -0.0296 V, ss_cold_rc_high
+   * - divider_tail
+     - -20 to 20 mV
+     - +10.0 mV, ss_hot
+   * - discharge_time
+     - at most 4 us
+     - 2.41 us, ff_hot_1v62
+   * - discharge_start
+     - 4.9 to 5.1 V
+     - 4.996 V, ff_hot_rc_low
+   * - header_resistance
+     - at most 20 ohm
+     - 17.5 ohm, ss_hot
+   * - driver_skew_up
+     - -100 to 100 ps
+     - 88.5 ps, ss_hot
+   * - driver_skew_down
+     - -100 to 100 ps
+     - 81.0 ps, ss_cold_rc_high
+   * - driver_edge
+     - at most 300 ps
+     - 83.2 ps, ss_cold_rc_high
+   * - driver_leakage
+     - at most 50 nA
+     - 2.45 nA, ff_hot_rc_low
+   * - vout_mean, steady bench at ff_cold, mean and 3 sigma of 8 samples
+     - 4.85 to 5.15 V
+     - 4.994 to 5.007 V by sample, 5.012 V at 3 sigma
+   * - ripple, steady bench at ff_cold
+     - at most 40 mV
+     - 27.5 mV
+   * - steady_start, steady bench at ff_cold, 8 samples
+     - 4.85 to 5.15 V
+     - 4.988 to 5.005 V
+
+The skew of the driver at ss_hot leaves 11.5 ps of margin, the least of the
+crossings, and the falling-ramp delay of the comparator at ss_cold_rc_high
+0.44 ns.
+
 Simulation
 ----------
 
@@ -121,15 +405,77 @@ Slow transient runs
    benches use them.
 
 CI above its aim of 30 minutes
-   The clean-clone CI run took 2080 s at commit 7f9a3fd, 2231 s at commit
-   f78f0b0, 1988 s at commit 1558bcd and 3243 s at commit 9eb8e50. The wake
-   bench at ss_cold alone took 1733 s at 7f9a3fd, 1798 s at f78f0b0 and 2712 s
-   at 9eb8e50 on the same circuit, against its time-out of 60 minutes. Moving
-   the wake bench first in the configuration did not start it earlier. The
-   wake runs still began after the steady and psrr runs, as the first rows of
-   the limits file come from those benches, and the order was put back. The
-   time stays above the aim, and a shorter wake run at ss_cold is the way
-   left. It is needed before the time-out is reached on a slow day.
+   The clean-clone CI run took 2080 s at commit 7f9a3fd, 2231 s at f78f0b0,
+   1988 s at 1558bcd, 3243 s at 9eb8e50 and 4457 s at 1c9b059, with the wake
+   bench at ss_cold alone at 1733 to 3347 s against its time-out of 60
+   minutes. Every whole-macro transient cost about 30 ms of CPU per accepted
+   time point, and the wake runs took twice as many points per microsecond
+   as the steady runs. The first 2.5 us of the wake bench at tt (2 us after
+   PD release, schematics, one ngspice run per core on a lightly loaded
+   machine) were timed with each candidate cause changed alone:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - CPU
+        - Accepted points
+        - Rejected points
+      * - as it stood: sparse solver, 0.5 ns step, sequencer in d_cosim
+        - 244 s
+        - 24 143
+        - 7 563
+      * - KLU solver
+        - 201 s
+        - 24 139
+        - 7 538
+      * - divider of ideal resistors (diagnostic only)
+        - 209 s
+        - 24 144
+        - 7 559
+      * - KLU, 2 ns maximum step
+        - 189 s
+        - 22 169
+        - 7 568
+      * - KLU, 2 ns, itl4 = 40 or trtol = 10
+        - 207 s, 217 s
+        - 22 169
+        - 7 568
+      * - KLU, 2 ns, sequencer outputs from sources, no XSPICE instance
+        - 88 s
+        - 8 869
+        - 1 727
+      * - KLU, 2 ns, only an idle adc_bridge on PD and ABOVE
+        - 164 s
+        - 22 034
+        - 7 500
+      * - KLU, 2 ns, sequencer clock from a digital oscillator on the clock's
+          own breakpoints
+        - 180 s
+        - 22 182
+        - 7 602
+      * - KLU, 2 ns, gate-level sequencer on the kit's cells
+        - 142 s
+        - 9 027
+        - 1 853
+
+   The cause is the co-simulation. Any XSPICE instance in the deck, even a
+   bridge whose input never crosses, made ngspice take 2.5 times as many time
+   points. The res_xhigh_po units' behavioural model costs about 15 %, but it
+   is the kit's model of the divider as drawn, so it stays. The wake bench now
+   runs the sequencer's gate-level netlist, as the pd bench already did, with
+   the KLU solver and a 2 ns maximum step, and it ends at 10 us with its
+   final value taken from 9 to 10 us instead of 10.5 to 12.5 us, since READY
+   comes 7.02 us after release at ss_cold on the extraction. The d_cosim
+   wrapper and the simulation switch of the RTL that it needed were removed.
+
+   At tt on the same cells, the wake bench as it stood gave READY 3.281 us,
+   settling 3.132 us, peak 5.0114 V and final value 4.9991 V in 999 s, and as
+   it stands 3.261 us, 3.114 us, 5.0157 V and 4.9996 V in 515 s (both by
+   ``signoff sim`` on the schematics, the machine shared with other runs).
+   READY and settling moved by one clock period and the peak by 4 mV, against
+   limits of 8 us and 5.3 V. At ss_cold on the extraction the wake bench took
+   640 s, settling in 6.64 us.
 
 Power-down current read negative
    With a 1 ns step the pd bench gave -2.6 nA at -40 C. The clock edges

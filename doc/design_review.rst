@@ -68,10 +68,12 @@ First review
      - serious
      - The NMOS p-well and its deep n-well are tied to the stage input. The
        PMOS n-wells stay on the stage output.
-     - cp_stage and cp_stage_top schematics (deep n-well diode on IN). pump
-       bench, undershoot of the first stage's node below its input at ff_hot:
-       715 mV (286 mV at ss_cold), recorded in the stage sizing notes. The LVS
-       of the drawn core is not run yet, because the core is not drawn.
+     - LVS of the drawn core (``signoff run signoff/pump_core.toml``): the
+       deep n-well of cp_stage and of cp_stage_top is on IN, each with its
+       n-well ring and ties on IN, the PMOS n-wells on OUT, and the p-well
+       pockets of the top stage's gate inverters on A2 and B2. The pump
+       bench's undershoot of the first stage's node below its input at ff_hot
+       is recorded in the stage sizing notes.
    * - R5
      - The ripple budget added up to more than 40 mV, and a delay quoted for a
        step does not apply to the slow ramps on which the comparator decides.
@@ -88,15 +90,16 @@ First review
      - The sequencer's flip-flops, clocked in power-down, would draw about 10
        uA, and a pd bench with the sequencer in d_cosim would not see it.
      - serious
-     - PD blocks the sequencer's clock at one gate. The pd bench uses the
-       sequencer's gate-level netlist as the kit's transistors. The driver
+     - PD blocks the sequencer's clock at one gate. The pd bench, and now the
+       wake bench too, use the sequencer's gate-level netlist as the kit's
+       transistors. The driver
        output stages use hvt PMOS.
      - Row pd_current at every corner at -40 C and 105 C: from 0.0008 uA
        (ss_cold, -40 C) to 0.048 uA (ff_hot, 105 C), 0.011 uA at tt and 105 C.
        Row pd_current_drawn holds every one of those figures above zero, so
        that integration error cannot pass as low leakage. Row driver_leakage
-       at every corner, with the planted fault of the standard-Vt buffer PMOS
-       aimed at it.
+       at every corner. A standard-Vt PMOS drawn in a driver buffer is caught
+       by the LVS of cp_driver (planted layout fault).
    * - R7
      - Wide res_xhigh_po units carry several pF to substrate, so on the
        wake-up ramp FB lags VOUT by about 1.6 V and the first trip comes far
@@ -165,3 +168,91 @@ Second review
        and that the first wake-up starts when PD falls.
      - No run. The sequencer's reset test, which starts with PD high, is not
        built yet and is on the pending list.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - R10
+     - The wake bench at ss_cold used up to 93 % of its 60-minute time-out in
+       a clean-clone CI run, and the whole run took 74 minutes.
+     - serious
+     - The wake rows come first in the locked limits. Each cause of the wake
+       bench's time was measured on its own: the sequencer's co-simulation
+       doubled the time points, so the wake bench runs the sequencer's
+       gate-level netlist, with the KLU solver and a 2 ns maximum step, and
+       ends at 10 us.
+     - The design notes (CI above its aim of 30 minutes) give the timings of
+       each cause. The README gives each bench's time at each corner and the
+       time of the whole clean-clone CI run.
+   * - R11
+     - The pump bench read device currents, which a drawn cell's extraction
+       no longer has, so the whole bench would be void.
+     - serious
+     - The pump bench measures at ports and nets only. The assist's reverse
+       charge is a device current of the top stage's schematic, in a bench
+       of its own, and its row says so.
+     - Rows pump_strength and pump_reverse on the extraction in the CI run;
+       row assist_reverse from the assist bench on the top stage's schematic.
+   * - R12
+     - The planted driver fault edited a cell list that no longer exists, and
+       a drawn driver would not change under it.
+     - serious
+     - The circuit fault moved to the header, which stays schematic. The
+       standard-Vt slip became the layout fault.
+     - Fault header_width_dropped_zero caught by row header_resistance, and
+       fault driver_layout_standard_vt caught by the LVS of cp_driver, both
+       in the CI run.
+   * - R13
+     - A crossings configuration in ``signoff/`` would be run whole by CI at
+       every corner, near the 120-minute limit and failing on every expected
+       miss.
+     - serious
+     - The crossings configuration lives in ``crossings/`` and includes the
+       macro's configuration. ``make crossings`` runs only the block benches
+       there, with ``signoff sim``.
+     - The crossings figures, failures too, in the design notes (corner
+       crossings).
+
+Repairs of the first cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Failing case
+     - Repair
+     - Test or run, and its figure
+   * - CI took 74 minutes, the wake bench at ss_cold 56 minutes.
+     - The wake bench's time was cut at its cause (R10).
+     - The README's bench times and the CI time of the clean-clone run.
+   * - The leaf cells were typed out to xschem from a cell list of the
+       project's own, and the circuit fault edited that list.
+     - The xschem schematics are the sources, with each device's reason
+       beside it. The cell lists and their writer were deleted, and the
+       circuit fault edits the header's schematic.
+     - Fault header_width_dropped_zero (header MSW from 1200 um to 120 um),
+       caught by row header_resistance in the CI run.
+   * - The top stage's assist PMOS return more than 1 % of the delivered
+       charge.
+     - Attempts 2 and 3 were made and recorded (design notes, assist PMOS
+       returns charge on each edge).
+     - Row assist_reverse, on the pending list with its figures.
+   * - A mismatch sample at ff, 1.98 V and -40 C lost its operating point in
+       the divider and started VOUT near 1.3 V, which no row showed.
+     - Every divider tap starts from the chain's own ratio. Every bench that
+       starts from an initialised output prints VOUT at the start of its
+       window, judged by a row of its own.
+     - Rows steady_start, psrr_start, pd_entry_start and discharge_start at
+       every corner. The steady bench at ff_cold (ff, 1.98 V, -40 C) with 8
+       mismatch samples, run by ``make crossings``: VOUT at the start from
+       4.988 to 5.005 V, and no transient operating point in any sample.

@@ -13,8 +13,10 @@ Device sizes
 Every pump capacitor is a cap_mim_m3_1 of 18 x 18 um, 0.67 pF nominal. The
 cross-connected NMOS are nfet_g5v0d10v5 of 4 um by 0.5 um and the output PMOS
 pfet_g5v0d10v5 of 8 um by 0.5 um in every stage. The top stage adds the two
-assist PMOS of 4 um and their gate inverters of 1 um. The reason for each
-size is given beside the device in its cell.
+assist PMOS of 1 um by 1 um and their gate inverters of 1 um by 0.5 um. The
+reason for each size is given beside the device in its cell. The layout of
+each stage, its driver and their wells is drawn by the scripts in
+``layout/``, and the drawn core's configuration checks it.
 
 Largest voltages
 ----------------
@@ -74,8 +76,9 @@ every node.
 After a plate falls, the node on it undershoots the stage input, so the
 junction from the node to its p-well is forward biased for a moment. The pump
 bench records that undershoot for the first stage of the half-pump that
-delivers into 5.0 V. It is 286 mV at ss_cold and 715 mV at ff_hot in the
-clean-clone CI run of commit f78f0b0, and 537 mV at tt in a ``signoff sim``
-run of the pump bench on the same circuit. With the deep n-well on the stage
+delivers into 5.0 V. With the pump bench's step of 0.5 ns it was 286 mV at
+ss_cold and 715 mV at ff_hot in the clean-clone CI run of commit f78f0b0.
+With the gear method at 0.2 ns on the schematics without wire loads, it is
+311 mV at ss_cold and 703 mV at ff_hot (``signoff sim`` of the pump bench). With the deep n-well on the stage
 input, the vertical NPN that this junction starts collects from the stage
 input, not from the stage output.

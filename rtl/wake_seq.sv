@@ -20,13 +20,7 @@ module wake_seq (
     logic [1:0] above_sync;
     logic [2:0] bias_count;
 
-`ifdef COSIM
-    // d_cosim sets the inputs before any process waits on them, so a PD that
-    // is high from the start makes no edge. Delay the reset by one step.
-    assign #0.001 reset = PD;
-`else
     assign reset = PD;
-`endif
 
     // Take CLK in at one gate. It is held high in power-down and once READY
     // is high, so that the latch behind it stops too and the logic only leaks.

@@ -40,6 +40,25 @@ def read_verdicts(report_path):
     return {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
 
 
+def netlist_text(run, row, netlists):
+    """The netlists of a row's figures, naming the drawn cells that came from their extraction.
+
+    signoff labels a run schematic while any block in it is schematic, so the
+    deck of each run of the row's bench is read for the cells that Magic
+    extracted.
+    """
+    bench = row["figure"].split(".")[0]
+    extracted = set()
+    for cells in sorted((run / "spec" / bench).glob("*/cells.spice")):
+        for line in cells.read_text().splitlines():
+            if line.startswith("* ") and line.endswith(", extracted by Magic"):
+                extracted.add(line[2:-len(", extracted by Magic")])
+    text = ", ".join(sorted(netlists))
+    if extracted:
+        text += f"; {', '.join(sorted(extracted))} extracted"
+    return text
+
+
 def limit_text(row):
     """The row's limits as the specification writes them."""
     parts = []
@@ -116,9 +135,9 @@ def main():
         figures = values[name]
         typical = typical_text(figures)
         where, value, unit, _netlist = worst(row, figures)
-        netlists = sorted({netlist for _where, _value, _unit, netlist in figures})
+        netlists = {netlist for _where, _value, _unit, netlist in figures}
         print(f"| {row['about']} | {limit_text(row)} | {', '.join(typical) or 'not run at tt'} "
-              f"| {value:.4g} {unit}, {where} | {', '.join(netlists)} | {status(row, verdicts, figures)} |")
+              f"| {value:.4g} {unit}, {where} | {netlist_text(args.run, row, netlists)} | {status(row, verdicts, figures)} |")
     return 0
 
 

@@ -91,3 +91,11 @@ def test_missing_verdict_or_garbled_values_fail(tmp_path):
     assert done.returncode != 0 and "no verdict" in done.stderr
     done = run(tmp_path, report("pass"), values="row,where,value\nlevel,tt,high\n")
     assert done.returncode != 0
+
+
+def test_extracted_cells_named(tmp_path):
+    deck = tmp_path / "run" / "spec" / "bench" / "tt"
+    deck.mkdir(parents=True)
+    (deck / "cells.spice").write_text("* cp_stage, extracted by Magic\n.subckt cp_stage IN OUT\n.ends\n")
+    done = run(tmp_path, report("pass"), values=VALUES.replace("4.80", "4.90"))
+    assert done.stdout.splitlines()[2].endswith("| 4.9 V, ss_cold | schematic; cp_stage extracted | met |")

@@ -110,9 +110,9 @@ of this is undone at once and VOUT falls below 0.1 V within 4 us.
 
 ## Using the project
 
-The project needs these tools on the path: `ngspice`, `xschem`, `iverilog`,
-`yosys` and `signoff`, the sign-off command of this machine, which judges
-every figure against the specification. Only a run whose last line reads
+The project needs these tools on the path: `ngspice`, `xschem`, `magic`,
+`netgen`, `klayout`, `yosys` and `signoff`, the sign-off command of this
+machine, which judges every figure against the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, and the macro is not signed off.
 
@@ -139,11 +139,13 @@ starts it after the steady and psrr benches.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells, each a `.cell` device list and the xschem schematic typed out from it by `scripts/draw_schematic.py` |
-| `netlist/` | hand-written SPICE above the leaves: half-pump, core, sequencer wrapper |
+| `cells/` | leaf cells as xschem schematics, each device with the reason for its size beside it |
+| `layout/` | Magic scripts that draw cp_stage, cp_stage_top and cp_driver |
+| `netlist/` | hand-written SPICE above the leaves: half-pump and core |
 | `rtl/` | wake_seq in SystemVerilog and its Yosys script |
 | `benches/` | ngspice testbenches, one per bench of the sign-off |
 | `noa_lift/` | Python measurements used by the benches |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
+| `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
 | `tests/` | tests of the Python code, and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, and pictures of the drawn cells written by `make figures` |
