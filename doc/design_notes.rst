@@ -259,6 +259,18 @@ Trim set without the comparator
    is now +2.1 mV at tt, +10.3 mV at ss_cold and -3.9 mV at ff_hot (row
    divider_tail, CI run of f78f0b0).
 
+Operating point lost in the divider
+   In a steady run with mismatch at ff, 1.98 V and -40 C (sample 8 of the
+   bench's seeds), gmin and source stepping failed on a singular matrix at an
+   inner node of the res_xhigh_po chain, and ngspice fell back to a
+   transient operating point that started VOUT near 1.3 V. The run reported
+   a mean output of 3.56 V and 785 uA of supply current, and no row named
+   the cause. Every tap of the divider now starts from the chain's own ratio,
+   and every bench that starts near regulation prints VOUT at the start of
+   its window, judged by rows steady_start, psrr_start, pd_entry_start and
+   discharge_start. The same steady run at ff_cold with its 8 samples then
+   started every sample between 4.998 and 5.018 V (corner crossings below).
+
 Discharge switch leakage
    A 0.5 um long switch leaked 3.5 nA at 5 V and 105 C (discharge bench,
    ff_hot). At 1 um it leaks 0.26 nA there, and the discharge still takes
@@ -333,8 +345,9 @@ high), ss_hot (ss, 1.62 V, 105 C, low) and ff_cold (ff, 1.98 V, -40 C, high),
 and the steady bench at ff_cold with its 8 mismatch samples. The comparator
 missed its step delay at two crossings on the first run (comparator, step
 delay over 5 ns at 1.62 V). The table gives the worst figure of every row
-over the five crossings as the design stands, the driver and the pump on the
-extraction of the drawn core.
+over the five crossings as the design stands, with the drawn core from its
+extraction wherever a bench holds it (runs of ``make crossings`` on commit
+d7b3cfd, the assist bench added to them afterwards).
 
 .. list-table::
    :header-rows: 1
@@ -381,19 +394,38 @@ extraction of the drawn core.
    * - driver_leakage
      - at most 50 nA
      - 2.45 nA, ff_hot_rc_low
-   * - vout_mean, steady bench at ff_cold, mean and 3 sigma of 8 samples
+   * - pump_strength
+     - at least 5.15 V
+     - 5.48 V, ss_hot
+   * - pump_reverse (held at ff_hot only)
+     - at most 10 %
+     - 11.25 %, ss_hot, missed; 7.66 % at ss_cold_rc_high and at most
+       5.54 % elsewhere
+   * - assist_reverse
+     - at most 1 %
+     - 0.56 %, ss_hot
+   * - vout_mean, steady bench at ff_cold, 8 mismatch samples
      - 4.85 to 5.15 V
-     - 4.994 to 5.007 V by sample, 5.012 V at 3 sigma
-   * - ripple, steady bench at ff_cold
+     - 4.999 to 5.012 V by sample, 4.989 to 5.018 V at 3 sigma
+   * - ripple, steady bench at ff_cold, 8 samples
      - at most 40 mV
-     - 27.5 mV
+     - 19.4 to 29.0 mV
    * - steady_start, steady bench at ff_cold, 8 samples
      - 4.85 to 5.15 V
-     - 4.988 to 5.005 V
+     - 4.998 to 5.018 V, and no transient operating point in any sample
 
 The skew of the driver at ss_hot leaves 11.5 ps of margin, the least of the
 crossings, and the falling-ramp delay of the comparator at ss_cold_rc_high
 0.44 ns.
+
+The charge flowing back out of VOUT at ss_hot is 11.25 % of the delivered
+charge, against the 10 % that row pump_reverse holds at ff_hot. That measure
+includes the displacement current of the plate edges through the output
+PMOS, and at ss_hot the pump delivers least. The charge that flows back
+through the output PMOS channels themselves, from device currents in the
+assist bench on the top stage's schematic, is 2.92 % there, against 0.20 %
+to 1.26 % at the other crossings. The case is on the pending list
+(crossing_pump_reverse) and is not mended yet.
 
 Simulation
 ----------

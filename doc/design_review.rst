@@ -4,9 +4,10 @@ Design review
 The plan of the macro was reviewed against the specification before any
 circuit was drawn, and a second review of the plan followed. The table
 gives each fault that was shown with a failing case, how it was fixed, and
-the bench or row that covers it now. Figures are from the schematics with
-estimated wire loads, from the ``signoff run`` of ``.ci/run`` on a clean
-clone of commit f78f0b0, unless another run is named.
+the bench or row that covers it now. Figures are from the ``signoff run`` of
+``.ci/run`` on a clean clone of commit d7b3cfd, with the pump stages and
+drivers from their extraction and the other blocks from their schematics,
+unless another run is named.
 
 First review
 ------------
@@ -29,23 +30,24 @@ First review
      - Each assist gate is driven by a small inverter between its own stage-3
        node and the stage-2 node of the same phase, switched by the opposite
        stage-3 node (cp_stage_top).
-     - pump bench, charge returned through the assist PMOS as a share of the
-       delivered charge: 2.3 % at ff_hot and 14.1 % at ss_cold, against the
-       project's limit of 1 % (row assist_reverse, missed and on the pending
-       list). Row pump_strength: both half-pumps give 5.43 V at 25 uA at
-       ss_cold, above the 4.86 V ceiling of the fault. Rows vout_mean and wake
-       at ss_cold.
+     - assist bench, charge returned through the assist PMOS as a share of
+       the delivered charge, from device currents on the top stage's
+       schematic: 0.55 % at ss_cold and 0.17 % at ff_hot (row
+       assist_reverse, at most 1 %), with the assist at 1 x 1 um after three
+       attempts (design notes). Row pump_strength: both half-pumps give 5.47 V
+       at 25 uA at ss_cold, above the 4.86 V ceiling of the fault. Rows
+       vout_mean and wake at ss_cold.
    * - R2
      - One fixed pump has no window between the strength needed at ss_cold and
        the packet allowed at ff_hot.
      - serious
      - Two equal half-pumps. The second joins after eight consecutive enabled
        edges (BOOST) and leaves at the first skipped edge.
-     - pump bench: both half-pumps give 5.43 V at 25 uA at ss_cold (row
-       pump_strength, at least 5.15 V). One half-pump gives 0.64 pC per
+     - pump bench: both half-pumps give 5.47 V at 25 uA at ss_cold (row
+       pump_strength, at least 5.15 V). One half-pump gives 0.66 pC per
        half-period at ff_hot, above the plan's 0.5 pC because the pump
        capacitors grew to 0.67 pF (design notes, pump too weak at ss_cold).
-       The ripple row holds at ff_hot with 27.1 mV (19.8 mV at tt).
+       The ripple row holds at ff_hot with 27.0 mV (19.5 mV at tt).
    * - R3
      - Non-overlapping plate clocks turn on the output PMOS of the other node
        with both plates low, and the input NMOS with both high, so charge
@@ -54,13 +56,17 @@ First review
      - One driver per stage drives both plates from one input with
        complementary edges. The non-overlap stays inside each output inverter.
      - driver bench, rows driver_skew_up, driver_skew_down and driver_edge at
-       every corner: crossings from -15.5 to 52.0 ps, edges at most 87.8 ps
-       (ss_cold). pump bench, row pump_reverse at ff_hot: 4.8 % of the
-       delivered charge flows back out of VOUT (displacement current
-       included). The same measure at ss_cold gives 34 %, almost all of it
-       displacement current: the charge that flows back through the output
-       PMOS themselves is 0.02 % at ss_cold and 0.47 % at ff_hot. The ripple
-       and supply_current rows.
+       every corner: crossings from -7.1 to 81.4 ps, edges at most 82.7 ps
+       (ss_cold). plate_edge bench of the drawn core, row plate_skew on the
+       driver alone: at most 88.2 ps (ff_hot). pump bench, row pump_reverse at
+       ff_hot: 2.8 % of the delivered charge flows back out of VOUT
+       (displacement current included). The charge that flows back through
+       the output PMOS themselves, from device currents in the assist bench
+       on the top stage's schematic, is 0.26 % at ss_cold and 0.66 % at
+       ff_hot.
+       The shares recorded before were read with a 0.5 ns trapezoidal step,
+       which rang on the plate edges (design notes, reverse shares set by the
+       time step). The ripple and supply_current rows.
    * - R4
      - With the deep n-well on the stage output, the n+/p-well/deep n-well NPN
        carries charge from the output backwards when a node undershoots its
@@ -72,8 +78,8 @@ First review
        deep n-well of cp_stage and of cp_stage_top is on IN, each with its
        n-well ring and ties on IN, the PMOS n-wells on OUT, and the p-well
        pockets of the top stage's gate inverters on A2 and B2. The pump
-       bench's undershoot of the first stage's node below its input at ff_hot
-       is recorded in the stage sizing notes.
+       bench's undershoot of the first stage's node below its input is 689 mV
+       at ff_hot and 297 mV at ss_cold.
    * - R5
      - The ripple budget added up to more than 40 mV, and a delay quoted for a
        step does not apply to the slow ramps on which the comparator decides.
@@ -82,10 +88,11 @@ First review
        5 ns for a 2 mV step and at most 10 ns on both ramps.
      - comparator bench, rows comparator_delay_fall, _rise, _step, _hysteresis
        at every corner and comparator_offset over mismatch at tt: delays on
-       the falling ramp 6.6 ns at tt and 9.2 ns at ss_cold, on the rising ramp
-       6.4 and 7.2 ns, for the step 4.2 ns at every corner; hysteresis 1.69 to
-       2.33 mV; offset from -7.6 to +6.9 mV (mean and 3 sigma of 8 samples).
-       The ripple row.
+       the falling ramp 6.5 ns at tt and 8.8 ns at ss_cold, on the rising ramp
+       5.8 and 6.6 ns, for the step 3.8 to 4.1 ns; hysteresis 1.70 to 2.34 mV;
+       offset from -7.6 to +6.8 mV (mean and 3 sigma of 8 samples). The
+       crossings of the ranges, run outside CI, give at most 9.6 ns on the
+       falling ramp and 4.7 ns for the step (design notes). The ripple row.
    * - R6
      - The sequencer's flip-flops, clocked in power-down, would draw about 10
        uA, and a pd bench with the sequencer in d_cosim would not see it.
@@ -94,8 +101,8 @@ First review
        wake bench too, use the sequencer's gate-level netlist as the kit's
        transistors. The driver
        output stages use hvt PMOS.
-     - Row pd_current at every corner at -40 C and 105 C: from 0.0008 uA
-       (ss_cold, -40 C) to 0.048 uA (ff_hot, 105 C), 0.011 uA at tt and 105 C.
+     - Row pd_current at every corner at -40 C and 105 C: from 0.0009 uA
+       (ss_cold, -40 C) to 0.049 uA (ff_hot, 105 C), 0.012 uA at tt and 105 C.
        Row pd_current_drawn holds every one of those figures above zero, so
        that integration error cannot pass as low leakage. Row driver_leakage
        at every corner. A standard-Vt PMOS drawn in a driver buffer is caught
@@ -109,19 +116,19 @@ First review
        FB lags by at most 0.15 V on the fastest ramp.
      - divider bench on a 7 V/us ramp, row divider_lag at every corner: -0.026
        to -0.029 V, FB slightly ahead of VOUT. Row wake_peak at every corner:
-       5.003 to 5.025 V, the highest at ff_hot.
+       5.004 to 5.030 V, the highest at ff_hot.
    * - R8
      - The efficiency goal of 50% leaves about 27 uA beside the pump, far
        below the comparator's bias.
      - minor
      - None. The stretch row is expected unmet.
-     - Row efficiency at tt, printed: 27.4 %.
+     - Row efficiency at tt, printed: 27.0 %.
    * - R9
      - The CI run would have taken about 94 minutes on 2 cores.
      - minor
      - Settling cut to 0.5 us, and no planted fault on the mismatch row.
-     - The CI time recorded in the README: 2231 s on 8 cores, above the aim of
-       30 minutes.
+     - The CI time recorded in the README: 1298 s on 8 cores, inside the aim
+       of 30 minutes (R10).
 
 Second review
 -------------
@@ -145,11 +152,12 @@ Second review
        so that the divider's error after the ramp is a few millivolts. The
        final value of the wake bench is then the regulated value.
      - divider bench, row divider_tail at every corner, FB error in VOUT terms
-       1 us after the ramp: +2.1 mV at tt, +10.3 mV at ss_cold and -3.9 mV at
-       ff_hot. The wake bench's final value against the steady bench's mean at
-       the same corner: 4.9987 V against 4.9988 V at tt, 4.9884 V against
-       4.9925 V at ss_cold, 5.0061 V against 5.0021 V at ff_hot, so the
-       settling band of 2 % is taken about the regulated value.
+       1 us after the ramp: +2.0 mV at tt, +10.1 mV at ss_cold and -4.0 mV at
+       ff_hot. The wake bench's final value, now from 9 to 10 us, against the
+       steady bench's mean at the same corner: 4.9996 V against 4.9988 V at
+       tt, 4.9894 V against 4.9937 V at ss_cold, 5.0056 V against 5.0009 V at
+       ff_hot, so the settling band of 2 % is taken about the regulated
+       value.
    * - 2
      - No bench entered power-down from a charged output, so a discharge
        switch that never turns on would pass every row.
@@ -157,7 +165,7 @@ Second review
      - A bench starts the macro regulated at 5.0 V, takes it into power-down
        with a dark photodiode and times VOUT to 0.1 V.
      - pd_entry bench, row pd_entry_discharge at every corner: 2.13 us at tt,
-       1.85 us at ss_cold, 2.59 us at ff_hot. discharge bench, row
+       1.85 us at ss_cold, 2.60 us at ff_hot. discharge bench, row
        discharge_time at every corner: 1.91, 1.71 and 2.27 us.
    * - 3
      - With PD tied low at power-up, the sequencer's flip-flops can start with
@@ -191,8 +199,9 @@ Review of the plan for the drawn core
        gate-level netlist, with the KLU solver and a 2 ns maximum step, and
        ends at 10 us.
      - The design notes (CI above its aim of 30 minutes) give the timings of
-       each cause. The README gives each bench's time at each corner and the
-       time of the whole clean-clone CI run.
+       each cause. The README gives each bench's time at each corner: the
+       wake bench took 830 s at ss_cold, and the whole clean-clone CI run
+       1298 s.
    * - R11
      - The pump bench read device currents, which a drawn cell's extraction
        no longer has, so the whole bench would be void.
@@ -200,8 +209,9 @@ Review of the plan for the drawn core
      - The pump bench measures at ports and nets only. The assist's reverse
        charge is a device current of the top stage's schematic, in a bench
        of its own, and its row says so.
-     - Rows pump_strength and pump_reverse on the extraction in the CI run;
-       row assist_reverse from the assist bench on the top stage's schematic.
+     - Rows pump_strength (5.47 V at ss_cold) and pump_reverse (2.8 % at
+       ff_hot) on the extraction; row assist_reverse (0.55 % at ss_cold) from
+       the assist bench on the top stage's schematic.
    * - R12
      - The planted driver fault edited a cell list that no longer exists, and
        a drawn driver would not change under it.
@@ -234,7 +244,8 @@ Repairs of the first cut
      - Test or run, and its figure
    * - CI took 74 minutes, the wake bench at ss_cold 56 minutes.
      - The wake bench's time was cut at its cause (R10).
-     - The README's bench times and the CI time of the clean-clone run.
+     - The README's bench times: 1298 s for the clean-clone CI run, 830 s
+       for the wake bench at ss_cold.
    * - The leaf cells were typed out to xschem from a cell list of the
        project's own, and the circuit fault edited that list.
      - The xschem schematics are the sources, with each device's reason
@@ -246,13 +257,15 @@ Repairs of the first cut
        charge.
      - Attempts 2 and 3 were made and recorded (design notes, assist PMOS
        returns charge on each edge).
-     - Row assist_reverse, on the pending list with its figures.
+     - Row assist_reverse, met with 0.55 % at ss_cold and 0.17 % at ff_hot
+       once the assist was narrowed and lengthened to 1 x 1 um (attempt 3).
    * - A mismatch sample at ff, 1.98 V and -40 C lost its operating point in
        the divider and started VOUT near 1.3 V, which no row showed.
      - Every divider tap starts from the chain's own ratio. Every bench that
        starts from an initialised output prints VOUT at the start of its
        window, judged by a row of its own.
      - Rows steady_start, psrr_start, pd_entry_start and discharge_start at
-       every corner. The steady bench at ff_cold (ff, 1.98 V, -40 C) with 8
-       mismatch samples, run by ``make crossings``: VOUT at the start from
-       4.988 to 5.005 V, and no transient operating point in any sample.
+       every corner: 4.995 to 5.007 V. The steady bench at ff_cold (ff,
+       1.98 V, -40 C) with 8 mismatch samples on the extraction, run by
+       ``make crossings``: VOUT at the start from 4.998 to 5.018 V, and no
+       transient operating point in any sample.

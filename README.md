@@ -22,31 +22,36 @@ takes the macro out of power-down in a fixed order and raises READY.
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, in
-the `signoff run` of `.ci/run` on a clean clone of commit 9eb8e50 on
-2026-12-25 (report in `build/signoff/noa_lift/report.json`). No part of the
-macro is drawn yet. "At tt" is the typical corner; "worst" is the figure
-nearest to, or furthest outside, the limit over the corners tt, ss_cold
-(1.62 V, -40 C, ss) and ff_hot (1.98 V, 105 C, ff). The tables were typed out
-from that run by `scripts/results_table.py`.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone
+of commit d7b3cfd on 2026-12-25 (reports in `build/signoff/noa_lift/` and
+`build/signoff/pump_core/`). The pump stages and their plate drivers
+(cp_stage, cp_stage_top, cp_driver) are drawn, and every bench that holds
+them simulates their Magic extraction; the other blocks are simulated from
+their schematics. The Netlist column gives signoff's label of the runs
+(schematic while any block in them is schematic, layout in the drawn core's
+own configuration) and then the drawn cells that came from their extraction.
+"At tt" is the typical corner; "worst" is the figure nearest to, or furthest
+outside, the limit over the corners tt, ss_cold (1.62 V, -40 C, ss) and
+ff_hot (1.98 V, 105 C, ff). The tables were typed out from that run by
+`scripts/results_table.py`.
 
 Rows of the specification:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.992 V, ss_cold | schematic | met |
-| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.973 to 5.014 V (3sigma of 8 samples) | 4.964 V, ss_cold, 3sigma of 8 samples | schematic | met |
-| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.83 mV | 27.11 mV, ff_hot | schematic | met |
-| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.83 mV | 27.11 mV, ff_hot | schematic | missed (stretch) |
-| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 0.9491 mV | 3.608 mV, ss_cold | schematic | met |
-| Output within 2% of final after PD release | ≤ 8 us | 3.211 us | 6.855 us, ss_cold | schematic | met |
-| READY high after PD release | ≤ 8 us | 3.361 us | 7.241 us, ss_cold | schematic | met |
-| Highest output during wake-up | ≤ 5.3 V | 5.014 V | 5.025 V, ff_hot | schematic | met |
-| Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.999 V, tt | schematic | met |
-| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.988 V, ss_cold | schematic | met |
-| Supply current at 20 uA load | ≤ 300 uA | 203 uA | 203 uA, tt | schematic | met |
-| Power efficiency at 20 uA load | ≥ 50 % | 27.36 % | 27.36 %, tt | schematic | missed (stretch) |
-| Power-down supply current, CLK running | ≤ 1 uA | 0.001068 uA (temp=-40), 0.01142 uA (temp=105) | 0.0477 uA, ff_hot temp=105 | schematic | met |
+| Output within 2% of final after PD release | ≤ 8 us | 3.073 us | 6.483 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release | ≤ 8 us | 3.221 us | 6.841 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output during wake-up | ≤ 5.3 V | 5.012 V | 5.03 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 5 V | 5 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.986 to 5.018 V (3sigma of 8 samples) | 4.977 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.53 mV | 26.97 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.53 mV | 26.97 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.432 mV | 4.705 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply current at 20 uA load | ≤ 300 uA | 206.1 uA | 206.1 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power efficiency at 20 uA load | ≥ 50 % | 26.95 % | 26.95 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Power-down supply current, CLK running | ≤ 1 uA | 0.001163 uA (temp=-40), 0.0117 uA (temp=105) | 0.0486 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Model mean output against the transistors | ≤ 1 % | not measured | | | pending |
 | Self-checking sequencer bench, failed checks | ≤ 0 | not measured | | | pending |
 | Unknown outputs after reset | ≤ 0 | not measured | | | pending |
@@ -58,27 +63,57 @@ Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001068 uA (temp=-40), 0.01142 uA (temp=105) | 0.0007665 uA, ss_cold temp=-40 | schematic | met |
-| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.433 V, ss_cold | schematic | met |
-| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 4.79 %, ff_hot | schematic | met |
-| Charge returned through the top stage's assist PMOS, share of the delivered charge | ≤ 1 % | not run at tt | 14.14 %, ss_cold | schematic | missed, on the pending list |
-| Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 19.15 ps | 27.6 ps, ff_hot | schematic | met |
-| Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 31.81 ps | 52 ps, ss_cold | schematic | met |
-| Plate edge, 10% to 90% | ≤ 300 ps | 55.53 ps | 87.83 ps, ss_cold | schematic | met |
-| Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.03624 nA | 2.331 nA, ff_hot | schematic | met |
-| Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.645 ns | 9.218 ns, ss_cold | schematic | met |
-| Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 6.359 ns | 7.162 ns, ss_cold | schematic | met |
-| Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 4.188 ns | 4.192 ns, ss_cold | schematic | met |
-| Hysteresis at FB | ≥ 1 and ≤ 3 mV | 1.96 mV | 2.33 mV, ff_hot | schematic | met |
-| Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -7.643 to 6.905 mV (3sigma of 8 samples) | -7.643 mV, tt, 3sigma of 8 samples | schematic | met |
-| FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02597 V | -0.02914 V, ff_hot | schematic | met |
-| FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | 2.127 mV | 10.25 mV, ss_cold | schematic | met |
 | DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.914 us | 2.274 us, ff_hot | schematic | met |
-| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.126 us | 2.589 us, ff_hot | schematic | met |
+| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.134 us | 2.601 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
 
 The rows that are not met yet, and the parts that are not built yet, are
 listed in `signoff/pending`, which CI prints.
+
+### Mismatch on the extraction
+
+The steady bench runs 8 mismatch samples with fixed seeds at each corner, on
+the extraction of the drawn core. Per sample, in the same CI run:
+
+| Corner | Mean output | Mean and 3 sigma | Ripple | Output at the start of the window |
+|---|---|---|---|---|
+| tt | 4.9965 to 5.0106 V | 4.9856 to 5.0177 V | 19.47 to 24.64 mV | 4.9949 to 5.0155 V |
+| ss_cold | 4.9892 to 5.0049 V | 4.9773 to 5.0138 V | 22.87 to 24.54 mV | 4.9870 to 5.0151 V |
+| ff_hot | 5.0004 to 5.0124 V | 4.9904 to 5.0183 V | 26.31 to 32.25 mV | 4.9930 to 5.0198 V |
+
+No sample lost its operating point.
+
+### Drawn core
+
+`layout/` draws the three cells with the kit's device generators, wired by
+explicit coordinates, and `make layout` writes their GDS under `build/`.
+`signoff/pump_core.toml` checks them: zero DRC errors in the kit's KLayout
+deck and in Magic, LVS matched, and one row on each cell alone (table below).
+In each stage the A and B halves are mirror images about the line between
+them, and the driver's two plate outputs are mirrored. Each deep n-well and
+its ring are on the stage input, the PMOS n-wells on the stage output, and
+the substrate ties on VSS.
+
+| Cell | Area | Wiring capacitance | Picture |
+|---|---|---|---|
+| cp_stage | 1570.7 um2 | 119.5 fF | `doc/figures/cp_stage.png` |
+| cp_stage_top | 1854.8 um2 | 154.5 fF | `doc/figures/cp_stage_top.png` |
+| cp_driver | 298.7 um2 | 76.7 fF | `doc/figures/cp_driver.png` |
+
+Areas and wiring capacitances are signoff's figures (CELL.area_um2,
+CELL.wiring_fF) in the same CI run. The pictures are written from the built
+GDS by `make figures` (`scripts/layout_png.py`).
+
+| Row | Limit | At tt | Worst, where | Netlist | Status |
+|---|---|---|---|---|---|
+| Mean current that one cp_stage delivers into OUT held at 2 VDD + 0.9 V, from IN at 2 VDD and ideal 50 MHz plates | ≥ 20 uA | 49.25 uA | 26.24 uA, ss_cold | layout; cp_stage extracted | met |
+| Mean current that cp_stage_top delivers into OUT held at 5.0 V, from IN at 2 VDD + 0.9 V, with a cp_stage below it on the same ideal 50 MHz plates | ≥ 18 uA | 56.3 uA | 24.74 uA, ss_cold | layout; cp_stage, cp_stage_top extracted | met |
+| Plate crossing of the driver alone, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 62.06 ps | 88.21 ps, ff_hot | layout; cp_driver, sky130_fd_sc_hd__xor2_1 extracted | met |
+
+The extraction gives each junction of a deep n-well or p-well pocket as a
+plain capacitance, so `netlist/half_pump.spice` adds the kit's diodes for
+the leakage of the deep n-wells and the forward conduction of the top
+stage's p-well pockets, with their drawn areas.
 
 ## Pins
 
@@ -112,8 +147,8 @@ of this is undone at once and VOUT falls below 0.1 V within 4 us.
 
 The project needs these tools on the path: `ngspice`, `xschem`, `magic`,
 `netgen`, `klayout`, `yosys` and `signoff`, the sign-off command of this
-machine, which judges every figure against the specification. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+machine, which judges every figure against the specification. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, and the macro is not signed off.
 
 Run the main job, the wake bench at the typical corner:
@@ -127,13 +162,42 @@ Run the checks that CI runs, as CI runs them:
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
 `make check` builds everything and runs the tests and the whole sign-off.
 
-On this machine's 8 cores, `.ci/run` on a clean clone took 3243 s (54 min)
-at commit 9eb8e50, 1988 s at 1558bcd, 2231 s at f78f0b0 and 2080 s at
-7f9a3fd, all above the aim of 30 minutes. The wake bench at ss_cold alone
-simulates 12.5 us of the whole macro on transistors, with the sequencer in
-Icarus, and took from 29 minutes (7f9a3fd) to 45 minutes (9eb8e50) on the
-same circuit. Its time-out in the configuration is 60 minutes. `signoff run`
-starts it after the steady and psrr benches.
+On this machine's 8 cores, `.ci/run` on a clean clone of commit d7b3cfd
+with an empty HOME took 1298 s (22 min), inside the aim of 30 minutes. Earlier
+clean-clone runs took 2080 to 4457 s, with the wake bench at ss_cold up to 56
+minutes. The wake bench now runs the sequencer's gate-level netlist instead
+of a co-simulation, which had doubled its time points (design notes, CI above
+its aim of 30 minutes). Each bench's elapsed time in that run, typed out by
+`scripts/bench_times.py`, with up to 8 runs at once. Where a corner has
+several runs (mismatch samples, temperatures), the figure is their sum.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| assist | not run | 71 s | 76 s |
+| comparator | 100 s (9 runs) | 12 s | 11 s |
+| discharge | 2 s | 2 s | 2 s |
+| divider | 14 s | 15 s | 14 s |
+| driver | 4 s | 4 s | 4 s |
+| header | 0 s | 0 s | 0 s |
+| pd | 631 s (2 runs) | 565 s (2 runs) | 527 s (2 runs) |
+| pd_entry | 157 s | 160 s | 124 s |
+| psrr | 194 s | 221 s | 204 s |
+| pump | not run | 224 s | 153 s |
+| steady | 1115 s (9 runs) | 1402 s (9 runs) | 1181 s (9 runs) |
+| wake | 737 s | 830 s | 668 s |
+
+The drawn core's configuration, run first, took under a minute in all:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| plate_edge | 3 s | 3 s | 3 s |
+| stage_current | 0 s | 0 s | 1 s |
+| stage_top_current | 1 s | 1 s | 1 s |
+
+Every run stays inside half its time-out: the wake bench has 60 minutes and
+took at most 830 s (ss_cold), and every other run has 30 minutes and took at
+most 316 s (the pd bench at tt). `make crossings` runs the block benches at
+the corner crossings outside CI (design notes, corner crossings).
 
 ## Layout of the repository
 
