@@ -16,7 +16,7 @@ RTL := $(BUILD)/rtl/wake_seq_gl.spice
 DRAWN := cp_stage cp_stage_top cp_driver
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all setup netlists layout figures rtl test wake bench signoff check clean
+.PHONY: all setup netlists layout figures rtl flow test wake bench signoff check records datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlists layout rtl
@@ -61,6 +61,10 @@ $(BUILD)/rtl/wake_seq_gl.json: rtl/wake_seq.sv rtl/synth.tcl
 $(BUILD)/rtl/wake_seq_gl.spice: $(BUILD)/rtl/wake_seq_gl.json scripts/rtl_gl_to_spice.py
 	$(PYTHON) scripts/rtl_gl_to_spice.py $< $@ --top wake_seq --subckt wake_seq_gl
 
+# sequencer through the stock OpenROAD flow, to a routed block
+flow:
+	flow/run.sh $(BUILD)/flow
+
 # Python tests
 test:
 	$(PYTHON) -m pytest -v tests
@@ -79,6 +83,19 @@ signoff: all
 	signoff run $(CONFIG)
 
 check: all test signoff
+
+# model records over load, supply and supply frequency, outside CI
+# RUN is a finished sign-off run, whose model bench left its parameters.
+RUN ?= $(BUILD)/signoff/noa_lift
+RECORD_CORNERS := tt ss_cold ff_hot
+RUN_NAME ?= the sign-off run in $(RUN)
+
+records:
+	$(PYTHON) -m model.records $(foreach corner,$(RECORD_CORNERS),$(corner)=$(RUN)/spec/model/$(corner)/parameters.json) --run "$(RUN_NAME)" --out doc/model_records.rst
+
+# datasheet plots from the same run
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --run "$(RUN_NAME)" --out doc/figures
 
 clean:
 	rm -rf $(BUILD)

@@ -18,4 +18,5 @@ let ripple_pp = (vout_max - vout_min) * 1e3
 let idd = -idd_a * 1e6
 let efficiency = 100 * vout_mean * 20e-6 / (vdd_v * -idd_a)
 print vout_start vout_mean ripple_pp idd efficiency
+wrdata vout.txt v(vout)
 .endc

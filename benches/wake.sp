@@ -35,4 +35,5 @@ meas tran vout_final avg v(vout) from=9u to=10u
 let t_ready = (t_ready_s - 0.5u) * 1e6
 print t_ready vout_peak vout_final
 wrdata vout.txt v(vout)
+wrdata ready.txt v(ready)
 .endc

@@ -334,6 +334,45 @@ Capacitance beside each pump capacitor
    generator, and the extraction is the sign-off's, so the figure stands as
    extracted.
 
+Model
+-----
+
+Divider ratio read before the chain settled
+   The model's divider run first held VOUT at 5.0 V for 20 us before it read
+   the static ratio. With the divider tap moved by one unit (the planted
+   model fault), the speed-up capacitors no longer match the taps, and the
+   slow mode of the chain beside its capacitors, about 15 us, had not
+   settled: the run read 0.268 against the 0.280 it reaches (model bench at
+   tt on a patched copy). The hold is now 100 us. On the unpatched divider
+   the two holds differ by 0.02 % in the ratio.
+
+Divider lag from one point of the ramp
+   The lag was first solved from the error halfway up the wake-up ramp,
+   taking FB as the capacitors' ratio at once and the rest through one
+   first-order lag. Under the moved tap the error on the ramp was larger
+   than any first-order lag gives, because the chain has a fast mode of its
+   own (about 0.2 us) beside the slow one, so the model bench stopped with
+   an error and no figure, which is no catch. The lag is now fitted by least
+   squares to the whole FB waveform of the ramp and 2 us after it, within
+   1 ns to 100 us. It gives 183 ns at tt on the unpatched divider. Under the
+   moved tap it ends at the 100 us bound, and the model's output of 4.43 V
+   misses row model_output, as the fault must (model bench at tt on a
+   patched copy).
+
+Sequencer
+---------
+
+ABOVE in the last bias cycle raised READY
+   The ABOVE synchroniser ran from the release on, so an ABOVE pulse seen
+   on the two clock edges before RUN rose reached the READY flip-flop on the
+   edge after RUN. The self-checking bench found it: with PD falling at
+   45 ns and ABOVE high only from 5 ns after the ninth edge to 5 ns after the
+   tenth, READY rose on the twelfth edge with VOUT still near 0 V. The
+   synchroniser is now held clear until RUN is high, so READY follows only a
+   trip that the comparator makes while the pump runs. The reference model
+   of the bench takes the same rule, and the RTL as it was gives 20 failed
+   checks against it.
+
 Corner crossings
 ----------------
 

@@ -37,13 +37,15 @@ module wake_seq (
     assign gated_clock = clock_in & clock_enable;
 
     // Release and ABOVE synchronisers
+    // Hold the ABOVE synchroniser clear until RUN is high, so that a trip
+    // seen during the bias cycles can never raise READY.
     always_ff @(posedge gated_clock or posedge reset)
         if (reset) begin
             release_sync <= 2'b00;
             above_sync   <= 2'b00;
         end else begin
             release_sync <= {release_sync[0], 1'b1};
-            above_sync   <= {above_sync[0], ABOVE};
+            above_sync   <= RUN ? {above_sync[0], ABOVE} : 2'b00;
         end
 
     assign BIAS_ON = release_sync[1];

@@ -114,16 +114,58 @@ def typical_text(figures):
     return texts
 
 
+def source_text(run, row, netlists):
+    """Where a row's figures come from, in the datasheet's words."""
+    if row["figure"].startswith("model."):
+        return "model"
+    text = netlist_text(run, row, netlists)
+    return "extraction" if "extracted" in text else "schematic"
+
+
+def datasheet_table(rows, values, run):
+    """Electrical characteristics: the tt figure and the span over corners and samples."""
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print("")
+    print("   * - Parameter")
+    for heading in ("Limit", "Min", "At tt", "Max", "Source"):
+        print(f"     - {heading}")
+    for row in rows:
+        name = row["name"]
+        if name not in values:
+            raise SystemExit(f"row {name} was not measured in {run}")
+        figures = values[name]
+        unit = figures[0][2]
+        numbers = [value for _where, value, _unit, _netlist in figures]
+        typical = [value for where, value, _unit, _netlist in figures
+                   if where.replace(",", " ").split()[0] == "tt"]
+        typical_cell = (f"{min(typical):.4g}" if len(set(typical)) == 1 else
+                        f"{min(typical):.4g} to {max(typical):.4g}") if typical else "not run"
+        netlists = {netlist for _where, _value, _unit, netlist in figures}
+        print(f"   * - {row['about']}")
+        print(f"     - {limit_text(row)}")
+        print(f"     - {min(numbers):.4g} {unit}")
+        print(f"     - {typical_cell} {unit}")
+        print(f"     - {max(numbers):.4g} {unit}")
+        print(f"     - {source_text(run, row, netlists)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("limits", type=Path, help="a file of [[spec]] rows: the limits file or the project configuration")
     parser.add_argument("run", type=Path, help="build/signoff/NAME of one signoff run")
+    parser.add_argument("--datasheet", nargs="*", metavar="ROW",
+                        help="print the datasheet's reStructuredText table of these rows instead")
     args = parser.parse_args()
 
     print(f"results_table: rows of {args.limits}, figures of {args.run}", file=sys.stderr)
     rows = read_rows(args.limits)
     values = read_values(args.run / "spec" / "values.csv")
     verdicts = read_verdicts(args.run / "report.json")
+    if args.datasheet is not None:
+        chosen = [row for row in rows if not args.datasheet or row["name"] in args.datasheet]
+        datasheet_table(chosen, values, args.run)
+        return 0
 
     print("| Row | Limit | At tt | Worst, where | Netlist | Status |")
     print("|---|---|---|---|---|---|")

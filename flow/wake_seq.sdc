@@ -1,0 +1,52 @@
+# wake_seq constraints
+
+# 50 MHz clock
+create_clock -name clk -period 20 [get_ports CLK]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# 5 % derate, early and late, on cells and nets
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05
+
+# drivers and loads beside the analog core
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# Port delays count from CLK at the macro pin, not from the registers,
+# because clock_gen in the analog core gates CLK itself with RUN.
+set asynchronous_inputs [get_ports {PD ABOVE}]
+set_input_delay -clock clk -max 4.0 $asynchronous_inputs
+set_input_delay -clock clk -min 0.0 $asynchronous_inputs
+set_output_delay -clock clk -max 4.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# PD and ABOVE have no phase relation to CLK. Bound them to half a period
+# and drop their hold and removal checks, because ABOVE enters a two-stage
+# synchroniser and, when PD is released, every register but the first
+# stages of the two synchronisers already holds its reset value at D.
+set_max_delay -ignore_clock_latency 10.0 -from $asynchronous_inputs
+set_false_path -hold -from $asynchronous_inputs
+
+# READY's input at the clock_in gate
+set clock_in_output [get_pins -of_objects [get_nets clock_in] -filter "direction == output"]
+set clock_in_gate [get_cells -of_objects $clock_in_output]
+set clock_stop_pins {}
+foreach pin [get_pins -of_objects [get_nets READY] -filter "direction == input"] {
+    if {[get_full_name [get_cells -of_objects $pin]] eq [get_full_name $clock_in_gate]} {
+        lappend clock_stop_pins $pin
+    }
+}
+if {[llength $clock_stop_pins] != 1} {
+    error "wake_seq.sdc: READY does not reach the clock_in gate at one pin"
+}
+
+# READY holds clock_in high once it is set, which closes a loop through the
+# gate, the clock tree and READY's own register. Cut the loop at this input,
+# where the timer would cut it anyway.
+set_disable_timing -from [get_property [lindex $clock_stop_pins 0] lib_pin_name] \
+    -to [get_property $clock_in_output lib_pin_name] $clock_in_gate
+# The cut also removes the gating check at this input. Bound READY instead
+# to arrive 1 ns before CLK falls, so that clock_in stays high from the edge
+# that sets READY.
+set_max_delay 9.0 -to $clock_stop_pins

@@ -1,0 +1,1 @@
+"""noa-lift model of the regulated pump"""
