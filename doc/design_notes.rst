@@ -354,10 +354,11 @@ Divider lag from one point of the ramp
    own (about 0.2 us) beside the slow one, so the model bench stopped with
    an error and no figure, which is no catch. The lag is now fitted by least
    squares to the whole FB waveform of the ramp and 2 us after it, within
-   1 ns to 100 us. It gives 183 ns at tt on the unpatched divider. Under the
+   1 ns to 100 us. It gives 183 ns at tt on the unpatched divider (CI run of bbebbeb). Under the
    moved tap it ends at the 100 us bound, and the model's output of 4.43 V
    misses row model_output, as the fault must (model bench at tt on a
-   patched copy).
+   patched copy, and 4.421 to 4.436 V over the corners in the fault check
+   of the CI run of bbebbeb).
 
 Sequencer
 ---------
@@ -372,6 +373,30 @@ ABOVE in the last bias cycle raised READY
    trip that the comparator makes while the pump runs. The reference model
    of the bench takes the same rule, and the RTL as it was gives 20 failed
    checks against it.
+
+Flow
+----
+
+Final report hung on the clock tree's dummy load
+   The first flow run stopped for about 10 minutes at no CPU load in its
+   final report, after OpenROAD could not draw the worst path (GUI-0111, a
+   timing pin with no net). ``set_max_delay -from PD`` had made every open
+   pin that PD reaches a path end, and through the clock gate and the tree
+   that included the dummy load that clock-tree synthesis adds. The tree is
+   now built without dummy loads (``-dont_use_dummy_load``).
+
+Clock-gating check lost at the READY input
+   READY holds the clock_in gate high once it is set, which closes a loop
+   through the gate, the clock tree and READY's own flip-flop. The timer
+   cut that loop at the gate's READY input on its own and so dropped the
+   gating check there, without a warning. The constraints now disable that
+   arc by name and bound READY to arrive 1 ns before CLK falls, with 6.70 ns
+   of slack in the routed block (flow bench, ``signoff sim`` at tt).
+
+Clock period given to abc in nanoseconds
+   The flow passes the constraints' period to abc as picoseconds, so abc
+   was given 20 ps. The configuration now sets it as 20000 ps. The mapped
+   cells did not change for this block.
 
 Corner crossings
 ----------------

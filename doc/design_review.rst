@@ -174,8 +174,10 @@ Second review
      - serious
      - The pin table of the README states that PD must be high while VDD rises
        and that the first wake-up starts when PD falls.
-     - No run. The sequencer's reset test, which starts with PD high, is not
-       built yet and is on the pending list.
+     - The sequencer's reset test (logic bench) starts every flip-flop and
+       the latch unknown, with CLK, ABOVE and PD unknown too, applies PD, and
+       finds no unknown output on the RTL or the gate-level netlist: row
+       logic_reset, 0 of 40 bits unknown in the CI run of bbebbeb. No run starts the macro with PD tied low.
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -231,6 +233,19 @@ Review of the plan for the drawn core
        there, with ``signoff sim``.
      - The crossings figures, failures too, in the design notes (corner
        crossings).
+   * - R14
+     - A model fault aimed at model_agreement is never caught, because the
+       model takes its parameters from the patched cells: a divider tap moved
+       from 19/6 to 18/7 gives about 4.29 V in the model and the transistors
+       alike, and an error near 0 %.
+     - serious
+     - Row model_output holds the model's own mean output within 4.85 to
+       5.15 V, and the model fault is aimed at it. model_agreement stays for
+       the agreement alone.
+     - Fault divider_tap_moved_up, caught by row model_output in the CI run of
+       bbebbeb: the model's mean output under the fault was 4.421 to 4.436 V
+       over the three corners. On the design as it is, model_agreement gave
+       0.094, 0.113 and 0.095 % at tt, ss_cold and ff_hot in the same run.
 
 Repairs of the first cut
 ------------------------

@@ -3,9 +3,8 @@
 import argparse
 import json
 import sys
+import textwrap
 from pathlib import Path
-
-import numpy as np
 
 from .blocks import Comparator, Divider, HalfPump, ModelError
 from .loop import Macro, steady, supply_coupling
@@ -70,11 +69,11 @@ def table(title, header, lines):
 
 def write(records, out, run):
     """Record tables in reStructuredText, with the run that made them."""
-    text = ["Model records", "=============", "",
-            f"Written by ``make records`` (``model/records.py``) from the model bench's "
-            f"parameters of {run}. Every figure here is a model figure. The block runs were "
-            "made at each corner's own supply, so the supply record carries the model's "
-            "equations for VDD beyond them. A point outside 4.85 to 5.15 V is marked missed.", ""]
+    intro = (f"Written by ``make records`` (``model/records.py``) from the model bench's "
+             f"parameters of {run}. Every figure here is a model figure. The block runs were "
+             "made at each corner's own supply, so the supply record carries the model's "
+             "equations for VDD beyond them. A point outside 4.85 to 5.15 V is marked missed.")
+    text = ["Model records", "=============", "", textwrap.fill(intro, 76), ""]
     for corner, rows in records.items():
         text += [corner, "-" * len(corner), ""]
         text.append(table("Output against load current", ["load (uA)", "mean (V)", "ripple (mV)",

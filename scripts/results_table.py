@@ -110,7 +110,7 @@ def typical_text(figures):
         unit = found[0][1]
         low, high = min(value for value, _ in found), max(value for value, _ in found)
         text = f"{low:.4g} {unit}" if len(found) == 1 else f"{low:.4g} to {high:.4g} {unit}"
-        texts.append(text + (f" ({place})" if place else ""))
+        texts.append(text.rstrip() + (f" ({place})" if place else ""))
     return texts
 
 
@@ -179,7 +179,7 @@ def main():
         where, value, unit, _netlist = worst(row, figures)
         netlists = {netlist for _where, _value, _unit, netlist in figures}
         print(f"| {row['about']} | {limit_text(row)} | {', '.join(typical) or 'not run at tt'} "
-              f"| {value:.4g} {unit}, {where} | {netlist_text(args.run, row, netlists)} | {status(row, verdicts, figures)} |")
+              f"| {f'{value:.4g} {unit}'.rstrip()}, {where} | {netlist_text(args.run, row, netlists)} | {status(row, verdicts, figures)} |")
     return 0
 
 

@@ -99,3 +99,26 @@ def test_extracted_cells_named(tmp_path):
     (deck / "cells.spice").write_text("* cp_stage, extracted by Magic\n.subckt cp_stage IN OUT\n.ends\n")
     done = run(tmp_path, report("pass"), values=VALUES.replace("4.80", "4.90"))
     assert done.stdout.splitlines()[2].endswith("| 4.9 V, ss_cold | schematic; cp_stage extracted | met |")
+
+
+def test_datasheet_span_and_missing_row(tmp_path):
+    print("results_table test: datasheet table")
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    run_dir = tmp_path / "run"
+    (run_dir / "spec").mkdir(parents=True, exist_ok=True)
+    # smallest and largest figures in both orders
+    for values in (VALUES, VALUES.replace("level,ss_cold,4.80,V,schematic\nlevel,ff_hot,5.10,V,schematic",
+                                          "level,ff_hot,5.10,V,schematic\nlevel,ss_cold,4.80,V,schematic")):
+        (run_dir / "spec" / "values.csv").write_text(values)
+        (run_dir / "report.json").write_text(json.dumps(report("pass")))
+        done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "limits.toml"), str(run_dir),
+                               "--datasheet", "level"], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        cells = [line.strip() for line in done.stdout.splitlines() if line.strip().startswith(("*", "-"))]
+        assert cells[6:12] == ["* - Output level", "- ≥ 4.85 and ≤ 5.15 V", "- 4.8 V", "- 4.99 V",
+                               "- 5.1 V", "- schematic"]
+
+    # a row that the run did not measure fails
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "limits.toml"), str(run_dir),
+                           "--datasheet", "later"], capture_output=True, text=True)
+    assert done.returncode != 0 and "not measured" in done.stderr

@@ -20,10 +20,14 @@ takes the macro out of power-down in a fixed order and raises READY.
              ▲ ABOVE
 ```
 
+The datasheet, `doc/datasheet.rst`, is the user guide of the macro: its
+pins, operating conditions, electrical characteristics, wake-up and
+power-down timing, layout and model.
+
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone
-of commit d7b3cfd on 2026-12-25 (reports in `build/signoff/noa_lift/` and
+of commit bbebbeb on 2026-12-25 (reports in `build/signoff/noa_lift/` and
 `build/signoff/pump_core/`). The pump stages and their plate drivers
 (cp_stage, cp_stage_top, cp_driver) are drawn, and every bench that holds
 them simulates their Magic extraction; the other blocks are simulated from
@@ -41,9 +45,9 @@ Rows of the specification:
 |---|---|---|---|---|---|
 | Output within 2% of final after PD release | ≤ 8 us | 3.073 us | 6.483 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | READY high after PD release | ≤ 8 us | 3.221 us | 6.841 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Highest output during wake-up | ≤ 5.3 V | 5.012 V | 5.03 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output during wake-up | ≤ 5.3 V | 5.02 V | 5.025 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 5 V | 5 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5 V | 4.99 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.986 to 5.018 V (3sigma of 8 samples) | 4.977 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.53 mV | 26.97 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
@@ -51,18 +55,38 @@ Rows of the specification:
 | 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.432 mV | 4.705 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Supply current at 20 uA load | ≤ 300 uA | 206.1 uA | 206.1 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Power efficiency at 20 uA load | ≥ 50 % | 26.95 % | 26.95 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| Power-down supply current, CLK running | ≤ 1 uA | 0.001163 uA (temp=-40), 0.0117 uA (temp=105) | 0.0486 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Model mean output against the transistors | ≤ 1 % | not measured | | | pending |
-| Self-checking sequencer bench, failed checks | ≤ 0 | not measured | | | pending |
-| Unknown outputs after reset | ≤ 0 | not measured | | | pending |
-| Routing and antenna violations after the flow | ≤ 0 | not measured | | | pending |
-| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | not measured | | | pending |
-| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | not measured | | | pending |
+| Power-down supply current, CLK running | ≤ 1 uA | 0.001174 uA (temp=-40), 0.01174 uA (temp=105) | 0.04889 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output against the transistors | ≤ 1 % | 0.09417 % | 0.1126 %, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0, tt | configured | met |
+| Unknown outputs after reset | ≤ 0 | 0 | 0, tt | configured | met |
+| Routing and antenna violations after the flow | ≤ 0 | 0 | 0, tt | configured | met |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 4.96 ns | 4.96 ns, tt | configured | met |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.17 ns | 0.17 ns, tt | configured | met |
 
 Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
+| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001174 uA (temp=-40), 0.01174 uA (temp=105) | 0.0008721 uA, ss_cold temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 5.007 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 5.007 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.995 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Discharge bench, VOUT before DISCH rises | ≥ 4.9 and ≤ 5.1 V | 4.996 V | 4.996 V, ss_cold | schematic | met |
+| Model mean output at 20 uA, from the block runs at the same corner | ≥ 4.85 and ≤ 5.15 V | 4.994 V | 4.988 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.466 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.778 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge returned through the top stage's assist PMOS, share of the delivered charge, from device currents on the schematic of the top stage | ≤ 1 % | not run at tt | 0.5536 %, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 37.53 ps | 40.18 ps, ff_hot | schematic; cp_driver, cp_stage extracted | met |
+| Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 46.62 ps | 81.41 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Plate edge, 10% to 90% | ≤ 300 ps | 48.5 ps | 82.72 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.05426 nA | 2.452 nA, ff_hot | schematic; cp_driver, cp_stage extracted | met |
+| Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.482 ns | 8.818 ns, ss_cold | schematic | met |
+| Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 5.828 ns | 6.647 ns, ss_cold | schematic | met |
+| Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 3.787 ns | 4.055 ns, ff_hot | schematic | met |
+| Hysteresis at FB | ≥ 1 and ≤ 3 mV | 1.97 mV | 2.34 mV, ff_hot | schematic | met |
+| Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -7.595 to 6.816 mV (3sigma of 8 samples) | -7.595 mV, tt, 3sigma of 8 samples | schematic | met |
+| FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02583 V | -0.02901 V, ff_hot | schematic | met |
+| FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | 1.991 mV | 10.12 mV, ss_cold | schematic | met |
 | DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.914 us | 2.274 us, ff_hot | schematic | met |
 | PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.134 us | 2.601 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
@@ -115,41 +139,76 @@ plain capacitance, so `netlist/half_pump.spice` adds the kit's diodes for
 the leakage of the deep n-wells and the forward conduction of the top
 stage's p-well pockets, with their drawn areas.
 
-## Pins
+## Model
 
-| Pin | Direction | Level | Function |
+`model/` models the regulated pump in Python (the datasheet, section Model,
+gives its equations). The model bench, `python3 -m model.bench`, makes its
+own block runs at the corner that signoff gives it (one half-pump open loop
+at 4.8 and 5.2 V, the comparator's trip points and step delays, and the
+divider's ratio and ramp), through the sign-off's netlists, so the drawn
+cells come from their extraction. It fits the model to them, runs the
+steady bench for the transistors' figure and prints `error`, the model's
+mean output against the transistors' in percent, with the model's own
+figures beside it. Row model_output holds the model's own mean output
+within 4.85 to 5.15 V, so that a slip in a cell, which moves the model and
+the transistors alike, is still caught (design review, R14).
+
+`make records RUN=build/signoff/noa_lift` sweeps the model over load,
+supply and supply frequency from the parameters of a finished sign-off run
+and writes `doc/model_records.rst`. Every figure there is a model figure.
+
+In the CI run of bbebbeb the model's mean output lay within 0.094 %,
+0.113 % and 0.095 % of the transistors' at tt, ss_cold and ff_hot (row
+model_agreement, at most 1 %).
+
+## Sequencer
+
+`benches/wake_seq_tb.sv` is a self-checking Icarus testbench around a
+reference model of the wake-up order. It drives PD and ABOVE with seeded
+random timing, with a PD pulse during each step of the wake-up, and checks
+every output on every clock cycle, the asynchronous return to power-down,
+and that the sequencer's clock stays still under PD and once READY is high.
+`benches/wake_seq_reset_tb.sv` starts every flip-flop unknown, applies PD
+and counts unknown outputs, on the RTL and on the gate-level netlist with
+the kit's cell models. `scripts/logic_bench.py` runs both as the logic bench.
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
+sky130hd) on wake_seq to a routed block, with the slow (ss, -40 C, 1.60 V)
+and fast (ff, 100 C, 1.95 V) Liberty corners and a 5 % derate.
+`scripts/flow_bench.py` runs it as the flow bench and reads the routing and
+antenna violations and the worst setup and hold slack from the flow's own
+reports.
+
+In the CI run of bbebbeb the logic bench made 14,468 checks with no
+failure, the reset test found none of its 40 output bits unknown (20 on the
+RTL and 20 on the gates), and the flow routed wake_seq with no routing or
+antenna violation, a worst setup slack of 4.96 ns and a worst hold slack of
+0.17 ns.
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project,
+and each must turn a passing item into a failing one. The run of bbebbeb
+caught all four:
+
+| Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | supply of the whole macro |
-| VSS | ground | 0 V | ground and substrate |
-| VOUT | output | 5.0 V | regulated output, 20 uA, 50 pF |
-| VREF | input | 1.2 V | reference, drives gates only |
-| CLK | input | CMOS | 50 MHz clock, may run in power-down |
-| PD | input | CMOS | power-down, active high, asynchronous |
-| READY | output | CMOS | high from the first regulation event until PD rises |
-
-PD must be held high while VDD rises and until VDD is within its range. The
-sequencer has no power-on reset of its own, so its flip-flops start in
-arbitrary states, and one of those states reports READY with the pump
-stopped. The first wake-up starts when PD then falls. If PD is tied low, the
-macro is not guaranteed to start.
-
-## Wake-up and power-down
-
-While PD is high, the discharge switch holds VOUT at 0 V, and the pump, its
-clock and the comparator bias are off. After PD falls, the sequencer
-synchronises the release, turns the discharge switch off and the comparator
-bias on, starts the pump header eight clock cycles later and the clock one
-cycle after that. READY rises at the first synchronised trip of the
-comparator, and the sequencer then stops its own clock. When PD rises, all
-of this is undone at once and VOUT falls below 0.1 V within 4 us.
+| driver_layout_standard_vt | one buffer PMOS of the driver drawn as standard Vt | lvs:cp_driver | LVS mismatch |
+| header_width_dropped_zero | header switch entered as 120 um, not 1200 um | row header_resistance | 205.3 ohm at ss_cold |
+| divider_tap_moved_up | divider tap moved up one unit, 18 above FB and 7 below | row model_output | 4.421 V at ss_cold |
+| release_sync_stage_dropped | BIAS_ON and DISCH from the first stage of the release synchroniser | row logic_bench | 581 failed checks |
 
 ## Using the project
 
 The project needs these tools on the path: `ngspice`, `xschem`, `magic`,
-`netgen`, `klayout`, `yosys` and `signoff`, the sign-off command of this
+`netgen`, `klayout`, `yosys`, `iverilog`, `openroad` and `signoff`, and the
+stock OpenROAD flow in `$FLOW_HOME`. `signoff` is the sign-off command of this
 machine, which judges every figure against the specification. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, and the macro is not signed off.
+
+The Python packages are listed in `requirements.txt` (numpy, scipy,
+matplotlib and pytest), and `make setup` installs them.
 
 Run the main job, the wake bench at the typical corner:
 
@@ -162,41 +221,49 @@ Run the checks that CI runs, as CI runs them:
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
 `make check` builds everything and runs the tests and the whole sign-off.
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit d7b3cfd
-with an empty HOME took 1298 s (22 min), inside the aim of 30 minutes. Earlier
+On this machine's 8 cores, `.ci/run` on a clean clone of commit bbebbeb
+with an empty HOME took 2195 s (37 min), over the aim of 30 minutes, while
+another job held 2 of the 8 cores for the whole run. The sign-off of the
+macro took 1821 s for its benches and 355 s for its planted faults. The
+model bench added about 1000 s of run time over three corners, and its
+fault reruns it at every corner. The clean-clone run of d7b3cfd, before the
+model, logic and flow benches, took 1298 s on an idle machine. Earlier
 clean-clone runs took 2080 to 4457 s, with the wake bench at ss_cold up to 56
-minutes. The wake bench now runs the sequencer's gate-level netlist instead
-of a co-simulation, which had doubled its time points (design notes, CI above
-its aim of 30 minutes). Each bench's elapsed time in that run, typed out by
+minutes, until the wake bench ran the sequencer's gate-level netlist instead
+of a co-simulation (design notes, CI above its aim of 30 minutes). Each
+bench's elapsed time in the run of bbebbeb, typed out by
 `scripts/bench_times.py`, with up to 8 runs at once. Where a corner has
 several runs (mismatch samples, temperatures), the figure is their sum.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| assist | not run | 71 s | 76 s |
-| comparator | 100 s (9 runs) | 12 s | 11 s |
-| discharge | 2 s | 2 s | 2 s |
-| divider | 14 s | 15 s | 14 s |
-| driver | 4 s | 4 s | 4 s |
-| header | 0 s | 0 s | 0 s |
-| pd | 631 s (2 runs) | 565 s (2 runs) | 527 s (2 runs) |
-| pd_entry | 157 s | 160 s | 124 s |
-| psrr | 194 s | 221 s | 204 s |
-| pump | not run | 224 s | 153 s |
-| steady | 1115 s (9 runs) | 1402 s (9 runs) | 1181 s (9 runs) |
-| wake | 737 s | 830 s | 668 s |
+| assist | not run | 108 s | 108 s |
+| comparator | 149 s (9 runs) | 19 s | 15 s |
+| discharge | 5 s | 4 s | 4 s |
+| divider | 23 s | 17 s | 17 s |
+| driver | 8 s | 7 s | 6 s |
+| flow | 110 s | not run | not run |
+| header | 0 s | 1 s | 0 s |
+| logic | 3 s | not run | not run |
+| model | 311 s | 374 s | 318 s |
+| pd | 1010 s (2 runs) | 952 s (2 runs) | 1022 s (2 runs) |
+| pd_entry | 293 s | 267 s | 260 s |
+| psrr | 306 s | 383 s | 310 s |
+| pump | not run | 341 s | 250 s |
+| steady | 1339 s (9 runs) | 1797 s (9 runs) | 1333 s (9 runs) |
+| wake | 846 s | 841 s | 753 s |
 
 The drawn core's configuration, run first, took under a minute in all:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| plate_edge | 3 s | 3 s | 3 s |
-| stage_current | 0 s | 0 s | 1 s |
-| stage_top_current | 1 s | 1 s | 1 s |
+| plate_edge | 4 s | 5 s | 3 s |
+| stage_current | 0 s | 1 s | 1 s |
+| stage_top_current | 1 s | 2 s | 1 s |
 
 Every run stays inside half its time-out: the wake bench has 60 minutes and
-took at most 830 s (ss_cold), and every other run has 30 minutes and took at
-most 316 s (the pd bench at tt). `make crossings` runs the block benches at
+took at most 846 s (tt), and every other run has 30 minutes and took at most
+563 s (the pd bench at tt and -40 C). `make crossings` runs the block benches at
 the corner crossings outside CI (design notes, corner crossings).
 
 ## Layout of the repository
@@ -207,9 +274,12 @@ the corner crossings outside CI (design notes, corner crossings).
 | `layout/` | Magic scripts that draw cp_stage, cp_stage_top and cp_driver |
 | `netlist/` | hand-written SPICE above the leaves: half-pump and core |
 | `rtl/` | wake_seq in SystemVerilog and its Yosys script |
-| `benches/` | ngspice testbenches, one per bench of the sign-off |
+| `flow/` | configuration, constraints and run script of the stock OpenROAD flow for wake_seq |
+| `benches/` | ngspice testbenches, one per bench of the sign-off, and the sequencer's Icarus testbenches |
+| `model/` | the Python model of the regulated pump, its block decks and its records |
 | `noa_lift/` | Python measurements used by the benches |
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
+| `scripts/` | the logic and flow benches, the assist bench, and the scripts that type out tables and plots |
 | `tests/` | tests of the Python code, and the planted faults |
-| `doc/` | design review table, design notes, and pictures of the drawn cells written by `make figures` |
+| `doc/` | datasheet, model records, design review table, design notes, and the plots and pictures of the datasheet |
