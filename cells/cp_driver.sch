@@ -11,18 +11,18 @@ C {opin.sym} -200 40 0 0 {name=p2 lab=PLA}
 C {opin.sym} -200 80 0 0 {name=p3 lab=PLB}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MSPA model=pfet_01v8_hvt W=1.26 L=0.15}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MSPA model=pfet_01v8_hvt W=2 L=0.15}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {phase split, inverter into side A, hvt because a plain PMOS leaks 90 nA/um at ff 105 C} -60 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSNA model=nfet_01v8 W=0.42 L=0.15}
+T {phase split, inverter into side A, hvt because a plain PMOS leaks 90 nA/um at ff 105 C, 2 um so that PLA falls with PLB at ss and 105 C} -60 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSNA model=nfet_01v8 W=0.48 L=0.15}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=P}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {phase split, inverter into side A} 340 60 0 0 0.15 0.15 {}
+T {phase split, inverter into side A, 0.48 um so that PLA rises with PLB at ss and 105 C} 340 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTPB model=pfet_01v8 W=4 L=0.15}
 C {lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VSS}

@@ -38,10 +38,11 @@ Plates both high for 240 ps
 
 Transmission-gate side late
    In the first split the transmission gate side lagged by 169 ps at ss_cold
-   (driver bench). The split inverter was made weaker (0.84/0.42 um, now an
+   (driver bench). The split inverter was made weaker (0.84/0.42 um, then an
    hvt PMOS of 1.26 um) and the predrivers' pull-ups were sized per edge, so
-   that the plate crossings lie within 52 ps at tt, ss_cold and ff_hot (CI run
-   of f78f0b0).
+   that the plate crossings lay within 52 ps at tt, ss_cold and ff_hot (CI run
+   of f78f0b0). The split inverter was widened again later, to 2/0.48 um
+   (reverse charge at ss_hot, below).
 
 Latching keeper
    A cross-coupled pair between the two sides, meant to pull the crossings
@@ -374,6 +375,15 @@ ABOVE in the last bias cycle raised READY
    of the bench takes the same rule, and the RTL as it was gives 20 failed
    checks against it.
 
+First pump clock pulse shortened
+   clock_gen passes CLK while RUN is high, and RUN comes from a flip-flop on
+   the rising CLK edge, so RUN rises about 1 to 3 ns into a high phase of
+   CLK, and the first high pulse of the gated clock is that much shorter
+   than 10 ns.
+   It is still far longer than any pulse width that the clock generator's
+   flip-flops need, and the wake bench starts the pump normally at every
+   corner. No change was made.
+
 Flow
 ----
 
@@ -411,7 +421,9 @@ missed its step delay at two crossings on the first run (comparator, step
 delay over 5 ns at 1.62 V). The table gives the worst figure of every row
 over the five crossings as the design stands, with the drawn core from its
 extraction wherever a bench holds it (runs of ``make crossings`` on commit
-d7b3cfd, the assist bench added to them afterwards).
+d7b3cfd, and of the pump, assist and driver benches again once the driver's
+split inverter was resized, on the work tree of the commit that followed
+e3c01c5).
 
 .. list-table::
    :header-rows: 1
@@ -448,26 +460,25 @@ d7b3cfd, the assist bench added to them afterwards).
      - 17.5 ohm, ss_hot
    * - driver_skew_up
      - -100 to 100 ps
-     - 88.5 ps, ss_hot
+     - 64.6 ps, ss_hot
    * - driver_skew_down
      - -100 to 100 ps
-     - 81.0 ps, ss_cold_rc_high
+     - 33.4 ps, ss_cold_rc_high
    * - driver_edge
      - at most 300 ps
-     - 83.2 ps, ss_cold_rc_high
+     - 90.0 ps, ss_cold_rc_high
    * - driver_leakage
      - at most 50 nA
-     - 2.45 nA, ff_hot_rc_low
+     - 2.39 nA, ff_hot_rc_low
    * - pump_strength
      - at least 5.15 V
-     - 5.48 V, ss_hot
-   * - pump_reverse (held at ff_hot only)
+     - 5.49 V, ss_hot
+   * - pump_reverse (held at ff_hot only), and pump_reverse_ss_hot
      - at most 10 %
-     - 11.25 %, ss_hot, missed; 7.66 % at ss_cold_rc_high and at most
-       5.54 % elsewhere
+     - 7.34 %, ss_hot; 11.25 % there before the driver's change
    * - assist_reverse
      - at most 1 %
-     - 0.56 %, ss_hot
+     - 0.54 %, ss_hot
    * - vout_mean, steady bench at ff_cold, 8 mismatch samples
      - 4.85 to 5.15 V
      - 4.999 to 5.012 V by sample, 4.989 to 5.018 V at 3 sigma
@@ -478,18 +489,39 @@ d7b3cfd, the assist bench added to them afterwards).
      - 4.85 to 5.15 V
      - 4.998 to 5.018 V, and no transient operating point in any sample
 
-The skew of the driver at ss_hot leaves 11.5 ps of margin, the least of the
-crossings, and the falling-ramp delay of the comparator at ss_cold_rc_high
-0.44 ns.
+The falling-ramp delay of the comparator at ss_cold_rc_high leaves 0.44 ns
+of margin, the least of the crossings. The driver's skew at ss_hot, which
+left 11.5 ps before the driver's change, now leaves 35.4 ps.
 
-The charge flowing back out of VOUT at ss_hot is 11.25 % of the delivered
-charge, against the 10 % that row pump_reverse holds at ff_hot. That measure
-includes the displacement current of the plate edges through the output
-PMOS, and at ss_hot the pump delivers least. The charge that flows back
-through the output PMOS channels themselves, from device currents in the
-assist bench on the top stage's schematic, is 2.92 % there, against 0.20 %
-to 1.26 % at the other crossings. The case is on the pending list
-(crossing_pump_reverse) and is not mended yet.
+Reverse charge at ss_hot
+   The pump bench at ss_hot first gave 11.25 % of the delivered charge
+   flowing back out of VOUT, against the 10 % that row pump_reverse holds at
+   ff_hot. Ammeters on every terminal of the top stage (schematic, ss_hot)
+   showed that almost all of it is the displacement charge of the falling
+   pump node coupling into VOUT through the output PMOS (their n-well
+   junctions and gate capacitance), which cancels only while the rising node
+   moves at the same moment. Any delay between the two plate crossings shows
+   as reverse charge, about 0.3 fC per ps of offset at the ss corners. On
+   the extraction, side A of the driver was late by 111 ps on the rising
+   edge and by 74 ps on the falling one at ss_hot, both from its split
+   inverter (0.42 um NMOS and 1.26 um hvt PMOS). Three attempts were made,
+   each on a patched copy with the drawn cells from their extraction
+   (``signoff sim`` of the pump bench at each corner):
+
+   1. Split inverter PMOS 1.26 to 2 um: 9.01 % at ss_hot, 8.48 % at
+      ss_cold, 2.71 % at ff_hot. Rejected, because the driver's rising skew
+      at ss_hot grew from 88.5 to 106.8 ps, past its 100 ps.
+   2. Split inverter PMOS 1.26 to 2 um and NMOS 0.42 to 0.48 um: 7.34 % at
+      ss_hot, 4.63 % at ss_cold and 2.51 % at ff_hot, with both half-pumps
+      at 5.47 V at 25 uA at ss_cold and the driver's skews within 64.6 ps at
+      every corner and crossing.
+   3. Top-stage output PMOS 8 to 6 um, to cut the node's coupling into
+      VOUT: 9.37 % at ss_hot, with less margin in row stage_top_current.
+
+   The second stands, in the schematic and the layout of cp_driver, and the
+   case stays as row pump_reverse_ss_hot in the crossings configuration. Its
+   figures in the runs of ``make crossings`` after the change are in the
+   table above.
 
 Simulation
 ----------

@@ -40,7 +40,7 @@ proc nmos {name w l nf} {
 # Draw the device cells first, since each one is its own edit cell.
 set cells [dict create]
 foreach {name kind w l nf} {
-    MSPA pfet_01v8_hvt 1.26 0.15 1
+    MSPA pfet_01v8_hvt 2    0.15 1
     MTPB pfet_01v8     4    0.15 1
     MI1PA pfet_01v8_hvt 3   0.15 1
     MI1PB pfet_01v8_hvt 3   0.15 1
@@ -54,7 +54,7 @@ foreach {name kind w l nf} {
     dict set cells $name [list {*}[pmos $name $kind $w $l $nf] p]
 }
 foreach {name w l nf} {
-    MSNA 0.42 0.15 1
+    MSNA 0.48 0.15 1
     MTNB 2    0.15 1
     MI1NA 1   0.15 1
     MI1NB 1   0.15 1
@@ -252,7 +252,7 @@ foreach s {1 -1} {
 }
 
 # wire the split inverter of side A
-inverter -1 0.79 1.26 0.42
+inverter -1 0.79 2 0.48
 
 # strap the transmission gate of side B on m2
 foreach x {0.57 1.01} {
