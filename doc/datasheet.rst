@@ -24,7 +24,7 @@ in a fixed order and raises READY at the first regulation event.
                 ▲ ABOVE
 
 Every figure on this page comes from the ``signoff run`` of ``.ci/run`` on a
-clean clone of commit bbebbeb on 2026-12-25, unless another run is named.
+clean clone of commit a302717 on 2026-12-25, unless another run is named.
 The pump stages and their plate drivers (cp_stage, cp_stage_top, cp_driver)
 are simulated from their Magic extraction in every bench that holds them,
 and the header, clock generator, comparator, divider and discharge switch
@@ -122,69 +122,69 @@ table was typed out from that run by ``scripts/results_table.py
      - Source
    * - Output within 2% of final after PD release
      - ≤ 8 us
-     - 1.981 us
+     - 1.982 us
      - 3.073 us
-     - 6.483 us
+     - 6.485 us
      - extraction
    * - READY high after PD release
      - ≤ 8 us
-     - 2.061 us
+     - 2.081 us
      - 3.221 us
      - 6.841 us
      - extraction
    * - Highest output during wake-up
      - ≤ 5.3 V
-     - 5.005 V
-     - 5.02 V
-     - 5.025 V
+     - 5.004 V
+     - 5.012 V
+     - 5.023 V
      - extraction
    * - Regulated output after wake-up
      - ≥ 4.85 and ≤ 5.15 V
-     - 4.99 V
+     - 4.989 V
      - 5 V
-     - 5.006 V
+     - 5.005 V
      - extraction
    * - Mean output at 20 uA
      - ≥ 4.85 and ≤ 5.15 V
-     - 4.994 V
+     - 4.993 V
      - 4.999 V
      - 5.001 V
      - extraction
    * - Mean output at 20 uA, mean and 3 sigma over mismatch
      - ≥ 4.85 and ≤ 5.15 V
      - 4.977 V
-     - 4.986 to 5.018 V
-     - 5.018 V
+     - 4.986 to 5.017 V
+     - 5.019 V
      - extraction
    * - Output ripple at 20 uA over 2 us
      - ≤ 40 mV
-     - 19.53 mV
-     - 19.53 mV
-     - 26.97 mV
+     - 20.66 mV
+     - 20.66 mV
+     - 25.96 mV
      - extraction
    * - 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD
      - ≤ 10 mV
-     - 1.283 mV
-     - 1.432 mV
-     - 4.705 mV
+     - 0.9906 mV
+     - 1.335 mV
+     - 5.129 mV
      - extraction
    * - Supply current at 20 uA load
      - ≤ 300 uA
-     - 206.1 uA
-     - 206.1 uA
-     - 206.1 uA
+     - 205.5 uA
+     - 205.5 uA
+     - 205.5 uA
      - extraction
    * - Power efficiency at 20 uA load
      - ≥ 50 %
-     - 26.95 %
-     - 26.95 %
-     - 26.95 %
+     - 27.02 %
+     - 27.02 %
+     - 27.02 %
      - extraction
    * - Power-down supply current, CLK running
      - ≤ 1 uA
-     - 0.0008721 uA
-     - 0.001174 to 0.01174 uA
-     - 0.04889 uA
+     - 0.001173 uA
+     - 0.001173 to 0.01171 uA
+     - 0.04912 uA
      - extraction
 
 The efficiency goal of 50 % is a stretch goal and is not met. The comparator
@@ -231,13 +231,14 @@ macro is not guaranteed to start.
 .. figure:: figures/wake.png
 
    VOUT (solid) and READY (dashed) after PD falls, at tt, ss_cold and
-   ff_hot, from the wake bench of the clean-clone CI run of bbebbeb (extraction of the pump core).
+   ff_hot, from the wake bench of the clean-clone CI run of a302717
+   (extraction of the pump core).
 
 .. figure:: figures/ripple_ff_hot.png
 
    One microsecond of the regulated output at 20 uA at ff_hot, where the
-   charge packets are largest, from the steady bench of the clean-clone CI run of bbebbeb
-   (extraction of the pump core).
+   charge packets are largest, from the steady bench of the clean-clone CI
+   run of a302717 (extraction of the pump core).
 
 Layout
 ------
@@ -267,11 +268,11 @@ discharge switch are not drawn yet, so the macro's outline is not fixed.
    * - cp_driver
      - 298.7 um2
      - 6
-     - 76.7 fF
+     - 76.9 fF
 
 The drawn cells take 11785 um2 in all before placement. Areas and
 wiring capacitances are signoff's figures in the drawn core's configuration
-of the clean-clone CI run of bbebbeb.
+of the clean-clone CI run of a302717.
 
 .. figure:: figures/cp_stage.png
 
@@ -318,45 +319,45 @@ output must lie within 1 % of the transistors' at each corner:
      - Model ripple
      - Model wake-up
    * - tt
-     - 4.9988 V
-     - 4.9941 V
+     - 4.9990 V
+     - 4.9943 V
      - 0.094 %
-     - 24.0 mV
-     - 2.22 us
+     - 23.9 mV
+     - 2.23 us
    * - ss_cold
-     - 4.9937 V
-     - 4.9881 V
-     - 0.113 %
-     - 24.9 mV
-     - 4.56 us
+     - 4.9934 V
+     - 4.9883 V
+     - 0.102 %
+     - 24.6 mV
+     - 4.55 us
    * - ff_hot
-     - 5.0009 V
-     - 4.9961 V
-     - 0.095 %
-     - 30.0 mV
+     - 5.0005 V
+     - 4.9960 V
+     - 0.090 %
+     - 30.3 mV
      - 1.55 us
 
 Only the mean output is bound. The model's ripple lies within 5 mV of the
-transistors' (19.5, 22.3 and 27.0 mV at tt, ss_cold and ff_hot). Its
+transistors' (20.7, 22.6 and 26.0 mV at tt, ss_cold and ff_hot). Its
 wake-up is shorter than the transistors' (3.07, 6.48 and 1.98 us), because
 the Thevenin fit near 5 V understates what the pump loses at a low output.
-Its 1 MHz output component (0.45, 2.68 and 2.39 mV) is of the same order
-as the transistors' (1.43, 4.70 and 1.28 mV). The model carries the supply
+Its 1 MHz output component (0.35, 3.12 and 2.33 mV) is of the same order
+as the transistors' (1.33, 5.13 and 0.99 mV). The model carries the supply
 only through the pump's open-circuit voltage and the comparator's trip
 points, so treat this figure as an estimate.
 
 Sweeps too long for CI come from the model, with ``make records RUN=...``
 on a finished sign-off run. ``doc/model_records.rst`` holds them for the
-clean-clone CI run of bbebbeb: the output against load current from 0 to
-40 uA, against VDD from 1.62 to 1.98 V, and the output component against the frequency of a
-100 mV peak-to-peak sine on VDD from 10 kHz to 10 MHz. The supply record
+clean-clone CI run of a302717: the output against load current from 0 to
+40 uA, against VDD from 1.62 to 1.98 V, and the output component against
+the frequency of a 100 mV peak-to-peak sine on VDD from 10 kHz to 10 MHz. The supply record
 takes the block runs at each corner's own supply, and the model's equations
 carry them to the other supplies.
 
 .. figure:: figures/model_load.png
 
    Model: mean output against load current at the three corners, from the
-   model bench's parameters of the clean-clone CI run of bbebbeb.
+   model bench's parameters of the clean-clone CI run of a302717.
 
 .. figure:: figures/model_supply.png
 

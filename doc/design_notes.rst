@@ -355,11 +355,11 @@ Divider lag from one point of the ramp
    own (about 0.2 us) beside the slow one, so the model bench stopped with
    an error and no figure, which is no catch. The lag is now fitted by least
    squares to the whole FB waveform of the ramp and 2 us after it, within
-   1 ns to 100 us. It gives 183 ns at tt on the unpatched divider (CI run of bbebbeb). Under the
-   moved tap it ends at the 100 us bound, and the model's output of 4.43 V
-   misses row model_output, as the fault must (model bench at tt on a
-   patched copy, and 4.421 to 4.436 V over the corners in the fault check
-   of the CI run of bbebbeb).
+   1 ns to 100 us. It gives 183 ns at tt on the unpatched divider (CI run
+   of a302717). Under the moved tap it ends at the 100 us bound, and the
+   model's output of 4.43 V misses row model_output, as the fault must
+   (model bench at tt on a patched copy, and 4.421 to 4.436 V over the
+   corners in the fault check of the CI run of a302717).
 
 Sequencer
 ---------
@@ -421,9 +421,8 @@ missed its step delay at two crossings on the first run (comparator, step
 delay over 5 ns at 1.62 V). The table gives the worst figure of every row
 over the five crossings as the design stands, with the drawn core from its
 extraction wherever a bench holds it (runs of ``make crossings`` on commit
-d7b3cfd, and of the pump, assist and driver benches again once the driver's
-split inverter was resized, on the work tree of the commit that followed
-e3c01c5).
+d7b3cfd, and of the pump, assist and driver benches again on commit
+a302717, once the driver's split inverter was resized).
 
 .. list-table::
    :header-rows: 1

@@ -177,7 +177,8 @@ Second review
      - The sequencer's reset test (logic bench) starts every flip-flop and
        the latch unknown, with CLK, ABOVE and PD unknown too, applies PD, and
        finds no unknown output on the RTL or the gate-level netlist: row
-       logic_reset, 0 of 40 bits unknown in the CI run of bbebbeb. No run starts the macro with PD tied low.
+       logic_reset, 0 of 40 bits unknown in the CI run of a302717. No run
+       starts the macro with PD tied low.
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -243,9 +244,9 @@ Review of the plan for the drawn core
        5.15 V, and the model fault is aimed at it. model_agreement stays for
        the agreement alone.
      - Fault divider_tap_moved_up, caught by row model_output in the CI run of
-       bbebbeb: the model's mean output under the fault was 4.421 to 4.436 V
+       a302717: the model's mean output under the fault was 4.421 to 4.436 V
        over the three corners. On the design as it is, model_agreement gave
-       0.094, 0.113 and 0.095 % at tt, ss_cold and ff_hot in the same run.
+       0.094, 0.102 and 0.090 % at tt, ss_cold and ff_hot in the same run.
 
 Repairs of the first cut
 ------------------------

@@ -27,7 +27,7 @@ power-down timing, layout and model.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone
-of commit bbebbeb on 2026-12-25 (reports in `build/signoff/noa_lift/` and
+of commit a302717 on 2026-12-25 (reports in `build/signoff/noa_lift/` and
 `build/signoff/pump_core/`). The pump stages and their plate drivers
 (cp_stage, cp_stage_top, cp_driver) are drawn, and every bench that holds
 them simulates their Magic extraction; the other blocks are simulated from
@@ -43,20 +43,20 @@ Rows of the specification:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output within 2% of final after PD release | ≤ 8 us | 3.073 us | 6.483 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release | ≤ 8 us | 3.073 us | 6.485 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | READY high after PD release | ≤ 8 us | 3.221 us | 6.841 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Highest output during wake-up | ≤ 5.3 V | 5.02 V | 5.025 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output during wake-up | ≤ 5.3 V | 5.012 V | 5.023 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 5 V | 5 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5 V | 4.99 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.986 to 5.018 V (3sigma of 8 samples) | 4.977 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.53 mV | 26.97 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.53 mV | 26.97 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.432 mV | 4.705 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Supply current at 20 uA load | ≤ 300 uA | 206.1 uA | 206.1 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Power efficiency at 20 uA load | ≥ 50 % | 26.95 % | 26.95 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| Power-down supply current, CLK running | ≤ 1 uA | 0.001174 uA (temp=-40), 0.01174 uA (temp=105) | 0.04889 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Model mean output against the transistors | ≤ 1 % | 0.09417 % | 0.1126 %, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.993 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.986 to 5.017 V (3sigma of 8 samples) | 4.977 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 40 mV | 20.66 mV | 25.96 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 20 mV | 20.66 mV | 25.96 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.335 mV | 5.129 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply current at 20 uA load | ≤ 300 uA | 205.5 uA | 205.5 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power efficiency at 20 uA load | ≥ 50 % | 27.02 % | 27.02 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Power-down supply current, CLK running | ≤ 1 uA | 0.001173 uA (temp=-40), 0.01171 uA (temp=105) | 0.04912 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output against the transistors | ≤ 1 % | 0.09411 % | 0.102 %, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0, tt | configured | met |
 | Unknown outputs after reset | ≤ 0 | 0 | 0, tt | configured | met |
 | Routing and antenna violations after the flow | ≤ 0 | 0 | 0, tt | configured | met |
@@ -67,19 +67,19 @@ Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001174 uA (temp=-40), 0.01174 uA (temp=105) | 0.0008721 uA, ss_cold temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 5.007 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 5.007 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.995 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001173 uA (temp=-40), 0.01171 uA (temp=105) | 0.001173 uA, tt temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 5.008 V | 5.008 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 5.008 V | 5.008 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 5.001 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Discharge bench, VOUT before DISCH rises | ≥ 4.9 and ≤ 5.1 V | 4.996 V | 4.996 V, ss_cold | schematic | met |
 | Model mean output at 20 uA, from the block runs at the same corner | ≥ 4.85 and ≤ 5.15 V | 4.994 V | 4.988 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.466 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.778 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Charge returned through the top stage's assist PMOS, share of the delivered charge, from device currents on the schematic of the top stage | ≤ 1 % | not run at tt | 0.5536 %, ss_cold | schematic; cp_driver, cp_stage extracted | met |
-| Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 37.53 ps | 40.18 ps, ff_hot | schematic; cp_driver, cp_stage extracted | met |
-| Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 46.62 ps | 81.41 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
-| Plate edge, 10% to 90% | ≤ 300 ps | 48.5 ps | 82.72 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
-| Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.05426 nA | 2.452 nA, ff_hot | schematic; cp_driver, cp_stage extracted | met |
+| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.472 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.512 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge returned through the top stage's assist PMOS, share of the delivered charge, from device currents on the schematic of the top stage | ≤ 1 % | not run at tt | 0.5315 %, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 31.19 ps | -44.31 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 20.02 ps | 33.63 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Plate edge, 10% to 90% | ≤ 300 ps | 48.61 ps | 89.17 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.05407 nA | 2.391 nA, ff_hot | schematic; cp_driver, cp_stage extracted | met |
 | Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.482 ns | 8.818 ns, ss_cold | schematic | met |
 | Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 5.828 ns | 6.647 ns, ss_cold | schematic | met |
 | Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 3.787 ns | 4.055 ns, ff_hot | schematic | met |
@@ -88,11 +88,12 @@ Rows that the project adds, for the blocks and the design review:
 | FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02583 V | -0.02901 V, ff_hot | schematic | met |
 | FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | 1.991 mV | 10.12 mV, ss_cold | schematic | met |
 | DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.914 us | 2.274 us, ff_hot | schematic | met |
-| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.134 us | 2.601 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.134 us | 2.6 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
 
-The rows that are not met yet, and the parts that are not built yet, are
-listed in `signoff/pending`, which CI prints.
+A row that is not met yet, or a part that is not built yet, would be listed
+in `signoff/pending`, which CI prints. The list is empty: every binding row
+is met and every part of the specification is built.
 
 ### Mismatch on the extraction
 
@@ -101,9 +102,9 @@ the extraction of the drawn core. Per sample, in the same CI run:
 
 | Corner | Mean output | Mean and 3 sigma | Ripple | Output at the start of the window |
 |---|---|---|---|---|
-| tt | 4.9965 to 5.0106 V | 4.9856 to 5.0177 V | 19.47 to 24.64 mV | 4.9949 to 5.0155 V |
-| ss_cold | 4.9892 to 5.0049 V | 4.9773 to 5.0138 V | 22.87 to 24.54 mV | 4.9870 to 5.0151 V |
-| ff_hot | 5.0004 to 5.0124 V | 4.9904 to 5.0183 V | 26.31 to 32.25 mV | 4.9930 to 5.0198 V |
+| tt | 4.9967 to 5.0104 V | 4.9860 to 5.0173 V | 20.36 to 24.10 mV | 4.9874 to 5.0159 V |
+| ss_cold | 4.9890 to 5.0045 V | 4.9773 to 5.0139 V | 21.69 to 26.39 mV | 4.9838 to 5.0106 V |
+| ff_hot | 5.0000 to 5.0129 V | 4.9897 to 5.0189 V | 25.91 to 28.23 mV | 4.9947 to 5.0138 V |
 
 No sample lost its operating point.
 
@@ -122,7 +123,7 @@ the substrate ties on VSS.
 |---|---|---|---|
 | cp_stage | 1570.7 um2 | 119.5 fF | `doc/figures/cp_stage.png` |
 | cp_stage_top | 1854.8 um2 | 154.5 fF | `doc/figures/cp_stage_top.png` |
-| cp_driver | 298.7 um2 | 76.7 fF | `doc/figures/cp_driver.png` |
+| cp_driver | 298.7 um2 | 76.9 fF | `doc/figures/cp_driver.png` |
 
 Areas and wiring capacitances are signoff's figures (CELL.area_um2,
 CELL.wiring_fF) in the same CI run. The pictures are written from the built
@@ -132,7 +133,7 @@ GDS by `make figures` (`scripts/layout_png.py`).
 |---|---|---|---|---|---|
 | Mean current that one cp_stage delivers into OUT held at 2 VDD + 0.9 V, from IN at 2 VDD and ideal 50 MHz plates | ≥ 20 uA | 49.25 uA | 26.24 uA, ss_cold | layout; cp_stage extracted | met |
 | Mean current that cp_stage_top delivers into OUT held at 5.0 V, from IN at 2 VDD + 0.9 V, with a cp_stage below it on the same ideal 50 MHz plates | ≥ 18 uA | 56.3 uA | 24.74 uA, ss_cold | layout; cp_stage, cp_stage_top extracted | met |
-| Plate crossing of the driver alone, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 62.06 ps | 88.21 ps, ff_hot | layout; cp_driver, sky130_fd_sc_hd__xor2_1 extracted | met |
+| Plate crossing of the driver alone, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 55.45 ps | 90.89 ps, ff_hot | layout; cp_driver, sky130_fd_sc_hd__xor2_1 extracted | met |
 
 The extraction gives each junction of a deep n-well or p-well pocket as a
 plain capacitance, so `netlist/half_pump.spice` adds the kit's diodes for
@@ -157,8 +158,8 @@ the transistors alike, is still caught (design review, R14).
 supply and supply frequency from the parameters of a finished sign-off run
 and writes `doc/model_records.rst`. Every figure there is a model figure.
 
-In the CI run of bbebbeb the model's mean output lay within 0.094 %,
-0.113 % and 0.095 % of the transistors' at tt, ss_cold and ff_hot (row
+In the CI run of a302717 the model's mean output lay within 0.094 %,
+0.102 % and 0.090 % of the transistors' at tt, ss_cold and ff_hot (row
 model_agreement, at most 1 %).
 
 ## Sequencer
@@ -179,7 +180,7 @@ and fast (ff, 100 C, 1.95 V) Liberty corners and a 5 % derate.
 antenna violations and the worst setup and hold slack from the flow's own
 reports.
 
-In the CI run of bbebbeb the logic bench made 14,468 checks with no
+In the CI run of a302717 the logic bench made 14,468 checks with no
 failure, the reset test found none of its 40 output bits unknown (20 on the
 RTL and 20 on the gates), and the flow routed wake_seq with no routing or
 antenna violation, a worst setup slack of 4.96 ns and a worst hold slack of
@@ -188,7 +189,7 @@ antenna violation, a worst setup slack of 4.96 ns and a worst hold slack of
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project,
-and each must turn a passing item into a failing one. The run of bbebbeb
+and each must turn a passing item into a failing one. The run of a302717
 caught all four:
 
 | Fault | Slip | Caught by | Figure under the fault |
@@ -221,49 +222,49 @@ Run the checks that CI runs, as CI runs them:
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
 `make check` builds everything and runs the tests and the whole sign-off.
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit bbebbeb
-with an empty HOME took 2195 s (37 min), over the aim of 30 minutes, while
-another job held 2 of the 8 cores for the whole run. The sign-off of the
-macro took 1821 s for its benches and 355 s for its planted faults. The
-model bench added about 1000 s of run time over three corners, and its
-fault reruns it at every corner. The clean-clone run of d7b3cfd, before the
-model, logic and flow benches, took 1298 s on an idle machine. Earlier
+On this machine's 8 cores, `.ci/run` on a clean clone of commit a302717
+with an empty HOME took 2003 s (33 min), over the aim of 30 minutes, on an
+otherwise idle machine. The sign-off of the macro took 1594 s for its
+benches and 389 s for its planted faults, of which the model fault, which
+reruns the model bench at every corner, took the most. The model bench adds
+about 660 s of run time over the three corners. The clean-clone run of
+d7b3cfd, before the model, logic and flow benches, took 1298 s. Earlier
 clean-clone runs took 2080 to 4457 s, with the wake bench at ss_cold up to 56
 minutes, until the wake bench ran the sequencer's gate-level netlist instead
 of a co-simulation (design notes, CI above its aim of 30 minutes). Each
-bench's elapsed time in the run of bbebbeb, typed out by
+bench's elapsed time in the run of a302717, typed out by
 `scripts/bench_times.py`, with up to 8 runs at once. Where a corner has
 several runs (mismatch samples, temperatures), the figure is their sum.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| assist | not run | 108 s | 108 s |
-| comparator | 149 s (9 runs) | 19 s | 15 s |
-| discharge | 5 s | 4 s | 4 s |
-| divider | 23 s | 17 s | 17 s |
-| driver | 8 s | 7 s | 6 s |
-| flow | 110 s | not run | not run |
+| assist | not run | 80 s | 88 s |
+| comparator | 113 s (9 runs) | 12 s | 13 s |
+| discharge | 3 s | 3 s | 2 s |
+| divider | 18 s | 18 s | 18 s |
+| driver | 4 s | 6 s | 4 s |
+| flow | 63 s | not run | not run |
 | header | 0 s | 1 s | 0 s |
-| logic | 3 s | not run | not run |
-| model | 311 s | 374 s | 318 s |
-| pd | 1010 s (2 runs) | 952 s (2 runs) | 1022 s (2 runs) |
-| pd_entry | 293 s | 267 s | 260 s |
-| psrr | 306 s | 383 s | 310 s |
-| pump | not run | 341 s | 250 s |
-| steady | 1339 s (9 runs) | 1797 s (9 runs) | 1333 s (9 runs) |
-| wake | 846 s | 841 s | 753 s |
+| logic | 2 s | not run | not run |
+| model | 194 s | 243 s | 221 s |
+| pd | 754 s (2 runs) | 709 s (2 runs) | 793 s (2 runs) |
+| pd_entry | 196 s | 178 s | 164 s |
+| psrr | 204 s | 292 s | 224 s |
+| pump | not run | 283 s | 213 s |
+| steady | 1312 s (9 runs) | 1531 s (9 runs) | 1234 s (9 runs) |
+| wake | 813 s | 1155 s | 756 s |
 
 The drawn core's configuration, run first, took under a minute in all:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| plate_edge | 4 s | 5 s | 3 s |
-| stage_current | 0 s | 1 s | 1 s |
-| stage_top_current | 1 s | 2 s | 1 s |
+| plate_edge | 3 s | 4 s | 3 s |
+| stage_current | 0 s | 0 s | 1 s |
+| stage_top_current | 1 s | 1 s | 1 s |
 
 Every run stays inside half its time-out: the wake bench has 60 minutes and
-took at most 846 s (tt), and every other run has 30 minutes and took at most
-563 s (the pd bench at tt and -40 C). `make crossings` runs the block benches at
+took at most 1155 s (ss_cold), and every other run has 30 minutes and took
+at most 419 s (the pd bench at ff_hot and -40 C). `make crossings` runs the block benches at
 the corner crossings outside CI (design notes, corner crossings).
 
 ## Layout of the repository
