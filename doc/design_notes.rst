@@ -604,6 +604,15 @@ CI above its aim of 30 minutes
    limits of 8 us and 5.3 V. At ss_cold on the extraction the wake bench took
    640 s, settling in 6.64 us.
 
+   With the model, logic and flow benches added, the clean-clone CI run took
+   2003 s at a302717 on an otherwise idle machine, and 4076 s at 102a678,
+   which changes only documents, on the otherwise idle machine of a later
+   session. Every row gave the same figure in both, and every bench took
+   about twice as long in the second, the flow bench included (133 s against
+   63 s), so the machine was slower, not the decks. The wake bench at ss_cold
+   took 2274 s there, 63 % of its time-out. Still untried: the KLU solver in
+   the pd, steady and psrr benches, which run most of the CPU time.
+
 Power-down current read negative
    With a 1 ns step the pd bench gave -2.6 nA at -40 C. The clock edges
    couple charge into the sequencer's input gates, and the integration error

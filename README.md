@@ -224,7 +224,11 @@ Run the checks that CI runs, as CI runs them:
 
 On this machine's 8 cores, `.ci/run` on a clean clone of commit a302717
 with an empty HOME took 2003 s (33 min), over the aim of 30 minutes, on an
-otherwise idle machine. The sign-off of the macro took 1594 s for its
+otherwise idle machine. A clean-clone run of 102a678, which changes only
+documents from a302717, took 4076 s (68 min) on an otherwise idle machine
+of a later session, with the same figure in every row of the tables above;
+every bench there took about twice its time in the run of a302717, the flow
+bench included (133 s against 63 s). The sign-off of the macro took 1594 s for its
 benches and 389 s for its planted faults, of which the model fault, which
 reruns the model bench at every corner, took the most. The model bench adds
 about 660 s of run time over the three corners. The clean-clone run of
@@ -262,9 +266,12 @@ The drawn core's configuration, run first, took under a minute in all:
 | stage_current | 0 s | 0 s | 1 s |
 | stage_top_current | 1 s | 1 s | 1 s |
 
-Every run stays inside half its time-out: the wake bench has 60 minutes and
-took at most 1155 s (ss_cold), and every other run has 30 minutes and took
-at most 419 s (the pd bench at ff_hot and -40 C). `make crossings` runs the block benches at
+In the run of a302717 every run stays inside half its time-out: the wake
+bench has 60 minutes and took at most 1155 s (ss_cold), and every other run
+has 30 minutes and took at most 419 s (the pd bench at ff_hot and -40 C).
+In the slower run of 102a678 the wake bench at ss_cold took 2274 s, over
+half of its 60 minutes, and every other run at most 829 s (the pd bench at
+ff_hot and -40 C). `make crossings` runs the block benches at
 the corner crossings outside CI (design notes, corner crossings).
 
 ## Layout of the repository
