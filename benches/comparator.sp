@@ -1,5 +1,7 @@
 comparator block bench
 
+.options klu
+
 * supplies
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1

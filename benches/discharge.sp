@@ -1,5 +1,7 @@
 * discharge of VOUT
 
+.options klu
+
 * supply
 VSUP sup 0 {vdd}
 RSUP sup vdd 1

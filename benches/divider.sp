@@ -1,5 +1,7 @@
 * divider wake-up ramp
 
+.options klu
+
 .param tstart=0.2u tramp={5.0/7.0*1u}
 
 * wake-up ramp on VOUT, 7 V/us to 5.0 V

@@ -1,5 +1,7 @@
 * driver: plate edges of one stage
 
+.options klu
+
 * supply and phase from the clock generator's gate
 VDD vdd 0 {vdd}
 RVDD vdd vd 1

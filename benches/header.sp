@@ -1,5 +1,7 @@
 * pump header
 
+.options klu
+
 * supply
 VSUP sup 0 {vdd}
 RSUP sup vdd 1

@@ -1,5 +1,7 @@
 * pd: power-down supply current with CLK running
 
+.options klu
+
 .include ../netlist/noa_lift_core.spice
 .include ../build/rtl/wake_seq_gl.spice
 

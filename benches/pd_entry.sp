@@ -1,5 +1,7 @@
 * pd_entry: power-down entered from regulation, dark photodiode
 
+.options klu
+
 VDD vdd 0 {vdd}
 .include common/regulating.spice
 

@@ -1,5 +1,7 @@
 * plate edges of the driver alone
 
+.options klu
+
 * feed the supply and the phase through the clock generator's gate
 VDD vdd 0 {vdd}
 VP pin 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)

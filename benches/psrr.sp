@@ -1,14 +1,16 @@
 * psrr: 1 MHz supply ripple at the output
 
-VDD vdd 0 sin({vdd} 50m 1meg 0.5u)
+.options klu
+
+VDD vdd 0 sin({vdd} 50m 1meg 0.2u)
 .include common/regulating.spice
 .include common/ready_state.spice
 
 .control
 set num_threads=1
 save v(vout)
-tran 0.5n 4.5u
-meas tran vout_start find v(vout) at=0.5u
+tran 0.5n 4.2u
+meas tran vout_start find v(vout) at=0.2u
 print vout_start
 wrdata vout.txt v(vout)
 .endc

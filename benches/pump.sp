@@ -1,5 +1,7 @@
 * pump: open-loop strength of the half-pumps
 
+.options klu
+
 .include ../netlist/half_pump.spice
 
 * supply and clock

@@ -1,5 +1,7 @@
 * stage_current: charge delivered by one cp_stage into a held output
 
+.options klu
+
 * plates driven in antiphase, 50 MHz
 VPLA pla 0 pulse(0 {vdd} 1n 0.2n 0.2n 9.8n 20n)
 VPLB plb 0 pulse({vdd} 0 1n 0.2n 0.2n 9.8n 20n)

@@ -1,5 +1,7 @@
 * stage_top_current: charge delivered by cp_stage_top into 5.0 V
 
+.options klu
+
 * drive both stages' plates in antiphase at 50 MHz
 VPLA pla 0 pulse(0 {vdd} 1n 0.2n 0.2n 9.8n 20n)
 VPLB plb 0 pulse({vdd} 0 1n 0.2n 0.2n 9.8n 20n)

@@ -11,8 +11,8 @@
 VDD vdd 0 {vdd}
 .include common/sources.spice
 
-* power-down released at 0.5 us
-VPD pdin 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+* power-down released at 0.2 us
+VPD pdin 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0)
 XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2
 
 * sequencer and macro core
@@ -28,11 +28,11 @@ BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
 .control
 set num_threads=1
 save v(vout) v(ready)
-tran 2n 10u
+tran 2n 9.2u
 meas tran t_ready_s when v(ready)=0.9 rise=1
-meas tran vout_peak max v(vout) from=0.5u to=10u
-meas tran vout_final avg v(vout) from=9u to=10u
-let t_ready = (t_ready_s - 0.5u) * 1e6
+meas tran vout_peak max v(vout) from=0.2u to=9.2u
+meas tran vout_final avg v(vout) from=8.2u to=9.2u
+let t_ready = (t_ready_s - 0.2u) * 1e6
 print t_ready vout_peak vout_final
 wrdata vout.txt v(vout)
 wrdata ready.txt v(ready)

@@ -16,7 +16,7 @@ from noa_lift.measure import read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-PD_FALL = 0.5e-6
+PD_FALL = 0.2e-6
 
 
 def figure(title, run):
@@ -44,7 +44,7 @@ def wake_plot(run_dir, out, run):
         axis.plot((time - PD_FALL) * 1e6, vout, color=COLOURS[corner], lw=1, label=corner)
         ready_axis.plot((ready_time - PD_FALL) * 1e6, ready, color=COLOURS[corner], lw=0.8,
                         ls="--")
-    axis.set_xlim(-0.5, 9.5)
+    axis.set_xlim(-0.2, 9.0)
     axis.set_xlabel("time from PD release (us)")
     axis.set_ylabel("VOUT (V)")
     ready_axis.set_ylabel("READY, dashed (V)")
@@ -56,7 +56,7 @@ def wake_plot(run_dir, out, run):
 def ripple_plot(run_dir, out, run):
     fig, axis = figure("Steady output at 20 uA, ff_hot, extraction of the pump core", run)
     time, vout = read_wrdata(run_dir / "spec" / "steady" / "ff_hot" / "vout.txt")
-    window = (time >= 0.5e-6) & (time <= 1.5e-6)
+    window = (time >= 0.2e-6) & (time <= 1.2e-6)
     axis.plot(time[window] * 1e6, vout[window] * 1e3 - 5000, color=COLOURS["ff_hot"], lw=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT - 5 V (mV)")

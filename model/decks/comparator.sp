@@ -1,5 +1,7 @@
 * model: comparator trip points and delay against overdrive
 
+.options klu
+
 * supplies, the comparator's through its own ammeter
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1

@@ -1,5 +1,7 @@
 * model: divider ratio, lag and load on VOUT
 
+.options klu
+
 * wake-up ramp on VOUT, 7 V/us to 5.0 V, held, then a 50 mV step at 100 us
 * The hold is several times the slowest time constant of the chain beside its
 * capacitors, about 15 us, so that the ratio is the static one even when the

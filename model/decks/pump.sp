@@ -1,5 +1,7 @@
 * model: one half-pump open loop at two output voltages
 
+.options klu
+
 .include ../../netlist/half_pump.spice
 
 * supply and clock, as in the pump bench
