@@ -102,3 +102,6 @@ clean:
 
 # block benches at the crossings of the ranges, outside CI
 -include crossings/crossings.mk
+
+# pump runs without the doubled MIM coupling, outside CI
+-include mim/mim.mk

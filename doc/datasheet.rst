@@ -274,6 +274,19 @@ The drawn cells take 11785 um2 in all before placement. Areas and
 wiring capacitances are signoff's figures in the drawn core's configuration
 of the clean-clone CI run of a302717.
 
+The wiring capacitance of each stage holds 29.3 fF across each of its two
+MIM devices, from the metal 4 plate that the kit's generator draws over the
+MIM top plate. Magic takes that plate as metal 4 over the metal 3 bottom
+plate, although the kit's model already holds the capacitance between the
+two plates, so all but 0.12 fF of it is counted twice. The sign-off
+simulates the extraction as it stands, with pump capacitors 4.4 % larger
+than the model alone at nominal. With the doubled part taken out, both
+half-pumps give 5.424 V open loop at 25 uA at ss_cold (5.472 V from the
+sign-off's extraction, limit 5.15 V), and the ripple at 20 uA at ff_hot is
+27.3 mV (26.0 mV, limit 40 mV). Both pairs of figures come from runs of
+``make -j2 mim-coupling`` on 2026-12-25, on the design of commit ce88904,
+and the design notes give the cause in detail.
+
 .. figure:: figures/cp_stage.png
 
    cp_stage, stages 1 and 2 of each half-pump.

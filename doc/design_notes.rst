@@ -327,13 +327,94 @@ Generated devices off centre
    NMOS 0.055 um off. Both scripts now place from the drawn geometry.
 
 Capacitance beside each pump capacitor
-   The extraction gives 29.3 fF from each pump node to its plate besides the
-   MIM device, about 4.5 % of the 648 fF capacitor, which looks like the
-   metal 4 top plate over the metal 3 bottom plate inside the MIM. If the
-   MIM model already holds that capacitance, the extracted pump is 4.5 %
-   stronger than the silicon. This is the kit's device drawn by its own
-   generator, and the extraction is the sign-off's, so the figure stands as
-   extracted.
+   The extraction gives 29.34 fF from each pump node to its own plate beside
+   each cap_mim_m3_1 device, in cp_stage and cp_stage_top alike (``Cw3 A
+   PLA`` in cp_stage). cp_driver holds no MIM device and no such capacitor.
+   Of the 29.34 fF, 29.22 fF is the MIM device's own capacitance counted a
+   second time, and 0.12 fF is real wiring coupling.
+
+   Magic's sky130A rules keep the MIM top plate (capm) on a plane of its
+   own, outside the order of the metal stack, and give it no parasitic
+   capacitance. The metal 4 plate that the kit's generator draws over capm,
+   joined to it by the contact array, is therefore extracted as metal 4
+   directly over the metal 3 bottom plate. With capm and its contacts erased
+   from cp_stage, Magic still gives exactly 29.34 fF. The kit's device drawn
+   alone at 18 x 18 um gives 29.22 fF between its plates, and each part
+   below was found by extracting that device again with one more piece of
+   metal removed:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - Drawn
+        - Capacitance
+      * - Metal 4 plate over metal 3, 84.03 aF/um2
+        - 17.61 x 17.61 um (310.1 um2)
+        - 26.06 fF
+      * - Plate edge onto metal 3 inside the capm edge
+        - band of 0.195 um
+        - 1.00 fF
+      * - Plate edge onto the bottom plate's rim beyond capm
+        - 0.2 um on three sides, 1.66 um on the fourth
+        - 1.38 fF
+      * - Plate to the bottom plate's metal 4 strap
+        - 1.36 um apart
+        - 0.78 fF
+      * - Bare device in all
+        -
+        - 29.22 fF
+      * - Pump node's metal 4 wire over the rim, in the stage
+        - 0.2 um2
+        - 0.12 fF
+
+   Inside the capm outline (27.06 fF) the pump node's own capm lies between
+   metal 4 and metal 3, so that capacitance does not exist in silicon. The
+   capacitance across that area is capm to metal 3, which is the model's
+   area term. The 2.16 fF at the edge is field between the device's own
+   plates, which the model holds in its edge term. The combined model that
+   signoff loads computes sw_cap_mim_ca (w + dw)(l + dw), where dw adds
+   3.5 fF at cap low, 10.8 fF nominal and 19.8 fF at cap high to an
+   18 x 18 um device, which then gives 580.2, 658.8 and 742.3 fF (AC run of
+   the model alone). Note that camimc and cpmimc in the kit's rescap files
+   are not used by that model. The extracted pump capacitors are therefore
+   4.4 % larger than the model makes them at nominal, 5.0 % at ss_cold and
+   3.9 % at ff_hot.
+
+   The sign-off still simulates its own extraction as it is.
+   ``make -j2 mim-coupling`` takes that extraction of both stages, subtracts
+   from each plate-to-plate capacitor what Magic gives between the plates of
+   a bare device of the same size (``mim/strip_coupling.py``), and runs the
+   pump bench at ss_cold and the steady bench at ff_hot without mismatch
+   from the edited netlists (``mim/coupling.toml``) and from the sign-off's
+   configuration. The table gives the runs of that target on 2026-12-25, on
+   the design of commit ce88904.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Sign-off extraction
+        - Less the doubled coupling
+        - Limit
+      * - ``vout_25u``, ss_cold
+        - 5.4718 V
+        - 5.4235 V
+        - at least 5.15 V
+      * - ``ripple_pp``, ff_hot
+        - 25.96 mV
+        - 27.25 mV
+        - at most 40 mV
+      * - ``vout_mean``, ff_hot
+        - 5.0005 V
+        - 5.0020 V
+        - 4.85 to 5.15 V
+
+   The pump loses 48 mV of its 322 mV margin at ss_cold. At ff_hot each
+   packet raises VOUT by 7.9 mV instead of 8.3 mV, and the ripple grows
+   because the comparator then lets three packets through in 15 of 25
+   bursts, where the sign-off's run lets two through in 29 of 30. Both rows
+   stay met, so the sign-off's extraction is kept unchanged.
 
 Model
 -----

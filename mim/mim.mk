@@ -1,0 +1,34 @@
+# pump capacitor coupling, outside CI
+
+MIM_CONFIG := mim/coupling.toml
+MIM_DIR := $(BUILD)/mim
+MIM_CELLS := cp_stage cp_stage_top
+MIM_BENCHES := pump_ss_cold steady_ff_hot
+MIM_RUNS := $(MIM_BENCHES:%=stripped_%) $(MIM_BENCHES:%=extracted_%)
+
+.PHONY: mim-coupling mim-netlists $(MIM_RUNS:%=mim-%)
+
+# every run, then the four figures
+# Run it as make -j2 mim-coupling to keep two ngspice runs going at once.
+mim-coupling: $(MIM_RUNS:%=mim-%)
+	@$(PYTHON) mim/summary.py $(MIM_DIR) $(MIM_RUNS)
+
+# stage netlists less the bare device's own plate coupling
+# Extract again on every run, because build/extracted is not remade when a
+# layout changes.
+mim-netlists: netlists layout
+	signoff extract $(CORE_CONFIG) $(MIM_CELLS)
+	$(PYTHON) mim/strip_coupling.py $(MIM_CELLS) --source $(BUILD)/extracted --out $(MIM_DIR)
+
+# one bench at one corner, from the stripped stages or the sign-off's extraction
+mim-stripped_%: RUN_CONFIG = $(MIM_CONFIG)
+mim-extracted_%: RUN_CONFIG = $(CONFIG)
+
+$(MIM_RUNS:%=mim-%): mim-%: mim-netlists rtl
+	@echo "mim $*: started"
+	@run=$*; bench=$$(echo $$run | cut -d_ -f2); corner=$$(echo $$run | cut -d_ -f3-); \
+	/usr/bin/time -f "cpu %U s user, %S s system, %e s elapsed" \
+	  signoff sim $(RUN_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+	  --out $(MIM_DIR)/$$run > $(MIM_DIR)/$$run.log 2>&1; \
+	code=$$?; echo $$code > $(MIM_DIR)/$$run.rc; \
+	echo "mim $*: exit $$code, $$(tail -n 1 $(MIM_DIR)/$$run.log)"
