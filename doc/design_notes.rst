@@ -61,7 +61,7 @@ Device probes in the pump bench
    would void the whole run, and rows pump_strength and pump_reverse with it
    (review finding R11). The pump bench now reads ports and nets only. The
    assist's charge is measured by the assist bench
-   (``scripts/assist_bench.py``), a command bench that takes every other cell from signoff and includes the
+   (``benches/assist_bench.py``), a command bench that takes every other cell from signoff and includes the
    schematic netlist of cp_stage_top on purpose. It drives one half-pump from
    its own header into 5.0 V, as the pump bench does with its second
    half-pump, but from a supply of its own.

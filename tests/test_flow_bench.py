@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "flow_bench.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "flow_bench.py"
 SPEC = importlib.util.spec_from_file_location("flow_bench", SCRIPT)
 flow_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow_bench)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "logic_bench.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "logic_bench.py"
 SPEC = importlib.util.spec_from_file_location("logic_bench", SCRIPT)
 logic_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic_bench)

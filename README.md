@@ -171,12 +171,12 @@ every output on every clock cycle, the asynchronous return to power-down,
 and that the sequencer's clock stays still under PD and once READY is high.
 `benches/wake_seq_reset_tb.sv` starts every flip-flop unknown, applies PD
 and counts unknown outputs, on the RTL and on the gate-level netlist with
-the kit's cell models. `scripts/logic_bench.py` runs both as the logic bench.
+the kit's cell models. `benches/logic_bench.py` runs both as the logic bench.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
 sky130hd) on wake_seq to a routed block, with the slow (ss, -40 C, 1.60 V)
 and fast (ff, 100 C, 1.95 V) Liberty corners and a 5 % derate.
-`scripts/flow_bench.py` runs it as the flow bench and reads the routing and
+`benches/flow_bench.py` runs it as the flow bench and reads the routing and
 antenna violations and the worst setup and hold slack from the flow's own
 reports.
 
@@ -283,11 +283,11 @@ the corner crossings outside CI (design notes, corner crossings).
 | `netlist/` | hand-written SPICE above the leaves: half-pump and core |
 | `rtl/` | wake_seq in SystemVerilog and its Yosys script |
 | `flow/` | configuration, constraints and run script of the stock OpenROAD flow for wake_seq |
-| `benches/` | ngspice testbenches, one per bench of the sign-off, and the sequencer's Icarus testbenches |
+| `benches/` | every bench of the sign-off: the ngspice decks, the sequencer's Icarus testbenches, and the logic, flow and assist command benches |
 | `model/` | the Python model of the regulated pump, its block decks and its records |
 | `noa_lift/` | Python measurements used by the benches |
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
-| `scripts/` | the logic and flow benches, the assist bench, and the scripts that type out tables and plots |
+| `scripts/` | the scripts that write the gate-level netlist and type out tables and plots |
 | `tests/` | tests of the Python code, and the planted faults |
 | `doc/` | datasheet, model records, design review table, design notes, and the plots and pictures of the datasheet |
