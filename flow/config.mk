@@ -11,11 +11,15 @@ export SDC_FILE = $(WAKE_SEQ_FLOW)/wake_seq.sdc
 # The flow passes the SDC's period to abc as picoseconds, so give it in ps.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
-# slow and fast corners, nearest the macro's ss_cold and ff_hot
+# slow and fast corners
+# The fast corner is ff at -40 C, where hold is worst within the macro's
+# conditions (0.158 ns against 0.173 ns at 100 C on the routed block). Its
+# supply is 1.95 V, below the macro's 1.98 V, because the kit has no Liberty
+# above 1.95 V.
 export SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
 export DIE_AREA = 0 0 50 50

@@ -154,7 +154,7 @@ def test_derate_is_checked():
 
 def test_both_corners_are_needed():
     slow = "read_liberty -corner slow /pdk/sky130_fd_sc_hd__ss_n40C_1v60.lib\n"
-    fast = "read_liberty -corner fast /pdk/sky130_fd_sc_hd__ff_100C_1v95.lib\n"
+    fast = "read_liberty -corner fast /pdk/sky130_fd_sc_hd__ff_n40C_1v95.lib\n"
     flow_bench.check_corners(slow + fast)
     with pytest.raises(flow_bench.ReportError):
         flow_bench.check_corners(slow)

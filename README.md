@@ -175,7 +175,7 @@ the kit's cell models. `benches/logic_bench.py` runs both as the logic bench.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
 sky130hd) on wake_seq to a routed block, with the slow (ss, -40 C, 1.60 V)
-and fast (ff, 100 C, 1.95 V) Liberty corners and a 5 % derate.
+and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate.
 `benches/flow_bench.py` runs it as the flow bench and reads the routing and
 antenna violations and the worst setup and hold slack from the flow's own
 reports.
