@@ -14,6 +14,13 @@ BENCH = ROOT / "benches" / "wake_seq_tb.sv"
 RESET_BENCH = ROOT / "benches" / "wake_seq_reset_tb.sv"
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=")
 
+# The kit's models at UNIT_DELAY=#1 give every flip-flop and latch 1 ns from
+# clock or reset to output. On the gates the bench therefore checks the
+# asynchronous reset 2 ns after PD rises, lets the gated clock settle for
+# 2 ns, and keeps PD rises 1.5 ns clear of the mid-cycle check.
+GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+GATE_TIMING = {"ASYNC_LIMIT": "2.0", "SETTLE": "2.0", "GUARD": "1.5"}
+
 
 class BenchError(Exception):
     pass
@@ -73,6 +80,27 @@ def relay(output, name):
             print(f"logic: {name}: {line}", flush=True)
 
 
+def simulate(name, label, sources, options, plusargs, run_dir):
+    """Compile and run one Icarus bench, relay its progress and return its output."""
+    print(f"logic: compiling {label}", flush=True)
+    compiled = run_dir / f"{name}.vvp"
+    run([shutil.which("iverilog"), "-g2012", *options, "-o", str(compiled), *sources], run_dir,
+        run_dir / f"{name}.compile.log")
+    output = run([shutil.which("vvp"), "-n", str(compiled), *plusargs], run_dir,
+                 run_dir / f"{name}.log")
+    relay(output, label)
+    return output
+
+
+def summarise(bench_rtl, bench_gates, reset_rtl, reset_gates):
+    """Figures of the bench, each the sum of the RTL and the gate-level run."""
+    return {
+        "checks": bench_rtl["checks"] + bench_gates["checks"],
+        "failures": bench_rtl["failures"] + bench_gates["failures"],
+        "reset_unknowns": reset_rtl["unknowns"] + reset_gates["unknowns"],
+    }
+
+
 def synthesise(run_dir):
     """Map the RTL onto kit cells with the project's own script, in the run folder."""
     gate_dir = run_dir / "gate"
@@ -99,7 +127,7 @@ def main():
     parser.add_argument("--seed", type=int, default=1, help="seed of the random wake-ups")
     parser.add_argument("--wakeups", type=int, default=200, help="number of random wake-ups")
     parser.add_argument("--netlist", type=Path,
-                        help="gate-level netlist for the reset test, else synthesised afresh")
+                        help="gate-level netlist to simulate, else synthesised afresh")
     parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR") or None,
                         help="work folder, $SIGNOFF_DIR by default")
     args = parser.parse_args()
@@ -109,9 +137,7 @@ def main():
             raise BenchError("no work folder: set SIGNOFF_DIR or give --out")
         run_dir = args.out.resolve()
         run_dir.mkdir(parents=True, exist_ok=True)
-        iverilog = shutil.which("iverilog")
-        vvp = shutil.which("vvp")
-        if not iverilog or not vvp:
+        if not shutil.which("iverilog") or not shutil.which("vvp"):
             raise BenchError("iverilog or vvp is missing")
         cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
             "sky130_fd_sc_hd" / "verilog"
@@ -120,51 +146,43 @@ def main():
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
 
-        # self-checking bench on the RTL
-        print(f"logic: compiling {BENCH.relative_to(ROOT)} with {RTL.relative_to(ROOT)}", flush=True)
-        bench_vvp = run_dir / "wake_seq_tb.vvp"
-        run([iverilog, "-g2012", "-o", str(bench_vvp), str(BENCH), str(RTL)], run_dir,
-            run_dir / "wake_seq_tb.compile.log")
-        print(f"logic: running {args.wakeups} wake-ups, seed {args.seed}", flush=True)
-        output = run([vvp, "-n", str(bench_vvp), f"+seed={args.seed}", f"+wakeups={args.wakeups}"],
-                     run_dir, run_dir / "wake_seq_tb.log")
-        relay(output, "bench")
-        bench = parse_bench(output)
-
-        # reset test on the RTL
-        print(f"logic: compiling {RESET_BENCH.relative_to(ROOT)} with the RTL", flush=True)
-        reset_vvp = run_dir / "wake_seq_reset_tb.vvp"
-        run([iverilog, "-g2012", "-o", str(reset_vvp), str(RESET_BENCH), str(RTL)], run_dir,
-            run_dir / "wake_seq_reset_tb.compile.log")
-        output = run([vvp, "-n", str(reset_vvp)], run_dir, run_dir / "wake_seq_reset_tb.log")
-        relay(output, "reset rtl")
-        reset_rtl = parse_reset(output)
-
-        # reset test on the kit cells, with the functional models at unit delay
+        # gate-level netlist
         netlist = args.netlist.resolve() if args.netlist else None
         if netlist is None:
             print("logic: synthesising the RTL with rtl/synth.tcl", flush=True)
             netlist = synthesise(run_dir)
         elif not netlist.is_file():
             raise BenchError(f"{netlist} is missing")
-        print(f"logic: compiling the reset test with {netlist.name}", flush=True)
-        reset_gl_vvp = run_dir / "wake_seq_reset_gl.vvp"
-        run([iverilog, "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(reset_gl_vvp)]
-            + [str(path) for path in models] + [str(netlist), str(RESET_BENCH)], run_dir,
-            run_dir / "wake_seq_reset_gl.compile.log")
-        output = run([vvp, "-n", str(reset_gl_vvp)], run_dir, run_dir / "wake_seq_reset_gl.log")
-        relay(output, "reset gates")
-        reset_gl = parse_reset(output)
+        print(f"logic: gate-level netlist {netlist}", flush=True)
+        gates = [str(path) for path in models] + [str(netlist)]
+        gate_timing = [f"-Pwake_seq_tb.{name}={value}" for name, value in GATE_TIMING.items()]
+        plusargs = [f"+seed={args.seed}", f"+wakeups={args.wakeups}"]
+
+        # self-checking bench on the RTL and on the gates
+        print(f"logic: {args.wakeups} wake-ups, seed {args.seed}", flush=True)
+        bench_rtl = parse_bench(simulate(
+            "wake_seq_tb", "bench rtl", [str(BENCH), str(RTL)], [], plusargs, run_dir))
+        bench_gates = parse_bench(simulate(
+            "wake_seq_tb_gl", "bench gates",
+            gates + [str(BENCH)], GATE_DEFINES + gate_timing, plusargs, run_dir))
+
+        # reset test on the RTL and on the gates
+        reset_rtl = parse_reset(simulate(
+            "wake_seq_reset_tb", "reset rtl", [str(RESET_BENCH), str(RTL)], [], [], run_dir))
+        reset_gates = parse_reset(simulate(
+            "wake_seq_reset_gl", "reset gates",
+            gates + [str(RESET_BENCH)], GATE_DEFINES, [], run_dir))
     except (BenchError, OSError) as error:
         sys.exit(f"logic: {error}")
 
-    # figures, the reset unknowns summed over the RTL and the gate-level run
-    print(f"logic: {bench['failures']} of {bench['checks']} checks failed")
+    # figures summed over the RTL and the gates
+    figures = summarise(bench_rtl, bench_gates, reset_rtl, reset_gates)
+    print(f"logic: bench, {bench_rtl['failures']} of {bench_rtl['checks']} checks failed on the "
+          f"RTL, {bench_gates['failures']} of {bench_gates['checks']} on the gates")
     print(f"logic: reset test, {reset_rtl['unknowns']} of {reset_rtl['bits']} bits unknown on the "
-          f"RTL, {reset_gl['unknowns']} of {reset_gl['bits']} on the gates")
-    print(f"checks = {bench['checks']}")
-    print(f"failures = {bench['failures']}")
-    print(f"reset_unknowns = {reset_rtl['unknowns'] + reset_gl['unknowns']}")
+          f"RTL, {reset_gates['unknowns']} of {reset_gates['bits']} on the gates")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
-"""Tests of the logic bench's output parsing."""
+"""Tests of the logic bench's output parsing and figures."""
 
 import importlib.util
+import json
 import os
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import pytest
@@ -74,4 +76,96 @@ def test_missing_simulator_exits_non_zero(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "iverilog or vvp is missing" in result.stderr
+    assert "failures =" not in result.stdout
+
+
+def test_figures_sum_the_rtl_and_the_gates():
+    bench_rtl = {"checks": 14468, "failures": 0}
+    bench_gates = {"checks": 14481, "failures": 7}
+    reset_rtl = {"unknowns": 0, "bits": 20}
+    reset_gates = {"unknowns": 2, "bits": 20}
+    assert logic_bench.summarise(bench_rtl, bench_gates, reset_rtl, reset_gates) == {
+        "checks": 28949, "failures": 7, "reset_unknowns": 2}
+
+
+# Stand-ins for Icarus
+# iverilog writes the name of the bench and the kind of netlist into its
+# output file, and vvp prints the answer that the test keeps for that pair.
+FAKE_IVERILOG = """\
+    import os, sys
+    args = sys.argv[1:]
+    kind = "gates" if "-DFUNCTIONAL" in args else "rtl"
+    if os.environ.get("FAKE_FAIL") == kind:
+        sys.exit("fake iverilog: cannot compile")
+    bench = "reset" if any(arg.endswith("wake_seq_reset_tb.sv") for arg in args) else "bench"
+    with open(args[args.index("-o") + 1], "w") as handle:
+        handle.write(f"{bench}_{kind}")
+"""
+
+FAKE_VVP = """\
+    import json, os, sys
+    with open(sys.argv[2]) as handle:
+        key = handle.read()
+    print(json.loads(os.environ["FAKE_OUTPUT"])[key])
+"""
+
+
+def run_with_fake_icarus(tmp_path, outputs, fail=""):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for name, body in (("iverilog", FAKE_IVERILOG), ("vvp", FAKE_VVP)):
+        path = tools / name
+        path.write_text(f"#!{sys.executable}\n" + textwrap.dedent(body))
+        path.chmod(0o755)
+    models = tmp_path / "pdk" / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models.mkdir(parents=True)
+    for name in ("primitives.v", "sky130_fd_sc_hd.v"):
+        (models / name).write_text("")
+    netlist = tmp_path / "wake_seq_gl.v"
+    netlist.write_text("")
+    env = dict(os.environ, PATH=str(tools), PDK_ROOT=str(tmp_path / "pdk"),
+               FAKE_OUTPUT=json.dumps(outputs), FAKE_FAIL=fail)
+    return subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist),
+                           "--out", str(tmp_path / "run")],
+                          env=env, capture_output=True, text=True)
+
+
+GOOD_OUTPUTS = {
+    "bench_rtl": BENCH_OUTPUT.replace("failures = 3", "failures = 0"),
+    "bench_gates": BENCH_OUTPUT.replace("checks = 14141", "checks = 14150"),
+    "reset_rtl": RESET_OUTPUT.replace("reset_unknowns = 1", "reset_unknowns = 0"),
+    "reset_gates": RESET_OUTPUT,
+}
+
+
+def test_bench_prints_the_sums_of_both_runs(tmp_path):
+    result = run_with_fake_icarus(tmp_path, GOOD_OUTPUTS)
+    assert result.returncode == 0, result.stderr
+    assert "checks = 28291\n" in result.stdout
+    assert "failures = 3\n" in result.stdout
+    assert "reset_unknowns = 1\n" in result.stdout
+
+
+@pytest.mark.parametrize("kind", ["rtl", "gates"])
+def test_either_run_failing_to_compile_fails_the_bench(tmp_path, kind):
+    result = run_with_fake_icarus(tmp_path, GOOD_OUTPUTS, fail=kind)
+    assert result.returncode != 0
+    assert "iverilog exited 1" in result.stderr
+    assert "failures =" not in result.stdout
+
+
+@pytest.mark.parametrize("key", ["bench_gates", "reset_gates"])
+def test_garbled_gate_level_output_fails_the_bench(tmp_path, key):
+    outputs = dict(GOOD_OUTPUTS)
+    outputs[key] = outputs[key].replace(" = ", " := ")
+    result = run_with_fake_icarus(tmp_path, outputs)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_missing_cell_models_fail_the_bench(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path), SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "primitives.v is missing" in result.stderr
     assert "failures =" not in result.stdout
