@@ -60,7 +60,7 @@ module wake_seq_reset_tb;
     endtask
 
     initial begin
-        $display("wake_seq_reset_tb: every flip-flop and latch starts unknown");
+        $display("wake_seq_reset_tb: every flip-flop starts unknown");
 
         // show the unknown start, not counted
         #(PERIOD / 8);

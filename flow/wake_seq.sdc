@@ -28,25 +28,25 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_max_delay -ignore_clock_latency 10.0 -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
-# READY's input at the clock_in gate
-set clock_in_output [get_pins -of_objects [get_nets clock_in] -filter "direction == output"]
-set clock_in_gate [get_cells -of_objects $clock_in_output]
+# READY's input at the clock gate
+set clock_gate_output [get_pins -of_objects [get_nets gated_clock] -filter "direction == output"]
+set clock_gate [get_cells -of_objects $clock_gate_output]
 set clock_stop_pins {}
 foreach pin [get_pins -of_objects [get_nets READY] -filter "direction == input"] {
-    if {[get_full_name [get_cells -of_objects $pin]] eq [get_full_name $clock_in_gate]} {
+    if {[get_full_name [get_cells -of_objects $pin]] eq [get_full_name $clock_gate]} {
         lappend clock_stop_pins $pin
     }
 }
 if {[llength $clock_stop_pins] != 1} {
-    error "wake_seq.sdc: READY does not reach the clock_in gate at one pin"
+    error "wake_seq.sdc: READY does not reach the clock gate at one pin"
 }
 
-# READY holds clock_in high once it is set, which closes a loop through the
-# gate, the clock tree and READY's own register. Cut the loop at this input,
-# where the timer would cut it anyway.
+# READY holds the gated clock high once it is set, which closes a loop
+# through the gate, the clock tree and READY's own register. Cut the loop at
+# this input, where the timer would cut it anyway.
 set_disable_timing -from [get_property [lindex $clock_stop_pins 0] lib_pin_name] \
-    -to [get_property $clock_in_output lib_pin_name] $clock_in_gate
+    -to [get_property $clock_gate_output lib_pin_name] $clock_gate
 # The cut also removes the gating check at this input. Bound READY instead
-# to arrive 1 ns before CLK falls, so that clock_in stays high from the edge
-# that sets READY.
+# to arrive 1 ns before CLK falls, so that the gated clock stays high from
+# the edge that sets READY.
 set_max_delay 9.0 -to $clock_stop_pins

@@ -23,7 +23,7 @@ failures = 3
 benches/wake_seq_tb.sv:490: $finish called at 49125000 (1ps)
 """
 
-RESET_OUTPUT = """wake_seq_reset_tb: every flip-flop and latch starts unknown
+RESET_OUTPUT = """wake_seq_reset_tb: every flip-flop starts unknown
 dut_unknown after PD: RUN PUMP_ON BIAS_ON DISCH READY 0x010, 1 unknown
 20 output bits checked
 reset_unknowns = 1

@@ -164,6 +164,14 @@ model_agreement, at most 1 %).
 
 ## Sequencer
 
+`rtl/wake_seq.sv` holds eight flip-flops on one clock, which PD and READY
+hold high through an OR gate. A 3-bit shift register counts the eight bias
+cycles by stepping through all eight of its states, and from RUN on its two
+lower stages are the ABOVE synchroniser. Every output comes from a flip-flop,
+DISCH through one inverter. `make rtl` maps it onto 19 kit cells with 288
+transistors (`build/rtl/wake_seq_gl.spice`), which the wake and pd benches
+simulate.
+
 `benches/wake_seq_tb.sv` is a self-checking Icarus testbench around a
 reference model of the wake-up order. It drives PD and ABOVE with seeded
 random timing, with a PD pulse during each step of the wake-up, and checks
