@@ -375,6 +375,21 @@ ABOVE in the last bias cycle raised READY
    of the bench takes the same rule, and the RTL as it was gives 20 failed
    checks against it.
 
+Sequencer cells in the whole-macro transients
+   The wake and pd benches simulate the sequencer's gate-level netlist,
+   whose 28 kit cells held 409 transistors, and their time grows with the
+   device count. The bias counter and the ABOVE synchroniser are now one
+   3-bit shift register, which steps through all eight states during the
+   bias cycles, is back at 000 when PUMP_ON rises, and takes ABOVE in from
+   RUN on. The enable latch behind the clock gate was dropped, because PD
+   and READY can only hold the OR gate high, so releasing PD never starts a
+   clock pulse. The netlist now has 19 cells and 288 transistors. The pins
+   behave as before: the logic bench finds no failure on the RTL or the
+   gates, and a lockstep run of the old and the new RTL through 80,000
+   random PD pulses found no difference. The wake bench at tt (``signoff
+   sim``) ran in 476 s against 510 s with the old netlist. READY and the
+   settling time moved by less than 0.5 ns and the peak by 2.1 mV.
+
 First pump clock pulse shortened
    clock_gen passes CLK while RUN is high, and RUN comes from a flip-flop on
    the rising CLK edge, so RUN rises about 1 to 3 ns into a high phase of
@@ -396,7 +411,7 @@ Final report hung on the clock tree's dummy load
    now built without dummy loads (``-dont_use_dummy_load``).
 
 Clock-gating check lost at the READY input
-   READY holds the clock_in gate high once it is set, which closes a loop
+   READY holds the clock gate high once it is set, which closes a loop
    through the gate, the clock tree and READY's own flip-flop. The timer
    cut that loop at the gate's READY input on its own and so dropped the
    gating check there, without a warning. The constraints now disable that

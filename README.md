@@ -182,8 +182,8 @@ and counts unknown outputs. `benches/logic_bench.py` runs both as the logic
 bench, on the RTL and on the gate-level netlist that `rtl/synth.tcl` maps
 from it, with the kit's cell models at unit delay. Its failures and unknown
 outputs are the sums over both netlists. On the gates, where every flip-flop
-and latch switches 1 ns after its clock or reset, the self-checking bench
-checks the return to power-down 2 ns after PD rises instead of 1 ns.
+switches 1 ns after its clock or reset, the self-checking bench checks the
+return to power-down 2 ns after PD rises instead of 1 ns.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
 sky130hd) on wake_seq to a routed block, with the slow (ss, -40 C, 1.60 V)
