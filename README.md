@@ -164,19 +164,31 @@ model_agreement, at most 1 %).
 
 ## Sequencer
 
+`rtl/wake_seq.sv` holds eight flip-flops on one clock, which PD and READY
+hold high through an OR gate. A 3-bit shift register counts the eight bias
+cycles by stepping through all eight of its states, and from RUN on its two
+lower stages are the ABOVE synchroniser. Every output comes from a flip-flop,
+DISCH through one inverter. `make rtl` maps it onto 19 kit cells with 288
+transistors (`build/rtl/wake_seq_gl.spice`), which the wake and pd benches
+simulate.
+
 `benches/wake_seq_tb.sv` is a self-checking Icarus testbench around a
 reference model of the wake-up order. It drives PD and ABOVE with seeded
 random timing, with a PD pulse during each step of the wake-up, and checks
 every output on every clock cycle, the asynchronous return to power-down,
 and that the sequencer's clock stays still under PD and once READY is high.
 `benches/wake_seq_reset_tb.sv` starts every flip-flop unknown, applies PD
-and counts unknown outputs, on the RTL and on the gate-level netlist with
-the kit's cell models. `scripts/logic_bench.py` runs both as the logic bench.
+and counts unknown outputs. `benches/logic_bench.py` runs both as the logic
+bench, on the RTL and on the gate-level netlist that `rtl/synth.tcl` maps
+from it, with the kit's cell models at unit delay. Its failures and unknown
+outputs are the sums over both netlists. On the gates, where every flip-flop
+switches 1 ns after its clock or reset, the self-checking bench checks the
+return to power-down 2 ns after PD rises instead of 1 ns.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
 sky130hd) on wake_seq to a routed block, with the slow (ss, -40 C, 1.60 V)
-and fast (ff, 100 C, 1.95 V) Liberty corners and a 5 % derate.
-`scripts/flow_bench.py` runs it as the flow bench and reads the routing and
+and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate.
+`benches/flow_bench.py` runs it as the flow bench and reads the routing and
 antenna violations and the worst setup and hold slack from the flow's own
 reports.
 
@@ -283,11 +295,11 @@ the corner crossings outside CI (design notes, corner crossings).
 | `netlist/` | hand-written SPICE above the leaves: half-pump and core |
 | `rtl/` | wake_seq in SystemVerilog and its Yosys script |
 | `flow/` | configuration, constraints and run script of the stock OpenROAD flow for wake_seq |
-| `benches/` | ngspice testbenches, one per bench of the sign-off, and the sequencer's Icarus testbenches |
+| `benches/` | every bench of the sign-off: the ngspice decks, the sequencer's Icarus testbenches, and the logic, flow and assist command benches |
 | `model/` | the Python model of the regulated pump, its block decks and its records |
 | `noa_lift/` | Python measurements used by the benches |
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
-| `scripts/` | the logic and flow benches, the assist bench, and the scripts that type out tables and plots |
+| `scripts/` | the scripts that write the gate-level netlist and type out tables and plots |
 | `tests/` | tests of the Python code, and the planted faults |
 | `doc/` | datasheet, model records, design review table, design notes, and the plots and pictures of the datasheet |
