@@ -71,9 +71,12 @@ test:
 
 # one bench at one corner, e.g. make bench BENCH=steady CORNER=ss_cold
 wake: all
+	@echo "wake: the whole macro from PD release to regulation at $(CORNER), one ngspice run, several minutes with no output until the figures"
+	@echo "wake: waveforms go to $(BUILD)/sim/wake_$(CORNER)/spec/wake/$(CORNER)/vout.txt and ready.txt"
 	signoff sim $(CONFIG) wake --corner $(CORNER) --out $(BUILD)/sim/wake_$(CORNER)
 
 bench: all
+	@echo "bench: $(BENCH) at $(CORNER), results and waveforms in $(BUILD)/sim/$(BENCH)_$(CORNER)/spec/$(BENCH)/"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)_$(CORNER)
 
 # whole sign-off, the drawn core first

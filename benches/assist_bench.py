@@ -8,6 +8,8 @@ import sys
 
 DECK = """* assist: charge returned through the top stage's assist PMOS
 
+.options klu
+
 .include {header}
 .include {netlist}
 .include {top}

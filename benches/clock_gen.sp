@@ -1,5 +1,7 @@
 * clock_gen: phase toggles, BOOST count and leakage
 
+.options klu
+
 * clock generator on a supply of its own, everything else on the bench supply
 VCG vcg 0 {vdd}
 VDD vdd 0 {vdd}

@@ -33,6 +33,7 @@ BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
 * Hold the integration error of the clock-coupled charge below the leakage.
 * With default tolerances the figure at -40 C reads a few nA either side of zero.
 .option reltol=1e-4 chgtol=1e-16
-.tran 1n 1.5u 0 0.2n
-.meas tran idd_a avg i(vdd) from=0.5u to=1.5u
+* settle for 0.2 us, then average over 50 whole clock periods
+.tran 1n 1.2u 0 0.2n
+.meas tran idd_a avg i(vdd) from=0.2u to=1.2u
 .meas tran idd param='-idd_a * 1e6'

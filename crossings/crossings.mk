@@ -3,7 +3,7 @@
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_DIR := $(BUILD)/crossings
 CROSSING_CORNERS := ss_cold_rc_high ff_hot_rc_low ff_hot_1v62 ss_hot ff_cold
-CROSSING_BENCHES := pump assist driver comparator divider discharge header
+CROSSING_BENCHES := pump assist driver clock_gen comparator divider discharge header
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)_$(corner))) steady_ff_cold
 
 .PHONY: crossings $(CROSSING_RUNS:%=crossing-%)
@@ -27,7 +27,9 @@ crossing-steady_ff_cold: CROSSING_JOBS := 2
 $(CROSSING_RUNS:%=crossing-%): crossing-%: netlists rtl
 	@mkdir -p $(CROSSING_DIR)
 	@echo "crossing $*: started"
-	@bench=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	@run=$*; for name in $(CROSSING_BENCHES) steady; do \
+	  case $$run in $${name}_*) bench=$$name; corner=$${run#$${name}_};; esac; \
+	done; \
 	/usr/bin/time -f "cpu %U s user, %S s system, %e s elapsed" \
 	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples $(or $(CROSSING_SAMPLES),0) \
 	  -j $(or $(CROSSING_JOBS),1) --out $(CROSSING_DIR)/$* > $(CROSSING_DIR)/$*.log 2>&1; \

@@ -190,7 +190,10 @@ sky130hd) on wake_seq to a routed block, with the slow (ss, -40 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate.
 `benches/flow_bench.py` runs it as the flow bench and reads the routing and
 antenna violations and the worst setup and hold slack from the flow's own
-reports.
+reports. The fast corner is the hold-worst of the kit's Liberty files inside
+the macro's conditions, because the cells are fastest at -40 C. It is at
+1.95 V, below the macro's 1.98 V, because the kit has no sky130_fd_sc_hd
+Liberty at a higher supply.
 
 In the CI run of a302717 the logic bench made 14,468 checks with no
 failure, the reset test found none of its 40 output bits unknown (20 on the
