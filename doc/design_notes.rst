@@ -205,6 +205,71 @@ Power-down leakage of the drivers
    (pd bench, ff_hot, 105 C). With the bench's present tolerances it reads
    0.048 uA there (CI run of f78f0b0).
 
+Clock generator
+---------------
+
+Clock generator of kit cells
+   The first clock generator was 26 sky130_fd_sc_hd cells, 324 transistors,
+   more than half of the steady bench's devices, and every whole-macro
+   transient pays for each device at every time point. It is now drawn in
+   transistors (``cells/clock_gen.py`` types out its schematic), 138 of
+   them with every PMOS hvt and every latch static, with the same pins.
+   Each phase is a double-edge toggle of two latches, one open while CLK
+   is low and one while it is high, and an output select that passes the
+   latch that holds. BOOST is counted by a four-latch ring on the edges of
+   P0, so half-pump 1 joins from the ninth consecutive enabled edge as in
+   the model, where the kit-cell version joined from the ninth or tenth
+   depending on the phase in which PUMP rose. PUMP or RUN low clears the
+   count at once, so BOOST drops when PUMP falls, at or before the first
+   skipped edge. A PUMP dip shorter than half a period also drops it.
+
+   The aim was well under 100 transistors. The exact eight-edge count needs
+   a latch that holds P0's level at the start of the run, and its
+   comparison with P0, about 12 transistors, and no static counter cheaper
+   than the ring with its two flags was found. A version of 126 transistors
+   with the ring latches left without keepers met every row, but it holds
+   the count on dynamic nodes for up to half a period, so it was not
+   taken.
+
+Toggle latches lost their writes at ss_cold
+   In the first cut each latch had an always-on keeper. At ss_cold the hvt
+   PMOS of the input transmission gate could not pull the storage node up
+   against the keeper's NMOS, and the toggles stopped (clock_gen bench,
+   ss_cold). The keeper's pull-down is now opened by the latch clock while
+   the latch is transparent.
+
+Toggle raced its own output
+   With each latch fed from the phase output, a latch that opened before
+   the output had settled took the old phase, so the delay of the latch
+   clock had to be tuned against the output stage. Each open latch now
+   takes its input from the other latch, the inverse of it when enabled
+   and the output only when the edge is skipped, so no latch input waits
+   for the output, and a PUMP change between edges only moves the latch
+   that is not selected.
+
+Figures moved by the new clock generator
+   In the clock_gen bench at tt the CLK-to-phase delay fell from 1.60 ns
+   (kit cells) to 0.34 ns, and the generator's current at 50 MHz with both
+   phases toggling went from 26.1 uA to 27.7 uA. In the steady bench at tt
+   (one ngspice run each, on the schematics of the blocks other than the
+   pump core) the supply current fell from 205.5 uA to 203.0 uA and the
+   ripple from 20.66 mV to 19.24 mV, with the mean output within 0.1 mV.
+   In the wake bench at ss_cold READY came 6.721 us after PD release
+   against 6.841 us, six clock periods earlier, because half-pump 1 now
+   always joins at the ninth enabled edge and the phases follow CLK by
+   0.55 ns instead of about 2 ns. The pd bench at ff_hot read 0.0414 uA at
+   105 C and 0.0017 uA at -40 C, against 0.0491 and 0.0019 uA.
+
+   Scratch runs of the clock_gen bench, not kept, moved a PUMP edge around
+   a CLK edge. On this version at ss_cold no phase made a runt, and PUMP
+   80 ps before an edge once delayed a toggle by 2.26 ns, which is the
+   latch's metastability. On the 126-transistor version, whose toggles are
+   the same, PUMP from -0.3 to +1.0 ns around the edge with BOOST high
+   gave no runt at ss_cold or ff_hot, and the shortest pulses were 9.44 ns
+   on P0 and 9.84 ns on P1. If RUN falls while CLK is high, that CLK pulse ends early
+   and P0 toggles once more when PUMP is high. RUN falls only at the start
+   of power-down, so no runt follows, and the bench does not cover it.
+
 Comparator
 ----------
 
@@ -717,6 +782,24 @@ Power-down current read negative
    tightens reltol to 1e-4 and chgtol to 1e-16, and averages over 1 us, 50
    whole clock periods, which gave +1.1 nA there. A 0.05 ns step with the
    default tolerances gave +0.7 nA at the same point and took twice as long.
+
+Power-down reading held a start-up tail
+   With the kit-cell clock generator the pd bench at ss_cold and -40 C read
+   46 nA, and its current fell as about 1/t through the whole window, from
+   80 nA at 0.5 us to 28 nA at 1.4 us. The operating point left the
+   generator's toggle flip-flops between states, P0 settled the other way
+   in the first nanosecond, and that one plate edge pushed the floating
+   pump nodes of the powered-down pump to about -0.48 V, from where they
+   recovered through forward-biased junctions. A lead-in of 0.1 us read
+   122 nA there, so the lead-in could not be cut while the tail was there.
+   The transistor-level generator starts with its phases where the
+   operating point puts them, and in the same bench the current settles
+   within 0.1 us: 0.89, 0.82 and 0.75 nA when the window starts at 0.1,
+   0.2 and 0.5 us (ss_cold, -40 C), and 37.12, 37.04 and 36.96 nA at
+   ff_hot and 105 C. The window now starts at 0.2 us and still spans 50
+   whole clock periods, and a shorter lead-in only reads higher. The pump
+   nodes float in power-down, so a phase that flips at the start of the
+   run will show again as a larger figure, never a smaller one.
 
 Measures under a control-section transient
    A ``.meas`` with a parameter expression failed on its second evaluation
