@@ -2,6 +2,10 @@
 
 .options klu
 
+* Bound the time step by the charge of the clock generator's latch nodes too.
+* With the default chgtol a PUMP edge taken in one 0.5 ns step flipped a latch.
+.options chgtol=1e-15
+
 VDD vdd 0 sin({vdd} 50m 1meg 0.2u)
 .include common/regulating.spice
 .include common/ready_state.spice

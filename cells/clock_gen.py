@@ -17,7 +17,7 @@ PUMP or RUN low clears the count asynchronously, so BOOST drops when PUMP falls,
 and also on a PUMP dip shorter than half a period.
 
 RUN falling while CLK is high ends that CLK pulse early, and P0 toggles there if PUMP is high, as in the kit-cell version.
-138 transistors, every PMOS hvt. Typed out by cells/clock_gen.py, which is the source of this schematic.} 0 -620 0 0 0.2 0.2 {}"""
+147 transistors, every PMOS hvt. Typed out by cells/clock_gen.py, which is the source of this schematic.} 0 -620 0 0 0.2 0.2 {}"""
 
 
 def z(key, default):
@@ -36,8 +36,11 @@ def inv(name, a, y, wp, wn, note_p, note_n, lp=0.15, ln=0.15):
     dev(name + "P", "p", y, a, "VDD", wp, note_p, lp)
     dev(name + "N", "n", y, a, "VSS", wn, note_n, ln)
 
+COMPLEMENT = {"CK": "CKN", "CKN": "CK", "CNT": "CLR", "C": "CN", "CN": "C"}
+
 def keeper(name, a, y, hold, note):
-    dev(name + "P", "p", y, a, "VDD", 0.42, note + ", 1 um long so that the input gate overrides it", 1)
+    dev(name + "P", "p", y, a, name + "Y", 0.42, note)
+    dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", 0.42, "opens the keeper pull-up while the latch holds")
     dev(name + "N", "n", y, a, name + "X", 0.42, note)
     dev(name + "H", "n", name + "X", hold, "VSS", 0.42,
         "opens the keeper pull-down while the latch is transparent, because a pull-up through an hvt PMOS can't override it at ss_cold")

@@ -212,7 +212,7 @@ Clock generator of kit cells
    The first clock generator was 26 sky130_fd_sc_hd cells, 324 transistors,
    more than half of the steady bench's devices, and every whole-macro
    transient pays for each device at every time point. It is now drawn in
-   transistors (``cells/clock_gen.py`` types out its schematic), 138 of
+   transistors (``cells/clock_gen.py`` types out its schematic), 147 of
    them with every PMOS hvt and every latch static, with the same pins.
    Each phase is a double-edge toggle of two latches, one open while CLK
    is low and one while it is high, and an output select that passes the
@@ -230,6 +230,29 @@ Clock generator of kit cells
    with the ring latches left without keepers met every row, but it holds
    the count on dynamic nodes for up to half a period, so it was not
    taken.
+
+Phase edge with PUMP falling, from a weak keeper
+   In the clean-clone CI run of 5f028b9 one mismatch sample of the steady
+   bench at tt gave 33.2 mV of ripple, where the others gave 18.6 to
+   23.2 mV, and the samples at ff_hot gave up to 32.7 mV against 28.2 mV
+   with the kit-cell generator. In that sample P1 rose 0.4 ns after PUMP
+   fell at 0.583 us, with BOOST low, and half-pump 1 delivered a packet
+   that no enabled edge had asked for. Both latches of P1's toggle had
+   flipped in the one 0.5 ns time step in which PUMP fell, although neither
+   was open and nothing drives them from PUMP. Each latch was held by a
+   keeper whose pull-up was a 0.42 x 1 um hvt PMOS, always on, so the
+   stored level sat behind a very weak device on a node of a few fF. The
+   whole swing of such a node is probably less charge than the default
+   charge tolerance (chgtol, 10 fC) with which ngspice bounds the time
+   step, so the step did not see the flip.
+   The same run with chgtol at 1e-16 took 64 % more CPU and gave no such
+   edge, so the flip was the simulator's, but the weak keeper let it
+   happen. Each keeper's pull-up now has a normal 0.15 um length and its
+   own series PMOS that the latch clock opens while the latch holds, so
+   the keeper is fully off while the latch is transparent, as its
+   pull-down already was, and holds firmly otherwise. With it the same
+   sample at the default tolerances gave no stray edge. This costs nine
+   transistors, 147 in all.
 
 Toggle latches lost their writes at ss_cold
    In the first cut each latch had an always-on keeper. At ss_cold the hvt
@@ -782,6 +805,155 @@ Power-down current read negative
    tightens reltol to 1e-4 and chgtol to 1e-16, and averages over 1 us, 50
    whole clock periods, which gave +1.1 nA there. A 0.05 ns step with the
    default tolerances gave +0.7 nA at the same point and took twice as long.
+
+Sign-off at twice its budget
+   The clean-clone CI run of ce88904 used about 10,500 CPU-seconds, and the
+   3.3 V range would add about 70 % to that, against a budget of 10,800
+   CPU-seconds for both ranges. Each lever was measured alone on one deck
+   at ss_cold, one ngspice run on one thread, with the machine shared by up
+   to seven other runs, against the deck as it stood at ce88904. A lever was
+   taken only if the mean output stayed within 1 mV, the ripple within
+   1 mV, the wake times within one clock period and the power-down current
+   positive at -40 C. The lean clock generator is a change of the circuit,
+   and its moved figures are given under Clock generator. CPU times under
+   load vary by about 10 %, and the counts of time points do not.
+
+   .. list-table:: Steady bench at ss_cold
+      :header-rows: 1
+
+      * - Deck
+        - CPU
+        - Accepted points
+        - Rejected points
+        - Mean output
+        - Ripple
+      * - as it stood
+        - 112.2 s
+        - 9 179
+        - 864
+        - 4.99343 V
+        - 22.63 mV
+      * - KLU solver
+        - 92.2 s
+        - 9 139
+        - 834
+        - 4.99310 V
+        - 22.49 mV
+      * - lead-in of 0.2 us instead of 0.5 us
+        - 111.1 s
+        - 8 075
+        - 748
+        - 4.99320 V
+        - 21.96 mV
+      * - KLU and the 0.2 us lead-in, taken
+        - 83.7 s
+        - 8 067
+        - 741
+        - 4.99317 V
+        - 22.70 mV
+      * - 2 ns maximum step instead of 0.5 ns
+        - 108.8 s
+        - 7 437
+        - 1 033
+        - 4.99376 V
+        - 22.30 mV
+      * - KLU, the 0.2 us lead-in and a 2 ns step
+        - 68.0 s
+        - 6 207
+        - 698
+        - 4.99419 V
+        - 20.73 mV
+      * - gear integration
+        - 186.5 s
+        - 12 951
+        - 2 675
+        - 4.99329 V
+        - 22.21 mV
+      * - KLU, the 0.2 us lead-in and the lean clock generator, as it stands
+        - 54.7 s
+        - 9 767
+        - 1 501
+        - 4.99394 V
+        - 20.14 mV
+
+   The 2 ns step was not taken. Alone it moved the ripple by 0.3 mV, but
+   with the shorter lead-in the ripple fell by 1.9 mV. The ripple is a
+   peak-to-peak figure that coarser time points can step over, so a lower
+   reading from a longer step is not trusted. Gear integration took 66 % more CPU and more points, and moved the
+   supply current by 11 uA. The 0.2 us lead-in is enough because the deck
+   starts VOUT, the nodes between the pump stages and every divider tap
+   on their regulating values, and VOUT averaged 4.997 V over each of the first two
+   0.1 us of the old deck, as later. With the clock generator the deck
+   takes more time points, from edges of its own, but each costs about
+   half as much.
+
+   .. list-table:: Other decks at ss_cold
+      :header-rows: 1
+
+      * - Deck
+        - CPU
+        - Accepted points
+        - Rejected points
+        - Figures
+      * - psrr as it stood
+        - 218.9 s
+        - 16 382
+        - 1 556
+        - 1 MHz component 5.129 mV
+      * - psrr with KLU and the 0.2 us lead-in, taken
+        - 147.3 s
+        - 15 370
+        - 1 497
+        - 4.776 mV
+      * - wake as it stood (KLU, 2 ns step, PD released at 0.5 us, end at
+          10 us)
+        - 768.1 s
+        - 36 747
+        - 7 718
+        - READY 6.841 us, settling 6.485 us, peak 5.0036 V, final 4.9891 V
+      * - wake with PD released at 0.2 us and the end at 9.2 us, final
+          value from the last 1 us, taken
+        - 793.3 s, on a busier machine
+        - 34 748
+        - 7 423
+        - 6.841 us, 6.493 us, 5.0044 V, 4.9897 V
+      * - wake as it stands, with the lean clock generator and the smaller
+          sequencer
+        - 388.0 s
+        - 34 977
+        - 7 781
+        - 6.721 us, 6.392 us, 5.0028 V, 4.9914 V
+      * - pd at -40 C as it stood (lead-in 0.5 us)
+        - 255.6 s
+        - 15 874
+        - 2 854
+        - 45.96 nA, a start-up tail (below)
+      * - pd at -40 C with a 0.1 us lead-in
+        - 186.4 s
+        - 11 699
+        - 2 123
+        - 121.95 nA, not taken
+      * - pd at -40 C with KLU, the lean clock generator and the smaller
+          sequencer, lead-in 0.5 us
+        - 113.8 s
+        - 15 840
+        - 2 735
+        - 0.748 nA, and 0.824 nA from 0.2 us on, the lead-in taken
+
+   In the short block decks KLU changed no figure in its fourth digit and
+   saved little, except pd_entry (141 s to 108 s, discharge time 1.8521 to
+   1.8536 us) and the assist bench (66 s to 60 s). Every transient deck
+   now asks for KLU. No deck runs a ``.noise`` analysis.
+
+   The sequencer's netlist went from 28 kit cells and 409 transistors to 19
+   cells and 288 transistors (Sequencer cells in the whole-macro
+   transients). The wake bench at tt took 476 s on it against 510 s on the
+   old one, run side by side.
+
+   Side by side on the same machine at the same time, with no other run
+   but two short ones, the steady deck at ss_cold took 115.8 s at ce88904
+   and 59.0 s as it stands (ratio 0.51), and the wake deck at ss_cold
+   833.4 s and 394.6 s (ratio 0.47).
 
 Power-down reading held a start-up tail
    With the kit-cell clock generator the pd bench at ss_cold and -40 C read

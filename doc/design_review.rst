@@ -248,6 +248,83 @@ Review of the plan for the drawn core
        over the three corners. On the design as it is, model_agreement gave
        0.094, 0.102 and 0.090 % at tt, ss_cold and ff_hot in the same run.
 
+Review of the plan for the second output range and the sign-off cost
+--------------------------------------------------------------------
+
+The 3.3 V range is not built yet. Its rows stand in ``signoff/pending``, and
+R15 to R17 and R20 stay open until the range is built and its benches run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - R15
+     - With LOW cleared in power-down, a 20 ns PD pulse in the low range
+       shorts the switched divider units and empties their speed-up
+       capacitor while VOUT stays near 3.1 V. FB then reads about 0.40 V
+       low and the pump lifts VOUT toward 4.4 V, past the 3.5 V peak. A
+       range change after a short PD does the same.
+     - serious
+     - LOW follows RANGE only while PD is high and holds from the fall of
+       PD. A range change needs PD high for at least 3 us, which the
+       datasheet will state.
+     - Open. The range-change benches (5.0 V to 3.3 V and back through a
+       3 us PD, and a 20 ns PD pulse in the low range) come with the range.
+   * - R16
+     - LOW taken from a RANGE synchroniser in the cycle in which DISCH falls
+       can take 0, an old value or the sample of a runt first edge, each of
+       which gives 5.0 V for a 3.3 V request.
+     - serious
+     - LOW is a latch that PD opens, so it needs no clocked sample after
+       release, and RANGE must be steady around the fall of PD.
+     - Open. The logic bench will drive RANGE at random times and check LOW
+       at the fall of PD.
+   * - R17
+     - The low range's steady and psrr decks, as the high range's with
+       RANGE high, would start at 5.0 V on the 25-unit ratio and read a mean
+       of at least 4.4 V.
+     - serious
+     - The low range's decks start at 3.3 V with V2 and every tap on the low
+       range's values.
+     - Open. Rows on VOUT at the start of each low-range window, as
+       steady_start and psrr_start do in the high range.
+   * - R18
+     - A budget of 7,200 CPU-seconds for both ranges cannot be reached with
+       the listed levers, which reach about 10,900.
+     - serious
+     - The budget is 10,800 CPU-seconds for both ranges. Each lever was
+       measured alone on one deck at ss_cold before it counted, and the
+       levers that cut time points were added.
+     - The design notes (Sign-off at twice its budget) give each lever's
+       figures. Side by side, the steady deck at ss_cold took 0.51 and the
+       wake deck 0.47 of their time at ce88904. The README gives the
+       clean-clone CI run's time for each bench.
+   * - R19
+     - A lean clock generator of pfet_01v8 would leak 0.8 to 1.3 uA at ff
+       and 105 C in power-down, against the 1 uA row.
+     - serious
+     - Every PMOS of clock_gen is pfet_01v8_hvt, and every latch is static
+       (a test checks the schematic for the first).
+     - Row pd_current at 105 C at every corner, with the transistor-level
+       clock generator, in the clean-clone CI run (README). Row
+       clock_gen_leakage: 10.5 nA at ff_hot and 105 C (clock_gen bench,
+       ``signoff sim``).
+   * - R20
+     - The plan's packet ratios did not follow from its own headroom
+       figures. Three stages into 3.3 V give about 1.09 pC per half-period
+       at ff_hot and two stages 0.92 pC.
+     - minor
+     - The three-stage low range is measured first, and the bypass is kept
+       unless three stages meet the ripple row with 5 mV of margin over
+       mismatch at ff_hot.
+     - Open. Row ripple_3v3 at ff_hot over mismatch, and the three-stage
+       figures in the design notes.
+
 Repairs of the first cut
 ------------------------
 
@@ -285,3 +362,59 @@ Repairs of the first cut
        1.98 V, -40 C) with 8 mismatch samples on the extraction, run by
        ``make crossings``: VOUT at the start from 4.998 to 5.018 V, and no
        transient operating point in any sample.
+
+Repairs of the built specification
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Failing case
+     - Repair
+     - Test or run, and its figure
+   * - The flow timed hold at ff_100C_1v95, but the cells are faster at
+       -40 C and 1.98 V, where the routed block's hold slack was 0.158 ns
+       against 0.173 ns.
+     - The flow's fast corner is ff_n40C_1v95, the hold-worst Liberty inside
+       the macro's conditions. It is at 1.95 V because the kit has no
+       Liberty at a higher supply, which ``flow/config.mk`` and the README
+       state.
+     - Rows flow_setup_slack and flow_hold_slack in the clean-clone CI run:
+       XXXFLOW.
+   * - The self-checking sequencer bench ran on the RTL only, while the wake
+       and pd benches simulate the gate-level netlist.
+     - The logic bench runs the self-checking bench on the RTL and on the
+       gate-level netlist with the kit's cell models, and sums the
+       failures.
+     - Row logic_bench in the clean-clone CI run: XXXLOGIC. Fault
+       release_sync_stage_dropped caught there with XXXFAULT failed checks.
+   * - The extraction gives 29.3 fF from each pump node to its own plate
+       beside each MIM device, which the kit's MIM model may already hold.
+     - The layers show a double count: Magic takes the MIM's metal 4 plate
+       as metal 4 over the metal 3 bottom plate, 29.22 fF of each 29.34 fF.
+       The sign-off's extraction stays as it is. ``make mim-coupling`` runs
+       two benches without the doubled part.
+     - ``make -j2 mim-coupling`` on ce88904: pump_strength 5.424 V at
+       ss_cold (5.472 V from the sign-off's extraction), ripple 27.3 mV at
+       ff_hot (26.0 mV). Design notes, capacitance beside each pump
+       capacitor.
+   * - The README named its CI runs out of order, did not give the flow's
+       fast supply, or how long the main job takes, and ``make wake``
+       printed nothing for minutes. The datasheet gave the supply current
+       at tt only.
+     - The README gives each figure its run, once, the flow's corners and
+       the main job's time. ``make wake`` says what it runs and where its
+       waveforms go. The datasheet gives the supply current over the
+       corners beside the row's figure at tt.
+     - README and datasheet, from the clean-clone CI run.
+   * - The command benches stood among the scripts that write documents.
+     - ``benches/`` holds every bench of the sign-off, and ``scripts/`` only
+       what writes documents and the gate-level netlist.
+     - The clean-clone CI run, which runs the logic, flow and assist benches
+       from ``benches/``.
+   * - The locked limits gained the rows of the 3.3 V range.
+     - The locked file is copied unchanged, and each new row stands in
+       ``signoff/pending`` until the range is built.
+     - SIGNOFF OPEN for noa_lift in the clean-clone CI run, open only for
+       those ten rows.

@@ -140,6 +140,23 @@ plain capacitance, so `netlist/half_pump.spice` adds the kit's diodes for
 the leakage of the deep n-wells and the forward conduction of the top
 stage's p-well pockets, with their drawn areas.
 
+## Clock generator
+
+`cells/clock_gen.sch` is the clock generator in 147 transistors, every PMOS
+hvt and every latch static. `cells/clock_gen.py` types the schematic out,
+and a test checks that the committed schematic is its output. A NAND of CLK
+and RUN blocks the clock while RUN is low. Each phase, P0 and P1, is a
+double-edge toggle of two latches, one open while CLK is low and one while
+it is high, and an output select that passes the latch that holds. P0
+toggles on every CLK edge at which PUMP is high. A four-latch ring counts
+the edges of P0, so BOOST rises at the eighth consecutive enabled edge and
+half-pump 1 toggles from the ninth, as in the model. PUMP or RUN low clears
+the count at once. The clock_gen bench (`benches/clock_gen.sp`) drives it
+through kit buffers into three cp_drivers per phase and checks the delay
+from CLK to the phases, the edge at which BOOST rises and falls, every
+phase edge against the enabled CLK edges, the shortest phase pulse, and the
+leakage with RUN low.
+
 ## Model
 
 `model/` models the regulated pump in Python (the datasheet, section Model,
