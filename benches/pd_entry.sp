@@ -2,10 +2,6 @@
 
 .options klu
 
-* Bound the time step by the charge of the clock generator's latch nodes too.
-* With the default chgtol a PUMP edge taken in one 0.5 ns step flipped a latch.
-.options chgtol=1e-15
-
 VDD vdd 0 {vdd}
 .include common/regulating.spice
 

@@ -2,19 +2,15 @@
 
 .options klu
 
-* Bound the time step by the charge of the clock generator's latch nodes too.
-* With the default chgtol a PUMP edge taken in one 0.5 ns step flipped a latch.
-.options chgtol=1e-15
-
-VDD vdd 0 sin({vdd} 50m 1meg 0.2u)
+VDD vdd 0 sin({vdd} 50m 1meg 0.3u)
 .include common/regulating.spice
 .include common/ready_state.spice
 
 .control
 set num_threads=1
 save v(vout)
-tran 0.5n 4.2u
-meas tran vout_start find v(vout) at=0.2u
+tran 0.5n 4.3u
+meas tran vout_start find v(vout) at=0.3u
 print vout_start
 wrdata vout.txt v(vout)
 .endc

@@ -2,10 +2,6 @@
 
 .options klu
 
-* Bound the time step by the charge of the clock generator's latch nodes too.
-* With the default chgtol a PUMP edge taken in one 0.5 ns step flipped a latch.
-.options chgtol=1e-15
-
 VDD vdd 0 {vdd}
 .include common/regulating.spice
 .include common/ready_state.spice
@@ -13,13 +9,13 @@ VDD vdd 0 {vdd}
 .control
 set num_threads=1
 save v(vout) i(vdd) v(vdd)
-tran 0.5n 2.2u
-meas tran vout_start find v(vout) at=0.2u
-meas tran vout_mean avg v(vout) from=0.2u to=2.2u
-meas tran vout_max max v(vout) from=0.2u to=2.2u
-meas tran vout_min min v(vout) from=0.2u to=2.2u
-meas tran idd_a avg i(vdd) from=0.2u to=2.2u
-meas tran vdd_v avg v(vdd) from=0.2u to=2.2u
+tran 0.5n 2.3u
+meas tran vout_start find v(vout) at=0.3u
+meas tran vout_mean avg v(vout) from=0.3u to=2.3u
+meas tran vout_max max v(vout) from=0.3u to=2.3u
+meas tran vout_min min v(vout) from=0.3u to=2.3u
+meas tran idd_a avg i(vdd) from=0.3u to=2.3u
+meas tran vdd_v avg v(vdd) from=0.3u to=2.3u
 let ripple_pp = (vout_max - vout_min) * 1e3
 let idd = -idd_a * 1e6
 let efficiency = 100 * vout_mean * 20e-6 / (vdd_v * -idd_a)

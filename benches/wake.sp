@@ -5,10 +5,6 @@
 * many time points, which cost more than the sequencer's transistors.
 .options klu
 
-* Bound the time step by the charge of the clock generator's latch nodes too.
-* With the default chgtol a PUMP edge taken in one 0.5 ns step flipped a latch.
-.options chgtol=1e-15
-
 .include ../netlist/noa_lift_core.spice
 .include ../build/rtl/wake_seq_gl.spice
 

@@ -144,6 +144,8 @@ inv("MIBO", "BN", "BOOST", 1.0, 0.5, "BOOST output", "BOOST output")
 set_keeper("MKBO", "BOOST", "BN", "static keeper")
 
 # write the schematic
+# Every inner net gets 1 fF of estimated wiring. Without it a latch node held
+# so little charge that a PUMP edge taken in one time step could flip it.
 out = []
 out.append("v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}")
 out.append(HEAD)
@@ -172,6 +174,15 @@ for title, items in groups:
         out.append("T {%s} %d %d 0 0 0.15 0.15 {}" % (note, x - 60, yy + 60))
         count += 1
     y += 300 * ((len(items) + 5) // 6) + 300
+ports = {"CLK", "RUN", "PUMP", "P0", "P1", "BOOST", "VDD", "VSS"}
+inner = sorted({net for _title, items in groups for item in items for net in item[2:5]} - ports)
+for i, net in enumerate(inner):
+    x = 400 * (i % 6)
+    yy = y + 300 * (i // 6)
+    out.append("C {capa.sym} %d %d 0 0 {name=CW%s value=1f}" % (x, yy, net))
+    lab(x, yy - 30, net); lab(x, yy + 30, "VSS")
+    out.append("T {estimated wiring} %d %d 0 0 0.15 0.15 {}" % (x - 60, yy + 60))
+y += 300 * ((len(inner) + 5) // 6) + 300
 out.append("C {capa.sym} 0 %d 0 0 {name=CWP0 value=10f}" % y)
 lab(0, y - 30, "P0"); lab(0, y + 30, "VSS")
 out.append("T {estimated wiring to three drivers} -60 %d 0 0 0.15 0.15 {}" % (y + 60))

@@ -250,9 +250,26 @@ Phase edge with PUMP falling, from a weak keeper
    happen. Each keeper's pull-up now has a normal 0.15 um length and its
    own series PMOS that the latch clock opens while the latch holds, so
    the keeper is fully off while the latch is transparent, as its
-   pull-down already was, and holds firmly otherwise. With it the same
-   sample at the default tolerances gave no stray edge. This costs nine
-   transistors, 147 in all.
+   pull-down already was, and holds firmly otherwise. This costs nine
+   transistors, 147 in all. With it the same sample at the default
+   tolerances gave no stray edge, but the nominal steady run at ff_hot
+   then gave one: P1 rose at 0.368 us, in the 0.5 ns step in which PUMP
+   fell, and the ripple read 44.08 mV against the row's 40 mV. The keeper
+   had made the flip rarer, not impossible. In the first 0.45 us of that
+   run, chgtol at 1e-15 and a 0.25 ns maximum step each removed the stray
+   edge, at 25 % and 35 % more CPU. The clock_gen bench sets chgtol to
+   1e-16 for its leakage window, which is why it never showed the flip.
+   With chgtol at 1e-15 in the steady, psrr, wake and pd_entry benches,
+   the whole steady run at ff_hot gave 27.34 mV in 61.1 s of CPU against
+   51.2 s, and in the clean-clone CI run of c3ee9a2 the wake bench at
+   ss_cold took 636 s against 420 s, over its budget of 600 s, so that
+   tolerance was taken out again. Each of the generator's 61 inner nets
+   now carries 1 fF of estimated wiring in its schematic, as the other
+   schematics carry estimated wire loads, and its layout will hold at
+   least that much. With it the first 0.45 us at ff_hot gave no stray
+   edge at the default tolerances, with 1712 accepted time points against
+   1697. A load of 0.5 fF, or 2 fF on the four storage nodes alone, did as
+   well.
 
 Toggle latches lost their writes at ss_cold
    In the first cut each latch had an always-on keeper. At ss_cold the hvt
@@ -845,7 +862,7 @@ Sign-off at twice its budget
         - 748
         - 4.99320 V
         - 21.96 mV
-      * - KLU and the 0.2 us lead-in, taken
+      * - KLU and the 0.2 us lead-in
         - 83.7 s
         - 8 067
         - 741
@@ -869,7 +886,8 @@ Sign-off at twice its budget
         - 2 675
         - 4.99329 V
         - 22.21 mV
-      * - KLU, the 0.2 us lead-in and the lean clock generator, as it stands
+      * - KLU, the 0.2 us lead-in and the lean clock generator of 138
+          transistors
         - 54.7 s
         - 9 767
         - 1 501
@@ -879,13 +897,20 @@ Sign-off at twice its budget
    The 2 ns step was not taken. Alone it moved the ripple by 0.3 mV, but
    with the shorter lead-in the ripple fell by 1.9 mV. The ripple is a
    peak-to-peak figure that coarser time points can step over, so a lower
-   reading from a longer step is not trusted. Gear integration took 66 % more CPU and more points, and moved the
-   supply current by 11 uA. The 0.2 us lead-in is enough because the deck
-   starts VOUT, the nodes between the pump stages and every divider tap
-   on their regulating values, and VOUT averaged 4.997 V over each of the first two
-   0.1 us of the old deck, as later. With the clock generator the deck
-   takes more time points, from edges of its own, but each costs about
-   half as much.
+   reading from a longer step is not trusted. Gear integration took 66 %
+   more CPU and more points, and moved the supply current by 11 uA. The
+   deck starts VOUT, the nodes between the pump stages and every divider
+   tap on their regulating values, and at ss_cold VOUT averaged 4.997 V
+   over each of the first two 0.1 us of the old deck, as later, so the
+   0.2 us lead-in was taken first. At ff_hot, though, the first 0.3 us of
+   the steady bench carry a start transient of up to 52 mV peak to peak
+   in 0.1 us, and with the window from 0.2 us one mismatch sample read
+   33.3 mV of ripple where its window from 0.3 us on read 26.9 mV (steady
+   bench at ff_hot with 8 samples, ``signoff sim``). In the nominal run
+   and three other samples at ff_hot the window from 0.3 us read the same
+   ripple as from 0.5 us. The steady and psrr windows therefore start at
+   0.3 us. With the clock generator the deck takes more time points, from
+   edges of its own, but each costs about half as much.
 
    .. list-table:: Other decks at ss_cold
       :header-rows: 1
@@ -900,7 +925,7 @@ Sign-off at twice its budget
         - 16 382
         - 1 556
         - 1 MHz component 5.129 mV
-      * - psrr with KLU and the 0.2 us lead-in, taken
+      * - psrr with KLU and the 0.2 us lead-in
         - 147.3 s
         - 15 370
         - 1 497
@@ -917,7 +942,7 @@ Sign-off at twice its budget
         - 34 748
         - 7 423
         - 6.841 us, 6.493 us, 5.0044 V, 4.9897 V
-      * - wake as it stands, with the lean clock generator and the smaller
+      * - wake with the clock generator of 138 transistors and the smaller
           sequencer
         - 388.0 s
         - 34 977
@@ -933,8 +958,8 @@ Sign-off at twice its budget
         - 11 699
         - 2 123
         - 121.95 nA, not taken
-      * - pd at -40 C with KLU, the lean clock generator and the smaller
-          sequencer, lead-in 0.5 us
+      * - pd at -40 C with KLU, the clock generator of 138 transistors and
+          the smaller sequencer, lead-in 0.5 us
         - 113.8 s
         - 15 840
         - 2 735

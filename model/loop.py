@@ -114,7 +114,7 @@ def simulate(macro, duration, vout_start, *, load_current=LOAD_CURRENT, supply=N
     return Run(time=time, vout=trace, supply_charge=supply_charge, trips=trips)
 
 
-def steady(macro, *, load_current=LOAD_CURRENT, settle=0.2e-6, window=2e-6, step=0.1e-9):
+def steady(macro, *, load_current=LOAD_CURRENT, settle=0.3e-6, window=2e-6, step=0.1e-9):
     """Mean, ripple and pump supply current over the window, from VOUT at 5.0 V."""
     run = simulate(macro, settle + window, 5.0, load_current=load_current, step=step)
     inside = run.time >= settle

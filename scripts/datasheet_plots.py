@@ -56,7 +56,7 @@ def wake_plot(run_dir, out, run):
 def ripple_plot(run_dir, out, run):
     fig, axis = figure("Steady output at 20 uA, ff_hot, extraction of the pump core", run)
     time, vout = read_wrdata(run_dir / "spec" / "steady" / "ff_hot" / "vout.txt")
-    window = (time >= 0.2e-6) & (time <= 1.2e-6)
+    window = (time >= 0.3e-6) & (time <= 1.3e-6)
     axis.plot(time[window] * 1e6, vout[window] * 1e3 - 5000, color=COLOURS["ff_hot"], lw=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT - 5 V (mV)")

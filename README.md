@@ -310,7 +310,7 @@ the corner crossings outside CI (design notes, corner crossings).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics, each device with the reason for its size beside it |
+| `cells/` | leaf cells as xschem schematics, each device with the reason for its size beside it, and the script that types out the clock generator's schematic |
 | `layout/` | Magic scripts that draw cp_stage, cp_stage_top and cp_driver |
 | `netlist/` | hand-written SPICE above the leaves: half-pump and core |
 | `rtl/` | wake_seq in SystemVerilog and its Yosys script |
@@ -320,6 +320,7 @@ the corner crossings outside CI (design notes, corner crossings).
 | `noa_lift/` | Python measurements used by the benches |
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
+| `mim/` | the side run without the doubled MIM coupling of the extraction, `make mim-coupling`, outside CI |
 | `scripts/` | the scripts that write the gate-level netlist and type out tables and plots |
 | `tests/` | tests of the Python code, and the planted faults |
 | `doc/` | datasheet, model records, design review table, design notes, and the plots and pictures of the datasheet |
