@@ -24,7 +24,7 @@ in a fixed order and raises READY at the first regulation event.
                 ▲ ABOVE
 
 Every figure on this page comes from the ``signoff run`` of ``.ci/run`` on a
-clean clone of commit a302717 on 2026-12-25, unless another run is named.
+clean clone of commit 9aec035 on 2026-12-25, unless another run is named.
 The pump stages and their plate drivers (cp_stage, cp_stage_top, cp_driver)
 are simulated from their Magic extraction in every bench that holds them,
 and the header, clock generator, comparator, divider and discharge switch
@@ -109,7 +109,10 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff,
 mean less and plus three sigma of 8 fixed-seed samples at each corner. The
 power-down current is taken at -40 C and 105 C at each process corner. The
 table was typed out from that run by ``scripts/results_table.py
---datasheet``.
+--datasheet``. The specification sets the supply current at the typical
+corner only, and the steady bench measures it at every corner, so its
+minimum and maximum come from ss_cold and ff_hot of the same run, outside
+the row's corner.
 
 .. list-table::
    :header-rows: 1
@@ -122,27 +125,27 @@ table was typed out from that run by ``scripts/results_table.py
      - Source
    * - Output within 2% of final after PD release
      - ≤ 8 us
-     - 1.982 us
-     - 3.073 us
-     - 6.485 us
+     - 1.981 us
+     - 3.071 us
+     - 6.382 us
      - extraction
    * - READY high after PD release
      - ≤ 8 us
-     - 2.081 us
+     - 2.08 us
      - 3.221 us
-     - 6.841 us
+     - 6.721 us
      - extraction
    * - Highest output during wake-up
      - ≤ 5.3 V
-     - 5.004 V
-     - 5.012 V
-     - 5.023 V
+     - 5.003 V
+     - 5.018 V
+     - 5.029 V
      - extraction
    * - Regulated output after wake-up
      - ≥ 4.85 and ≤ 5.15 V
      - 4.989 V
      - 5 V
-     - 5.005 V
+     - 5.007 V
      - extraction
    * - Mean output at 20 uA
      - ≥ 4.85 and ≤ 5.15 V
@@ -152,39 +155,39 @@ table was typed out from that run by ``scripts/results_table.py
      - extraction
    * - Mean output at 20 uA, mean and 3 sigma over mismatch
      - ≥ 4.85 and ≤ 5.15 V
-     - 4.977 V
-     - 4.986 to 5.017 V
-     - 5.019 V
+     - 4.954 V
+     - 4.964 to 5.035 V
+     - 5.035 V
      - extraction
    * - Output ripple at 20 uA over 2 us
      - ≤ 40 mV
-     - 20.66 mV
-     - 20.66 mV
-     - 25.96 mV
+     - 19.91 mV
+     - 19.91 mV
+     - 26.32 mV
      - extraction
    * - 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD
      - ≤ 10 mV
-     - 0.9906 mV
-     - 1.335 mV
-     - 5.129 mV
+     - 0.9525 mV
+     - 1.191 mV
+     - 3.915 mV
      - extraction
    * - Supply current at 20 uA load
      - ≤ 300 uA
-     - 205.5 uA
-     - 205.5 uA
-     - 205.5 uA
+     - 185.6 uA at ff_hot, outside the row's corner
+     - 204.3 uA
+     - 248.1 uA at ss_cold, outside the row's corner
      - extraction
    * - Power efficiency at 20 uA load
      - ≥ 50 %
-     - 27.02 %
-     - 27.02 %
-     - 27.02 %
+     - 27.19 %
+     - 27.19 %
+     - 27.19 %
      - extraction
    * - Power-down supply current, CLK running
      - ≤ 1 uA
-     - 0.001173 uA
-     - 0.001173 to 0.01171 uA
-     - 0.04912 uA
+     - 0.0008765 uA
+     - 0.001085 to 0.01038 uA
+     - 0.03737 uA
      - extraction
 
 The efficiency goal of 50 % is a stretch goal and is not met. The comparator
@@ -231,14 +234,14 @@ macro is not guaranteed to start.
 .. figure:: figures/wake.png
 
    VOUT (solid) and READY (dashed) after PD falls, at tt, ss_cold and
-   ff_hot, from the wake bench of the clean-clone CI run of a302717
+   ff_hot, from the wake bench of the clean-clone CI run of 9aec035
    (extraction of the pump core).
 
 .. figure:: figures/ripple_ff_hot.png
 
    One microsecond of the regulated output at 20 uA at ff_hot, where the
    charge packets are largest, from the steady bench of the clean-clone CI
-   run of a302717 (extraction of the pump core).
+   run of 9aec035 (extraction of the pump core).
 
 Layout
 ------
@@ -272,7 +275,7 @@ discharge switch are not drawn yet, so the macro's outline is not fixed.
 
 The drawn cells take 11785 um2 in all before placement. Areas and
 wiring capacitances are signoff's figures in the drawn core's configuration
-of the clean-clone CI run of a302717.
+of the clean-clone CI run of 9aec035.
 
 The wiring capacitance of each stage holds 29.3 fF across each of its two
 MIM devices, from the metal 4 plate that the kit's generator draws over the
@@ -281,10 +284,10 @@ plate, although the kit's model already holds the capacitance between the
 two plates, so all but 0.12 fF of it is counted twice. The sign-off
 simulates the extraction as it stands, with pump capacitors 4.4 % larger
 than the model alone at nominal. With the doubled part taken out, both
-half-pumps give 5.424 V open loop at 25 uA at ss_cold (5.472 V from the
+half-pumps give 5.450 V open loop at 25 uA at ss_cold (5.495 V from the
 sign-off's extraction, limit 5.15 V), and the ripple at 20 uA at ff_hot is
-27.3 mV (26.0 mV, limit 40 mV). Both pairs of figures come from runs of
-``make -j2 mim-coupling`` on 2026-12-25, on the design of commit ce88904,
+26.5 mV (26.3 mV, limit 40 mV). Both pairs of figures come from one run of
+``make -j2 mim-coupling`` on 2026-12-25 on the design of commit 9aec035,
 and the design notes give the cause in detail.
 
 .. figure:: figures/cp_stage.png
@@ -332,36 +335,36 @@ output must lie within 1 % of the transistors' at each corner:
      - Model ripple
      - Model wake-up
    * - tt
-     - 4.9990 V
-     - 4.9943 V
-     - 0.094 %
+     - 4.9989 V
+     - 4.9942 V
+     - 0.095 %
      - 23.9 mV
      - 2.23 us
    * - ss_cold
-     - 4.9934 V
-     - 4.9883 V
-     - 0.102 %
-     - 24.6 mV
+     - 4.9935 V
+     - 4.9882 V
+     - 0.105 %
+     - 24.4 mV
      - 4.55 us
    * - ff_hot
-     - 5.0005 V
-     - 4.9960 V
-     - 0.090 %
+     - 5.0008 V
+     - 4.9961 V
+     - 0.095 %
      - 30.3 mV
      - 1.55 us
 
-Only the mean output is bound. The model's ripple lies within 5 mV of the
-transistors' (20.7, 22.6 and 26.0 mV at tt, ss_cold and ff_hot). Its
-wake-up is shorter than the transistors' (3.07, 6.48 and 1.98 us), because
+Only the mean output is bound. The model's ripple lies 3 to 4 mV above
+the transistors' (19.9, 21.2 and 26.3 mV at tt, ss_cold and ff_hot). Its
+wake-up is shorter than the transistors' (3.07, 6.38 and 1.98 us), because
 the Thevenin fit near 5 V understates what the pump loses at a low output.
 Its 1 MHz output component (0.35, 3.12 and 2.33 mV) is of the same order
-as the transistors' (1.33, 5.13 and 0.99 mV). The model carries the supply
+as the transistors' (1.19, 3.92 and 0.95 mV). The model carries the supply
 only through the pump's open-circuit voltage and the comparator's trip
 points, so treat this figure as an estimate.
 
 Sweeps too long for CI come from the model, with ``make records RUN=...``
 on a finished sign-off run. ``doc/model_records.rst`` holds them for the
-clean-clone CI run of a302717: the output against load current from 0 to
+clean-clone CI run of 9aec035: the output against load current from 0 to
 40 uA, against VDD from 1.62 to 1.98 V, and the output component against
 the frequency of a 100 mV peak-to-peak sine on VDD from 10 kHz to 10 MHz. The supply record
 takes the block runs at each corner's own supply, and the model's equations
@@ -370,7 +373,7 @@ carry them to the other supplies.
 .. figure:: figures/model_load.png
 
    Model: mean output against load current at the three corners, from the
-   model bench's parameters of the clean-clone CI run of a302717.
+   model bench's parameters of the clean-clone CI run of 9aec035.
 
 .. figure:: figures/model_supply.png
 

@@ -288,17 +288,21 @@ Toggle raced its own output
    that is not selected.
 
 Figures moved by the new clock generator
-   In the clock_gen bench at tt the CLK-to-phase delay fell from 1.60 ns
-   (kit cells) to 0.34 ns, and the generator's current at 50 MHz with both
-   phases toggling went from 26.1 uA to 27.7 uA. In the steady bench at tt
-   (one ngspice run each, on the schematics of the blocks other than the
-   pump core) the supply current fell from 205.5 uA to 203.0 uA and the
-   ripple from 20.66 mV to 19.24 mV, with the mean output within 0.1 mV.
-   In the wake bench at ss_cold READY came 6.721 us after PD release
-   against 6.841 us, six clock periods earlier, because half-pump 1 now
-   always joins at the ninth enabled edge and the phases follow CLK by
-   0.55 ns instead of about 2 ns. The pd bench at ff_hot read 0.0414 uA at
-   105 C and 0.0017 uA at -40 C, against 0.0491 and 0.0019 uA.
+   Against the kit-cell generator, whose figures come from the clean-clone
+   CI run of a302717 or, for the clock_gen bench, from one run of that
+   bench on it at tt, the clean-clone CI run of 9aec035 gives these. The
+   CLK-to-phase delay at tt fell from 1.60 ns to 0.35 ns, and the
+   generator's current at 50 MHz with both phases toggling rose from
+   26.1 uA to 28.9 uA. In the steady bench at tt the supply current went
+   from 205.5 uA to 204.3 uA, the ripple from 20.66 mV to 19.91 mV and the
+   mean output from 4.9990 V to 4.9989 V, and at ff_hot the ripple from
+   25.96 mV to 26.32 mV. In the wake bench at ss_cold READY came 6.721 us
+   after PD release against 6.841 us, six clock periods earlier, because
+   half-pump 1 now always joins at the ninth enabled edge and the phases
+   follow CLK sooner. The pd bench at ff_hot read 0.0374 uA at 105 C and
+   0.0016 uA at -40 C, against 0.0491 and 0.0019 uA. The mean output over
+   the mismatch samples spreads about twice as widely (README, mismatch
+   on the extraction), and its cause was not isolated.
 
    Scratch runs of the clock_gen bench, not kept, moved a PUMP edge around
    a CLK edge. On this version at ss_cold no phase made a runt, and PUMP
@@ -520,6 +524,13 @@ Capacitance beside each pump capacitor
    because the comparator then lets three packets through in 15 of 25
    bursts, where the sign-off's run lets two through in 29 of 30. Both rows
    stay met, so the sign-off's extraction is kept unchanged.
+
+   The same target on the design of commit 9aec035, with the clock
+   generator of 147 transistors, gave 5.4949 V and 5.4498 V for
+   ``vout_25u`` at ss_cold, and 26.32 mV and 26.51 mV for ``ripple_pp`` at
+   ff_hot, from the sign-off's extraction and without the doubled part. The
+   ripple moves by a burst more or less from run to run, so its sign is
+   not a property of the coupling.
 
 Model
 -----
@@ -893,6 +904,14 @@ Sign-off at twice its budget
         - 1 501
         - 4.99394 V
         - 20.14 mV
+      * - as it stands: KLU, the 0.3 us lead-in and the clock generator of
+          147 transistors with 1 fF on each inner net, run beside the deck
+          as it stood, which took 112.8 s there
+        - 62.7 s
+        - 10 109
+        - 1 613
+        - 4.99346 V
+        - 21.21 mV
 
    The 2 ns step was not taken. Alone it moved the ripple by 0.3 mV, but
    with the shorter lead-in the ripple fell by 1.9 mV. The ripple is a
@@ -948,6 +967,12 @@ Sign-off at twice its budget
         - 34 977
         - 7 781
         - 6.721 us, 6.392 us, 5.0028 V, 4.9914 V
+      * - wake as it stands, with the clock generator of 147 transistors,
+          run beside the deck as it stood, which took 627.4 s there
+        - 361.8 s
+        - 34 839
+        - 8 569
+        - 6.721 us, 6.382 us, 5.0026 V, 4.9894 V
       * - pd at -40 C as it stood (lead-in 0.5 us)
         - 255.6 s
         - 15 874
@@ -975,10 +1000,24 @@ Sign-off at twice its budget
    transients). The wake bench at tt took 476 s on it against 510 s on the
    old one, run side by side.
 
-   Side by side on the same machine at the same time, with no other run
-   but two short ones, the steady deck at ss_cold took 115.8 s at ce88904
-   and 59.0 s as it stands (ratio 0.51), and the wake deck at ss_cold
-   833.4 s and 394.6 s (ratio 0.47).
+   Side by side on the same machine at the same time, with the nine runs
+   of one steady bench at ff_hot sharing the machine for their first
+   minutes, the steady deck at
+   ss_cold took 112.8 s at ce88904 and 62.7 s as it stands (ratio 0.56),
+   and the wake deck at ss_cold 627.4 s and 361.8 s (ratio 0.58). An
+   earlier pair, with the clock generator of 138 transistors and the
+   0.2 us lead-in, gave 0.51 and 0.47. The aim of half falls short by
+   6 to 8 points, which the 0.3 us lead-in, the nine keeper transistors
+   and the wiring loads of the clock generator took back. Each is needed
+   for a true figure, so none was traded for time.
+
+   In the clean-clone CI run of 9aec035 on this machine's 8 cores the
+   benches and faults of the macro took 4,957 s summed over runs, the
+   drawn core's 9 s, and the whole ``.ci/run`` 801 s. The wake bench at
+   ss_cold took 386 s, inside its budget of 600 s. A clean-clone run of
+   c3ee9a2, with chgtol at 1e-15 in the whole-macro benches (Phase edge
+   with PUMP falling, from a weak keeper), took 1034 s, and its wake bench
+   at ss_cold 636 s.
 
 Power-down reading held a start-up tail
    With the kit-cell clock generator the pd bench at ss_cold and -40 C read

@@ -301,9 +301,10 @@ R15 to R17 and R20 stay open until the range is built and its benches run.
        measured alone on one deck at ss_cold before it counted, and the
        levers that cut time points were added.
      - The design notes (Sign-off at twice its budget) give each lever's
-       figures. Side by side, the steady deck at ss_cold took 0.51 and the
-       wake deck 0.47 of their time at ce88904. The README gives the
-       clean-clone CI run's time for each bench.
+       figures. Side by side, the steady deck at ss_cold took 0.56 and the
+       wake deck 0.58 of their time at ce88904. In the clean-clone CI run
+       of 9aec035 the benches and faults took 4,957 s summed over runs, and
+       the wake bench at ss_cold 386 s (README).
    * - R19
      - A lean clock generator of pfet_01v8 would leak 0.8 to 1.3 uA at ff
        and 105 C in power-down, against the 1 uA row.
@@ -311,9 +312,9 @@ R15 to R17 and R20 stay open until the range is built and its benches run.
      - Every PMOS of clock_gen is pfet_01v8_hvt, and every latch is static
        (a test checks the schematic for the first).
      - Row pd_current at 105 C at every corner, with the transistor-level
-       clock generator, in the clean-clone CI run (README). Row
-       clock_gen_leakage: 10.5 nA at ff_hot and 105 C (clock_gen bench,
-       ``signoff sim``).
+       clock generator, in the clean-clone CI run of 9aec035: at most
+       0.0374 uA (ff_hot). Row clock_gen_leakage there: at most 12.6 nA
+       (ff_hot, 105 C).
    * - R20
      - The plan's packet ratios did not follow from its own headroom
        figures. Three stages into 3.3 V give about 1.09 pC per half-period
@@ -380,24 +381,25 @@ Repairs of the built specification
        the macro's conditions. It is at 1.95 V because the kit has no
        Liberty at a higher supply, which ``flow/config.mk`` and the README
        state.
-     - Rows flow_setup_slack and flow_hold_slack in the clean-clone CI run:
-       XXXFLOW.
+     - Rows flow_setup_slack and flow_hold_slack in the clean-clone CI run
+       of 9aec035: setup 4.99 ns, hold 0.15 ns at ff_n40C_1v95.
    * - The self-checking sequencer bench ran on the RTL only, while the wake
        and pd benches simulate the gate-level netlist.
      - The logic bench runs the self-checking bench on the RTL and on the
        gate-level netlist with the kit's cell models, and sums the
        failures.
-     - Row logic_bench in the clean-clone CI run: XXXLOGIC. Fault
-       release_sync_stage_dropped caught there with XXXFAULT failed checks.
+     - Row logic_bench in the clean-clone CI run of 9aec035: 28,949 checks,
+       14,468 on the RTL and 14,481 on the gates, no failure. Fault
+       release_sync_stage_dropped caught there with 1,163 failed checks.
    * - The extraction gives 29.3 fF from each pump node to its own plate
        beside each MIM device, which the kit's MIM model may already hold.
      - The layers show a double count: Magic takes the MIM's metal 4 plate
        as metal 4 over the metal 3 bottom plate, 29.22 fF of each 29.34 fF.
        The sign-off's extraction stays as it is. ``make mim-coupling`` runs
        two benches without the doubled part.
-     - ``make -j2 mim-coupling`` on ce88904: pump_strength 5.424 V at
-       ss_cold (5.472 V from the sign-off's extraction), ripple 27.3 mV at
-       ff_hot (26.0 mV). Design notes, capacitance beside each pump
+     - ``make -j2 mim-coupling`` on 9aec035: pump_strength 5.450 V at
+       ss_cold (5.495 V from the sign-off's extraction), ripple 26.5 mV at
+       ff_hot (26.3 mV). Design notes, capacitance beside each pump
        capacitor.
    * - The README named its CI runs out of order, did not give the flow's
        fast supply, or how long the main job takes, and ``make wake``
@@ -407,7 +409,8 @@ Repairs of the built specification
        the main job's time. ``make wake`` says what it runs and where its
        waveforms go. The datasheet gives the supply current over the
        corners beside the row's figure at tt.
-     - README and datasheet, from the clean-clone CI run.
+     - README and datasheet, from the clean-clone CI run of 9aec035. The
+       main job, ``make wake`` at tt, took 302 s on one core.
    * - The command benches stood among the scripts that write documents.
      - ``benches/`` holds every bench of the sign-off, and ``scripts/`` only
        what writes documents and the gate-level netlist.
@@ -416,5 +419,5 @@ Repairs of the built specification
    * - The locked limits gained the rows of the 3.3 V range.
      - The locked file is copied unchanged, and each new row stands in
        ``signoff/pending`` until the range is built.
-     - SIGNOFF OPEN for noa_lift in the clean-clone CI run, open only for
-       those ten rows.
+     - SIGNOFF OPEN for noa_lift in the clean-clone CI run of 9aec035, open
+       only for those ten rows, and SIGNOFF PASS for pump_core.

@@ -27,7 +27,7 @@ power-down timing, layout and model.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone
-of commit a302717 on 2026-12-25 (reports in `build/signoff/noa_lift/` and
+of commit 9aec035 on 2026-12-25 (reports in `build/signoff/noa_lift/` and
 `build/signoff/pump_core/`). The pump stages and their plate drivers
 (cp_stage, cp_stage_top, cp_driver) are drawn, and every bench that holds
 them simulates their Magic extraction; the other blocks are simulated from
@@ -43,57 +43,77 @@ Rows of the specification:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output within 2% of final after PD release | ≤ 8 us | 3.073 us | 6.485 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| READY high after PD release | ≤ 8 us | 3.221 us | 6.841 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Highest output during wake-up | ≤ 5.3 V | 5.012 V | 5.023 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release | ≤ 8 us | 3.071 us | 6.382 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release | ≤ 8 us | 3.221 us | 6.721 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output during wake-up | ≤ 5.3 V | 5.018 V | 5.029 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release, 3.3 V range | ≤ 8 us | not measured | | | pending |
+| READY high after PD release, 3.3 V range | ≤ 8 us | not measured | | | pending |
+| Highest output during wake-up, 3.3 V range | ≤ 3.5 V | not measured | | | pending |
 | Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 5 V | 5 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
 | Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.993 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.986 to 5.017 V (3sigma of 8 samples) | 4.977 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 40 mV | 20.66 mV | 25.96 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 20 mV | 20.66 mV | 25.96 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.335 mV | 5.129 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Supply current at 20 uA load | ≤ 300 uA | 205.5 uA | 205.5 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Power efficiency at 20 uA load | ≥ 50 % | 27.02 % | 27.02 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| Power-down supply current, CLK running | ≤ 1 uA | 0.001173 uA (temp=-40), 0.01171 uA (temp=105) | 0.04912 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Model mean output against the transistors | ≤ 1 % | 0.09411 % | 0.102 %, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.964 to 5.035 V (3sigma of 8 samples) | 4.954 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.91 mV | 26.32 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.91 mV | 26.32 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Mean output at 20 uA, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
+| Mean output at 20 uA, mean and 3 sigma over mismatch, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
+| Output ripple at 20 uA over 2 us, 3.3 V range | ≤ 40 mV | not measured | | | pending |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.191 mV | 3.915 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD, 3.3 V range | ≤ 10 mV | not measured | | | pending |
+| Supply current at 20 uA load | ≤ 300 uA | 204.3 uA | 204.3 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply current at 20 uA load, 3.3 V range | ≤ 300 uA | not measured | | | pending |
+| Power efficiency at 20 uA load | ≥ 50 % | 27.19 % | 27.19 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Power-down supply current, CLK running | ≤ 1 uA | 0.001085 uA (temp=-40), 0.01038 uA (temp=105) | 0.03737 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output against the transistors | ≤ 1 % | 0.09461 % | 0.105 %, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output against the transistors, 3.3 V range | ≤ 1 % | not measured | | | pending |
 | Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0, tt | configured | met |
 | Unknown outputs after reset | ≤ 0 | 0 | 0, tt | configured | met |
 | Routing and antenna violations after the flow | ≤ 0 | 0 | 0, tt | configured | met |
-| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 4.96 ns | 4.96 ns, tt | configured | met |
-| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.17 ns | 0.17 ns, tt | configured | met |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 4.99 ns | 4.99 ns, tt | configured | met |
+| Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.15 ns | 0.15 ns, tt | configured | met |
 
 Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001173 uA (temp=-40), 0.01171 uA (temp=105) | 0.001173 uA, tt temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 5.008 V | 5.008 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 5.008 V | 5.008 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 5.001 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001085 uA (temp=-40), 0.01038 uA (temp=105) | 0.0008765 uA, ss_cold temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.992 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.992 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.993 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Discharge bench, VOUT before DISCH rises | ≥ 4.9 and ≤ 5.1 V | 4.996 V | 4.996 V, ss_cold | schematic | met |
 | Model mean output at 20 uA, from the block runs at the same corner | ≥ 4.85 and ≤ 5.15 V | 4.994 V | 4.988 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.472 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.512 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.495 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.666 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Charge returned through the top stage's assist PMOS, share of the delivered charge, from device currents on the schematic of the top stage | ≤ 1 % | not run at tt | 0.5315 %, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 31.19 ps | -44.31 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 20.02 ps | 33.63 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate edge, 10% to 90% | ≤ 300 ps | 48.61 ps | 89.17 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.05407 nA | 2.391 nA, ff_hot | schematic; cp_driver, cp_stage extracted | met |
+| CLK at the clock generator to P0 or P1, the larger of both edges, three drivers on each phase | ≤ 0.6 ns | 0.3543 ns | 0.5905 ns, ss_cold | schematic; cp_driver extracted | met |
+| Consecutive enabled edges after which BOOST rises, the one furthest from 8 of four runs | ≥ 8 and ≤ 8 edges | 8 edges | 8 edges, tt | schematic; cp_driver extracted | met |
+| CLK edges that BOOST outlasts after the first skipped edge or RUN falling | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver extracted | met |
+| Phase edges missing or extra against the enabled CLK edges of the bench pattern, P0 and P1 | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver extracted | met |
+| Shortest phase pulse, P0 and P1, the first after RUN rises being 9.5 ns | ≥ 9 ns | 9.499 ns | 9.462 ns, ss_cold | schematic; cp_driver extracted | met |
+| Clock generator supply current with RUN low, PUMP high and CLK running | ≤ 100 nA | 4.989 nA | 12.56 nA, ff_hot | schematic; cp_driver extracted | met |
 | Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.482 ns | 8.818 ns, ss_cold | schematic | met |
 | Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 5.828 ns | 6.647 ns, ss_cold | schematic | met |
 | Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 3.787 ns | 4.055 ns, ff_hot | schematic | met |
 | Hysteresis at FB | ≥ 1 and ≤ 3 mV | 1.97 mV | 2.34 mV, ff_hot | schematic | met |
-| Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -7.595 to 6.816 mV (3sigma of 8 samples) | -7.595 mV, tt, 3sigma of 8 samples | schematic | met |
+| Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -7.597 to 6.819 mV (3sigma of 8 samples) | -7.597 mV, tt, 3sigma of 8 samples | schematic | met |
 | FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02583 V | -0.02901 V, ff_hot | schematic | met |
 | FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | 1.991 mV | 10.12 mV, ss_cold | schematic | met |
 | DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.914 us | 2.274 us, ff_hot | schematic | met |
-| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.134 us | 2.6 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.134 us | 2.601 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
 
-A row that is not met yet, or a part that is not built yet, would be listed
-in `signoff/pending`, which CI prints. The list is empty: every binding row
-is met and every part of the specification is built.
+A row that is not met yet, or a part that is not built yet, is listed in
+`signoff/pending`, which CI prints. Every row of the 5.0 V range is met.
+The ten rows of the 3.3 V range are pending, because that range is not
+built yet, so the sign-off of the macro ends in SIGNOFF OPEN. The list also
+holds two rows of the project's own, on a reason given in the locked
+limits and on a figure in the notes on the kit, which this project cannot
+edit.
 
 ### Mismatch on the extraction
 
@@ -102,11 +122,14 @@ the extraction of the drawn core. Per sample, in the same CI run:
 
 | Corner | Mean output | Mean and 3 sigma | Ripple | Output at the start of the window |
 |---|---|---|---|---|
-| tt | 4.9967 to 5.0104 V | 4.9860 to 5.0173 V | 20.36 to 24.10 mV | 4.9874 to 5.0159 V |
-| ss_cold | 4.9890 to 5.0045 V | 4.9773 to 5.0139 V | 21.69 to 26.39 mV | 4.9838 to 5.0106 V |
-| ff_hot | 5.0000 to 5.0129 V | 4.9897 to 5.0189 V | 25.91 to 28.23 mV | 4.9947 to 5.0138 V |
+| tt | 4.9843 to 5.0238 V | 4.9637 to 5.0349 V | 19.34 to 21.64 mV | 4.9756 to 5.0225 V |
+| ss_cold | 4.9777 to 5.0216 V | 4.9538 to 5.0339 V | 19.89 to 21.81 mV | 4.9745 to 5.0167 V |
+| ff_hot | 4.9867 to 5.0243 V | 4.9683 to 5.0351 V | 22.78 to 28.08 mV | 4.9941 to 5.0311 V |
 
-No sample lost its operating point.
+No sample lost its operating point. The mean output spreads about twice as
+widely as in the run of a302717 (4.9860 to 5.0173 V at tt). The samples are
+not the same draws once the netlist's devices change, and the cause of the
+wider spread was not isolated.
 
 ### Drawn core
 
@@ -175,8 +198,8 @@ the transistors alike, is still caught (design review, R14).
 supply and supply frequency from the parameters of a finished sign-off run
 and writes `doc/model_records.rst`. Every figure there is a model figure.
 
-In the CI run of a302717 the model's mean output lay within 0.094 %,
-0.102 % and 0.090 % of the transistors' at tt, ss_cold and ff_hot (row
+In the CI run of 9aec035 the model's mean output lay within 0.095 %,
+0.105 % and 0.095 % of the transistors' at tt, ss_cold and ff_hot (row
 model_agreement, at most 1 %).
 
 ## Sequencer
@@ -212,24 +235,24 @@ the macro's conditions, because the cells are fastest at -40 C. It is at
 1.95 V, below the macro's 1.98 V, because the kit has no sky130_fd_sc_hd
 Liberty at a higher supply.
 
-In the CI run of a302717 the logic bench made 14,468 checks with no
-failure, the reset test found none of its 40 output bits unknown (20 on the
-RTL and 20 on the gates), and the flow routed wake_seq with no routing or
-antenna violation, a worst setup slack of 4.96 ns and a worst hold slack of
-0.17 ns.
+In the CI run of 9aec035 the logic bench made 28,949 checks, 14,468 on
+the RTL and 14,481 on the gates, with no failure, the reset test found none
+of its 40 output bits unknown (20 on the RTL and 20 on the gates), and the
+flow routed wake_seq with no routing or antenna violation, a worst setup
+slack of 4.99 ns and a worst hold slack of 0.15 ns.
 
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project,
-and each must turn a passing item into a failing one. The run of a302717
+and each must turn a passing item into a failing one. The run of 9aec035
 caught all four:
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | driver_layout_standard_vt | one buffer PMOS of the driver drawn as standard Vt | lvs:cp_driver | LVS mismatch |
 | header_width_dropped_zero | header switch entered as 120 um, not 1200 um | row header_resistance | 205.3 ohm at ss_cold |
-| divider_tap_moved_up | divider tap moved up one unit, 18 above FB and 7 below | row model_output | 4.421 V at ss_cold |
-| release_sync_stage_dropped | BIAS_ON and DISCH from the first stage of the release synchroniser | row logic_bench | 581 failed checks |
+| divider_tap_moved_up | divider tap moved up one unit, 18 above FB and 7 below | row model_output | 4.487 V at ss_cold |
+| release_sync_stage_dropped | BIAS_ON and DISCH from the first stage of the release synchroniser | row logic_bench | 1,163 failed checks, RTL and gates |
 
 ## Using the project
 
@@ -247,6 +270,11 @@ Run the main job, the wake bench at the typical corner:
 
     make setup wake
 
+It simulates the whole macro from PD release to regulation in one ngspice
+run on one core, which took 302 s (5 min) on an otherwise idle machine of
+this session at commit 9aec035 and prints nothing between its command line
+and its figures. Its waveforms go to `build/sim/wake_tt/spec/wake/tt/`.
+
 Run the checks that CI runs, as CI runs them:
 
     .ci/run
@@ -254,57 +282,59 @@ Run the checks that CI runs, as CI runs them:
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
 `make check` builds everything and runs the tests and the whole sign-off.
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit a302717
-with an empty HOME took 2003 s (33 min), over the aim of 30 minutes, on an
-otherwise idle machine. A clean-clone run of 102a678, which changes only
-documents from a302717, took 4076 s (68 min) on an otherwise idle machine
-of a later session, with the same figure in every row of the tables above;
-every bench there took about twice its time in the run of a302717, the flow
-bench included (133 s against 63 s). The sign-off of the macro took 1594 s for its
-benches and 389 s for its planted faults, of which the model fault, which
-reruns the model bench at every corner, took the most. The model bench adds
-about 660 s of run time over the three corners. The clean-clone run of
-d7b3cfd, before the model, logic and flow benches, took 1298 s. Earlier
-clean-clone runs took 2080 to 4457 s, with the wake bench at ss_cold up to 56
-minutes, until the wake bench ran the sequencer's gate-level netlist instead
-of a co-simulation (design notes, CI above its aim of 30 minutes). Each
-bench's elapsed time in the run of a302717, typed out by
+On this machine's 8 cores, `.ci/run` on a clean clone of commit 9aec035
+with an empty HOME took 801 s (13 min), inside the aim of 30 minutes. The
+sign-off of the macro took 589 s for its benches and 196 s for its planted
+faults. Summed over runs, its benches took 4,656 s of elapsed time and its
+faults 301 s, 4,957 s in all, and the drawn core's configuration 9 s. Each
+run uses one thread, so elapsed time summed over runs stands for CPU time.
+The budget for the sign-off of both output ranges is 10,800 s, so the 3.3 V
+range has about 5,800 s left. The longest run was the wake bench at
+ss_cold, 386 s against its budget of 600 s.
+
+A clean clone of ce88904, before this round of work, took 1651 s, with
+about 10,100 s summed over its bench runs, on the machine of an earlier
+session. Because machines differ, the two sums are not a measured ratio.
+Run side by side on this machine, the steady bench at ss_cold took 0.56
+and the wake bench at ss_cold 0.58 of their time at ce88904 (design notes,
+sign-off at twice its budget). Earlier clean-clone runs took 2003 s at
+a302717 and 4044 to 4076 s at 102a678 and ce88904 on slower machines.
+
+Each bench's elapsed time in the run of 9aec035, typed out by
 `scripts/bench_times.py`, with up to 8 runs at once. Where a corner has
 several runs (mismatch samples, temperatures), the figure is their sum.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| assist | not run | 80 s | 88 s |
-| comparator | 113 s (9 runs) | 12 s | 13 s |
-| discharge | 3 s | 3 s | 2 s |
-| divider | 18 s | 18 s | 18 s |
-| driver | 4 s | 6 s | 4 s |
-| flow | 63 s | not run | not run |
-| header | 0 s | 1 s | 0 s |
+| assist | not run | 60 s | 69 s |
+| clock_gen | 84 s | 81 s | 83 s |
+| comparator | 97 s (9 runs) | 11 s | 11 s |
+| discharge | 2 s | 2 s | 2 s |
+| divider | 15 s | 13 s | 14 s |
+| driver | 4 s | 4 s | 4 s |
+| flow | 50 s | not run | not run |
+| header | 0 s | 0 s | 0 s |
 | logic | 2 s | not run | not run |
-| model | 194 s | 243 s | 221 s |
-| pd | 754 s (2 runs) | 709 s (2 runs) | 793 s (2 runs) |
-| pd_entry | 196 s | 178 s | 164 s |
-| psrr | 204 s | 292 s | 224 s |
-| pump | not run | 283 s | 213 s |
-| steady | 1312 s (9 runs) | 1531 s (9 runs) | 1234 s (9 runs) |
-| wake | 813 s | 1155 s | 756 s |
+| model | 109 s | 112 s | 105 s |
+| pd | 188 s (2 runs) | 176 s (2 runs) | 175 s (2 runs) |
+| pd_entry | 83 s | 85 s | 82 s |
+| psrr | 104 s | 114 s | 93 s |
+| pump | not run | 79 s | 71 s |
+| steady | 494 s (9 runs) | 586 s (9 runs) | 430 s (9 runs) |
+| wake | 294 s | 386 s | 282 s |
 
 The drawn core's configuration, run first, took under a minute in all:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| plate_edge | 3 s | 4 s | 3 s |
-| stage_current | 0 s | 0 s | 1 s |
+| plate_edge | 3 s | 3 s | 3 s |
+| stage_current | 0 s | 0 s | 0 s |
 | stage_top_current | 1 s | 1 s | 1 s |
 
-In the run of a302717 every run stays inside half its time-out: the wake
-bench has 60 minutes and took at most 1155 s (ss_cold), and every other run
-has 30 minutes and took at most 419 s (the pd bench at ff_hot and -40 C).
-In the slower run of 102a678 the wake bench at ss_cold took 2274 s, over
-half of its 60 minutes, and every other run at most 829 s (the pd bench at
-ff_hot and -40 C). `make crossings` runs the block benches at
-the corner crossings outside CI (design notes, corner crossings).
+Every run stays inside half of its time-out: the wake bench has 60 minutes
+and every other run 30. `make crossings` runs the block benches at the
+corner crossings, and `make mim-coupling` the side run without the doubled
+MIM coupling, both outside CI (design notes).
 
 ## Layout of the repository
 
