@@ -29,7 +29,27 @@ groups = []   # (title, [devices]) ; device = (name, kind, d, g, s, w, l, note)
 def group(title):
     groups.append((title, []))
 
+# size reasons for notes that give only the device's job
+SIZE_REASONS = {
+    ("n", 0.42): "minimum width, it switches a few gates only",
+    ("n", 0.5): "0.5 um, it drives a few gates",
+    ("n", 0.84): "0.84 um, two in series",
+    ("p", 0.42): "minimum width, it only holds a node",
+    ("p", 0.84): "0.84 um, twice the NMOS, because the hvt PMOS is weaker",
+    ("p", 1.0): "1 um, twice the NMOS, because the hvt PMOS is weaker",
+    ("n", 0.6): "0.6 um, it drives the output select",
+    ("p", 1.5): "1.5 um, 2.5 times the NMOS for equal edges",
+    ("n", 1.0): "1 um, it passes the latch to the predriver in about 0.1 ns",
+    ("n", 1.8): "1.8 um, it drives the phase output stage",
+    ("p", 3.5): "3.5 um, twice the NMOS, because the hvt PMOS is weaker",
+    ("n", 3.0): "3 um, it drives three drivers and 10 fF",
+    ("p", 8.0): "8 um, 2.7 times the NMOS for equal edges at ss_cold",
+}
+
+
 def dev(name, kind, d, g, s, w, note, l=0.15):
+    if "," not in note and (kind, w) in SIZE_REASONS:
+        note = note + ", " + SIZE_REASONS[(kind, w)]
     groups[-1][1].append((name, kind, d, g, s, w, l, note))
 
 def inv(name, a, y, wp, wn, note_p, note_n, lp=0.15, ln=0.15):
@@ -115,7 +135,7 @@ for k in "01":
 group("count")
 tg("MR", "Q0", "R", "CLR", "CNT", 0.42, 0.84, "follows P0 while the count is cleared",
    "follows P0 while the count is cleared")
-inv("MIR", "R", "RN", 0.84, 0.42, "level of P0 at the start of the run", "minimum")
+inv("MIR", "R", "RN", 0.84, 0.42, "level of P0 at the start of the run", "level of P0 at the start")
 keeper("MKR", "RN", "R", "CNT", "static keeper")
 tg("MCP", "P0", "C", "R", "RN", 0.42, 0.84,
    "count clock C is P0 against its level at the start, so it always starts low", "count clock")
@@ -133,11 +153,11 @@ for k, src, gn, gp in ring:
             "clears the ring while the enable is low, C is low then so this latch is opaque")
 inv("MIP4", "SN4", "S4P", 0.84, 0.42, "closes the ring with its one non-inverting link",
     "also sets BOOST")
-dev("MRH", "p", "HN", "CNT", "VDD", 2, "clears the half-count flag")
+dev("MRH", "p", "HN", "CNT", "VDD", 2, "clears the half-count flag, 2 um so that it overrides the flag's 2 um long keeper NMOS")
 dev("MSH", "n", "HN", "SN4", "VSS", 0.84, "half-count flag, S4 first falls at the fourth edge")
 inv("MIH", "HN", "H", 0.84, 0.42, "half-count flag", "half-count flag")
 set_keeper("MKH", "H", "HN", "static keeper")
-dev("MRB", "p", "BN", "CNT", "VDD", 2, "clears BOOST while PUMP or RUN is low")
+dev("MRB", "p", "BN", "CNT", "VDD", 2, "clears BOOST while PUMP or RUN is low, 2 um so that it overrides the flag's 2 um long keeper NMOS")
 dev("MSBH", "n", "BN", "H", "BSX", 0.84, "sets BOOST when S4 rises again, at the eighth edge")
 dev("MSBS", "n", "BSX", "S4P", "VSS", 0.84, "sets BOOST")
 inv("MIBO", "BN", "BOOST", 1.0, 0.5, "BOOST output", "BOOST output")
