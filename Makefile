@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD := build
 CONFIG := signoff/noa_lift.toml
-CORE_CONFIG := signoff/pump_core.toml
+CORE_CONFIG := signoff/drawn.toml
 CORNER ?= tt
 
 CELLS := cp_header cp_stage cp_stage_top cp_driver clock_gen comparator divider discharge

@@ -74,7 +74,7 @@ First review
      - serious
      - The NMOS p-well and its deep n-well are tied to the stage input. The
        PMOS n-wells stay on the stage output.
-     - LVS of the drawn core (``signoff run signoff/pump_core.toml``): the
+     - LVS of the drawn core (``signoff run signoff/drawn.toml``): the
        deep n-well of cp_stage and of cp_stage_top is on IN, each with its
        n-well ring and ties on IN, the PMOS n-wells on OUT, and the p-well
        pockets of the top stage's gate inverters on A2 and B2. The pump

@@ -28,7 +28,7 @@ power-down timing, layout and model.
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone
 of commit 9aec035 on 2026-12-25 (reports in `build/signoff/noa_lift/` and
-`build/signoff/pump_core/`). The pump stages and their plate drivers
+`build/signoff/drawn/`). The pump stages and their plate drivers
 (cp_stage, cp_stage_top, cp_driver) are drawn, and every bench that holds
 them simulates their Magic extraction; the other blocks are simulated from
 their schematics. The Netlist column gives signoff's label of the runs
@@ -135,7 +135,7 @@ wider spread was not isolated.
 
 `layout/` draws the three cells with the kit's device generators, wired by
 explicit coordinates, and `make layout` writes their GDS under `build/`.
-`signoff/pump_core.toml` checks them: zero DRC errors in the kit's KLayout
+`signoff/drawn.toml` checks them: zero DRC errors in the kit's KLayout
 deck and in Magic, LVS matched, and one row on each cell alone (table below).
 In each stage the A and B halves are mirror images about the line between
 them, and the driver's two plate outputs are mirrored. Each deep n-well and
