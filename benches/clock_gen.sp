@@ -32,6 +32,10 @@ XD10 p1 pa10 pb10 vd 0 cp_driver
 XD11 p1 pa11 pb11 vd 0 cp_driver
 XD12 p1 pa12 pb12 vd 0 cp_driver
 
+* estimated wiring to the three drivers of each phase
+CW0 p0 0 10f
+CW1 p1 0 10f
+
 * Integrate the clock-coupled charge tightly enough for the leakage window.
 .option reltol=1e-4 chgtol=1e-16
 

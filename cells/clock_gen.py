@@ -1,27 +1,36 @@
 # clock_gen schematic writer
 import sys
 
-# sizes of the output, select and latch devices, um
-SIZES = {"out_p": 8, "out_n": 3, "q_p": 3.5, "q_n": 1.8, "latch_p": 1.5, "latch_n": 0.6, "sel_n": 1.0, "sel_p": 1.5}
+# sizes of the clock, select, buffer and output devices, um
+SIZES = {"nand_ck_p": 8.0, "nand_ck_n": 4.0, "ck_p": 8.0, "ck_n": 3.5, "latch_p": 1.5, "latch_n": 0.6,
+         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.5, "out_p": 8.0, "out_n": 4.0}
+
+# estimated wiring, fF
+WIRING = {"CK": 5, "CKN": 5, "M0": 2, "M1": 2}
 
 HEAD = """T {clock_gen} 0 -700 0 0 0.4 0.4 {}
 T {P0 and P1 are double-edge toggles. Each has latch A (open while CLK is low) and latch B (open while CLK is high),
-and the output select passes the latch that holds. An open latch copies the inverse of the other latch when its
-enable is high and the output when it is low, so a PUMP change between edges only moves a latch that is not selected.
+and the output select passes the buffered latch that holds. An open latch takes the inverse of the other latch when
+its enable is high and the other latch itself when it is low, through a static AOI22, so a PUMP change between edges
+only moves the latch that is not selected and never joins two driven nodes.
 The enable of P0 is PUMP, the enable of P1 is PUMP and BOOST. RUN low blocks CLK at the clock gate.
 
+Every storage node is driven at all times, by its input while open and by a clocked inverter of normal strength
+while it holds, and no node of a latch loop drives a transmission gate.
+
 BOOST rises after the eighth consecutive enabled edge, so half-pump 1 joins from the ninth, as in the model.
-The count clock C is P0 against its level at the start of the run, R, so it always starts low and counts P0 edges.
+The count clock C is P0 against its level at the start of the run, RL, so it always starts low and counts P0 edges.
 A four-latch ring on C returns to its start after eight edges. H marks the fourth edge and BOOST the eighth.
 PUMP or RUN low clears the count asynchronously, so BOOST drops when PUMP falls, before the first skipped edge,
 and also on a PUMP dip shorter than half a period.
 
 RUN falling while CLK is high ends that CLK pulse early, and P0 toggles there if PUMP is high, as in the kit-cell version.
-147 transistors, every PMOS hvt. Typed out by cells/clock_gen.py, which is the source of this schematic.} 0 -620 0 0 0.2 0.2 {}"""
+Estimated wiring on CK, CKN, M0 and M1 only. The wiring from P0 and P1 to the drivers is outside the block.
+TRANSISTORS transistors, every PMOS hvt. Typed out by cells/clock_gen.py, which is the source of this schematic.} 0 -620 0 0 0.2 0.2 {}"""
 
 
-def z(key, default):
-    return SIZES.get(key, default)
+def z(key):
+    return SIZES[key]
 
 
 groups = []   # (title, [devices]) ; device = (name, kind, d, g, s, w, l, note)
@@ -34,21 +43,16 @@ SIZE_REASONS = {
     ("n", 0.42): "minimum width, it switches a few gates only",
     ("n", 0.5): "0.5 um, it drives a few gates",
     ("n", 0.84): "0.84 um, two in series",
-    ("p", 0.42): "minimum width, it only holds a node",
     ("p", 0.84): "0.84 um, twice the NMOS, because the hvt PMOS is weaker",
     ("p", 1.0): "1 um, twice the NMOS, because the hvt PMOS is weaker",
-    ("n", 0.6): "0.6 um, it drives the output select",
+    ("p", 1.68): "1.68 um, two in series and twice the NMOS",
+    ("n", 0.6): "0.6 um, it drives the keeper, the buffer and the other latch's input",
     ("p", 1.5): "1.5 um, 2.5 times the NMOS for equal edges",
-    ("n", 1.0): "1 um, it passes the latch to the predriver in about 0.1 ns",
-    ("n", 1.8): "1.8 um, it drives the phase output stage",
-    ("p", 3.5): "3.5 um, twice the NMOS, because the hvt PMOS is weaker",
-    ("n", 3.0): "3 um, it drives three drivers and 10 fF",
-    ("p", 8.0): "8 um, 2.7 times the NMOS for equal edges at ss_cold",
 }
 
 
 def dev(name, kind, d, g, s, w, note, l=0.15):
-    if "," not in note and (kind, w) in SIZE_REASONS:
+    if " um" not in note and (kind, w) in SIZE_REASONS:
         note = note + ", " + SIZE_REASONS[(kind, w)]
     groups[-1][1].append((name, kind, d, g, s, w, l, note))
 
@@ -59,14 +63,11 @@ def inv(name, a, y, wp, wn, note_p, note_n, lp=0.15, ln=0.15):
 COMPLEMENT = {"CK": "CKN", "CKN": "CK", "CNT": "CLR", "C": "CN", "CN": "C"}
 
 def keeper(name, a, y, hold, note):
-    dev(name + "P", "p", y, a, name + "Y", 0.42, note)
-    dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", 0.42, "opens the keeper pull-up while the latch holds")
-    dev(name + "N", "n", y, a, name + "X", 0.42, note)
+    dev(name + "P", "p", y, a, name + "Y", 0.84, note)
+    dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", 0.84, "opens the keeper pull-up while the latch holds")
+    dev(name + "N", "n", y, a, name + "X", 0.42, note + ", minimum width, it only holds the node")
     dev(name + "H", "n", name + "X", hold, "VSS", 0.42,
-        "opens the keeper pull-down while the latch is transparent, because a pull-up through an hvt PMOS can't override it at ss_cold")
-
-def set_keeper(name, a, y, note):
-    inv(name, a, y, 0.42, 0.42, note + ", 1 um long", note + ", 2 um long so that the reset PMOS overrides it", 1, 2)
+        "opens the keeper pull-down while the latch holds, so the open latch's input never fights it, minimum width as the keeper")
 
 def tg(name, a, b, gn, gp, wn, wp, note_n, note_p):
     dev(name + "N", "n", b, gn, a, wn, note_n)
@@ -78,14 +79,26 @@ def nand(name, a, b, y, wp, wn, note_p, note_n, wpb=None, note_pb=None):
     dev(name + "NA", "n", y, a, name + "X", wn, note_n)
     dev(name + "NB", "n", name + "X", b, "VSS", wn, note_n)
 
+def aoi22(name, a1, b1, a2, b2, y, wp, wn, note_p, note_n):
+    # y = not (a1 b1 + a2 b2)
+    dev(name + "PA1", "p", name + "Y", a1, "VDD", wp, note_p)
+    dev(name + "PB1", "p", name + "Y", b1, "VDD", wp, note_p)
+    dev(name + "PA2", "p", y, a2, name + "Y", wp, note_p)
+    dev(name + "PB2", "p", y, b2, name + "Y", wp, note_p)
+    dev(name + "NA1", "n", y, a1, name + "X1", wn, note_n)
+    dev(name + "NB1", "n", name + "X1", b1, "VSS", wn, note_n)
+    dev(name + "NA2", "n", y, a2, name + "X2", wn, note_n)
+    dev(name + "NB2", "n", name + "X2", b2, "VSS", wn, note_n)
+
 # clock gate and clock phases
 group("clock")
-nand("MCKN", "CLK", "RUN", "CKN", z("nand_ck_p", 5.0), z("nand_ck_n", 3.0),
-     "clock gate, its rise starts every falling phase edge, hvt for power-down leakage",
-     "clock gate, CLK on the output side so that its node only charges once in power-down",
-     1.0, "holds the clock gate high while RUN is low")
-inv("MCK", "CKN", "CK", z("ck_p", 6.0), z("ck_n", 2.5),
-    "clock, drives the output selects, latches and keepers of both toggles, 20 fF", "clock")
+nand("MCKN", "CLK", "RUN", "CKN", z("nand_ck_p"), z("nand_ck_n"),
+     "clock gate, its rise starts every phase edge at a CLK fall, 8 um for about 0.1 ns at ss_cold",
+     "clock gate with CLK on the output side so that its node only charges once in power-down, 4 um, two in series",
+     1.0, "holds the clock gate high while RUN is low, 1 um, it only holds")
+inv("MCK", "CKN", "CK", z("ck_p"), z("ck_n"),
+    "clock, 8 um, it drives the selects, latches and keepers of both toggles and 5 fF of wire in about 0.1 ns",
+    "clock, 3.5 um, 2.3 times less than the hvt PMOS for equal edges")
 
 # enables
 group("enables")
@@ -104,42 +117,42 @@ inv("MEN1", "EN1N", "EN1", 1.0, 0.5, "enable of half-pump 1", "enable of half-pu
 for k in "01":
     group("toggle " + k)
     en, enn = ("PUMP", "PUMPN") if k == "0" else ("EN1", "EN1N")
-    ta, tb, a, an, b, bn, m, q, out = ("TA" + k, "TB" + k, "A" + k, "AN" + k, "B" + k, "BN" + k,
-                                       "M" + k, "Q" + k, "P" + k)
-    tg("MTA" + k, bn, ta, en, enn, 0.42, 0.84,
-       "toggle path of latch A, the inverse of latch B, which holds while A is open",
-       "toggle path, hvt passes the high level at ss_cold")
-    tg("MHA" + k, q, ta, enn, en, 0.42, 0.84, "hold path of latch A on a skipped edge", "hold path")
+    ta, tb, a, an, a2, b, bn, b2, m, out = ("TA" + k, "TB" + k, "A" + k, "AN" + k, "A2" + k,
+                                            "B" + k, "BN" + k, "B2" + k, "M" + k, "P" + k)
+    aoi22("MXA" + k, en, b, enn, bn, ta, 1.68, 0.84,
+          "input of latch A, the inverse of latch B when enabled and latch B itself when not, static so that the enable edge joins no two nodes",
+          "input of latch A")
     tg("MLA" + k, ta, a, "CKN", "CK", 0.42, 0.84, "latch A, transparent while CLK is low",
        "latch A input")
-    inv("MIA" + k, a, an, z("latch_p", 1.5), z("latch_n", 0.6), "latch A, drives the output select", "latch A")
-    keeper("MKA" + k, an, a, "CK", "static keeper")
-    tg("MTB" + k, an, tb, en, enn, 0.42, 0.84,
-       "toggle path of latch B, so that no latch input waits for the output", "toggle path")
-    tg("MHB" + k, q, tb, enn, en, 0.42, 0.84, "hold path of latch B", "hold path")
+    inv("MIA" + k, a, an, z("latch_p"), z("latch_n"), "latch A", "latch A")
+    keeper("MKA" + k, an, a, "CK", "keeper of latch A, clocked inverter of normal strength")
+    inv("MDA" + k, an, a2, z("buf_p"), z("buf_n"),
+        "buffer of latch A, keeps the output select's charge off the latch loop, 4 um, it raises the 25 fF of the output node through the select in about 0.15 ns",
+        "buffer of latch A, 1.2 um, it lowers the output node through the select in about 0.1 ns")
+    aoi22("MXB" + k, en, a, enn, an, tb, 1.68, 0.84, "input of latch B", "input of latch B")
     tg("MLB" + k, tb, b, "CK", "CKN", 0.42, 0.84, "latch B, transparent while CLK is high",
        "latch B input")
-    inv("MIB" + k, b, bn, z("latch_p", 1.5), z("latch_n", 0.6), "latch B, drives the output select", "latch B")
-    keeper("MKB" + k, bn, b, "CKN", "static keeper")
-    tg("MSA" + k, an, m, "CK", "CKN", z("sel_n", 1.0), z("sel_p", 1.5), "passes latch A while CLK is high, so while it holds",
-       "output select")
-    tg("MSB" + k, bn, m, "CKN", "CK", z("sel_n", 1.0), z("sel_p", 1.5), "passes latch B while CLK is low", "output select")
-    inv("MQ" + k, m, q, z("q_p", 4.0), z("q_n", 1.5),
-        "output predriver, also the hold input",
-        "output predriver")
-    inv("MO" + k, q, out, z("out_p", 8.0), z("out_n", 3.0),
-        "phase output, three drivers and 10 fF of wire at ss_cold in about 0.2 ns",
-        "phase output")
+    inv("MIB" + k, b, bn, z("latch_p"), z("latch_n"), "latch B", "latch B")
+    keeper("MKB" + k, bn, b, "CKN", "keeper of latch B, clocked inverter of normal strength")
+    inv("MDB" + k, bn, b2, z("buf_p"), z("buf_n"), "buffer of latch B, 4 um as in latch A",
+        "buffer of latch B, 1.2 um as in latch A")
+    tg("MSA" + k, a2, m, "CK", "CKN", z("sel_n"), z("sel_p"),
+       "passes latch A while CLK is high, so while it holds, 1.5 um, it lowers the output node in about 0.1 ns",
+       "output select, 3.5 um, it raises the output node with the buffer's PMOS in about 0.15 ns")
+    tg("MSB" + k, b2, m, "CKN", "CK", z("sel_n"), z("sel_p"), "passes latch B while CLK is low, 1.5 um as for latch A",
+       "output select, 3.5 um as for latch A")
+    inv("MO" + k, m, out, z("out_p"), z("out_n"),
+        "phase output, 8 um, it raises three drivers and 10 fF of wire at ss_cold in about 0.2 ns",
+        "phase output, 4 um, it lowers them in about 0.15 ns")
 
 # enabled-edge count
 group("count")
-tg("MR", "Q0", "R", "CLR", "CNT", 0.42, 0.84, "follows P0 while the count is cleared",
+tg("MR", "P0", "RL", "CLR", "CNT", 0.42, 0.84, "follows P0 while the count is cleared",
    "follows P0 while the count is cleared")
-inv("MIR", "R", "RN", 0.84, 0.42, "level of P0 at the start of the run", "level of P0 at the start")
-keeper("MKR", "RN", "R", "CNT", "static keeper")
-tg("MCP", "P0", "C", "R", "RN", 0.42, 0.84,
-   "count clock C is P0 against its level at the start, so it always starts low", "count clock")
-tg("MCQ", "Q0", "C", "RN", "R", 0.42, 0.84, "count clock", "count clock")
+inv("MIR", "RL", "R", 0.84, 0.42, "level of P0 at the start of the run, inverted", "level of P0 at the start")
+keeper("MKR", "R", "RL", "CNT", "keeper of the start level")
+aoi22("MCP", "R", "M0", "RL", "P0", "C", 1.68, 0.84,
+      "count clock C is P0 against its level at the start, so it always starts low", "count clock")
 inv("MCN", "C", "CN", 0.84, 0.42, "count clock, inverse", "count clock, inverse")
 ring = [("1", "S4P", "C", "CN"), ("2", "SN1", "CN", "C"), ("3", "SN2", "C", "CN"), ("4", "SN3", "CN", "C")]
 for k, src, gn, gp in ring:
@@ -147,28 +160,39 @@ for k, src, gn, gp in ring:
     tg("MLS" + k, src, "S" + k, gn, gp, 0.42, 0.84,
        "ring latch, transparent while C is " + phase, "ring latch input")
     inv("MIS" + k, "S" + k, "SN" + k, 0.84, 0.42, "ring latch", "ring latch")
-    keeper("MKS" + k, "SN" + k, "S" + k, gp, "static keeper")
+    keeper("MKS" + k, "SN" + k, "S" + k, gp, "keeper of the ring latch")
     if k in "13":
-        dev("MRS" + k, "n", "S" + k, "CLR", "VSS", 0.42,
-            "clears the ring while the enable is low, C is low then so this latch is opaque")
-inv("MIP4", "SN4", "S4P", 0.84, 0.42, "closes the ring with its one non-inverting link",
-    "also sets BOOST")
-dev("MRH", "p", "HN", "CNT", "VDD", 2, "clears the half-count flag, 2 um so that it overrides the flag's 2 um long keeper NMOS")
-dev("MSH", "n", "HN", "SN4", "VSS", 0.84, "half-count flag, S4 first falls at the fourth edge")
+        dev("MRS" + k, "n", "S" + k, "CLR", "VSS", 0.84,
+            "clears the ring while the enable is low, C is low then so this latch is opaque, 0.84 um so that it overrides the keeper")
+inv("MIP4", "SN4", "S4P", 0.84, 0.42, "closes the ring with its one non-inverting link", "closes the ring")
+
+# half-count flag, H = (SN4 + H) CNT
+dev("MHPS", "p", "HY", "SN4", "VDD", 1.68, "half-count flag, S4 first falls at the fourth edge")
+dev("MHPH", "p", "HN", "H", "HY", 1.68, "holds the half-count flag")
+dev("MHPC", "p", "HN", "CNT", "VDD", 0.84, "clears the half-count flag while PUMP or RUN is low")
+dev("MHNS", "n", "HN", "SN4", "HX", 0.84, "sets the half-count flag")
+dev("MHNH", "n", "HN", "H", "HX", 0.84, "holds the half-count flag")
+dev("MHNC", "n", "HX", "CNT", "VSS", 0.84, "clears the half-count flag")
 inv("MIH", "HN", "H", 0.84, 0.42, "half-count flag", "half-count flag")
-set_keeper("MKH", "H", "HN", "static keeper")
-dev("MRB", "p", "BN", "CNT", "VDD", 2, "clears BOOST while PUMP or RUN is low, 2 um so that it overrides the flag's 2 um long keeper NMOS")
-dev("MSBH", "n", "BN", "H", "BSX", 0.84, "sets BOOST when S4 rises again, at the eighth edge")
-dev("MSBS", "n", "BSX", "S4P", "VSS", 0.84, "sets BOOST")
+
+# BOOST flag, BOOST = (H S4 + BOOST) CNT
+# The set term takes S4 itself, which falls before H can rise at the fourth edge,
+# so the two never overlap there.
+dev("MBPH", "p", "BY", "H", "VDD", 1.68, "BOOST flag, set at the eighth edge when S4 rises again with H high")
+dev("MBPS", "p", "BY", "S4", "VDD", 1.68, "BOOST flag")
+dev("MBPB", "p", "BN", "BOOST", "BY", 1.68, "holds BOOST")
+dev("MBPC", "p", "BN", "CNT", "VDD", 0.84, "clears BOOST while PUMP or RUN is low")
+dev("MBNH", "n", "BN", "H", "BX", 0.84, "sets BOOST")
+dev("MBNS", "n", "BX", "S4", "BZ", 0.84, "sets BOOST")
+dev("MBNB", "n", "BN", "BOOST", "BZ", 0.84, "holds BOOST")
+dev("MBNC", "n", "BZ", "CNT", "VSS", 0.84, "clears BOOST")
 inv("MIBO", "BN", "BOOST", 1.0, 0.5, "BOOST output", "BOOST output")
-set_keeper("MKBO", "BOOST", "BN", "static keeper")
 
 # write the schematic
-# Every inner net gets 1 fF of estimated wiring. Without it a latch node held
-# so little charge that a PUMP edge taken in one time step could flip it.
 out = []
 out.append("v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}")
-out.append(HEAD)
+count = sum(len(items) for _title, items in groups)
+out.append(HEAD.replace("TRANSISTORS", str(count)))
 pins = [("ipin", "CLK"), ("ipin", "RUN"), ("ipin", "PUMP"), ("opin", "P0"), ("opin", "P1"),
         ("opin", "BOOST"), ("iopin", "VDD"), ("iopin", "VSS")]
 for i, (sym, lab) in enumerate(pins):
@@ -179,7 +203,6 @@ def lab(x, y, name):
     label += 1
     out.append("C {lab_pin.sym} %d %d 0 0 {name=l%d sig_type=std_logic lab=%s}" % (x, y, label, name))
 y = 0
-count = 0
 for title, items in groups:
     out.append("T {%s} 0 %d 0 0 0.3 0.3 {}" % (title, y - 100))
     for i, (name, kind, d, g, s, w, l, note) in enumerate(items):
@@ -192,22 +215,15 @@ for title, items in groups:
             out.append("C {sky130_fd_pr/pfet_01v8_hvt.sym} %d %d 0 0 {name=%s model=pfet_01v8_hvt W=%g L=%g}" % (x, yy, name, w, l))
             lab(x + 20, yy + 30, d); lab(x - 20, yy, g); lab(x + 20, yy - 30, s); lab(x + 20, yy, "VDD")
         out.append("T {%s} %d %d 0 0 0.15 0.15 {}" % (note, x - 60, yy + 60))
-        count += 1
     y += 300 * ((len(items) + 5) // 6) + 300
-ports = {"CLK", "RUN", "PUMP", "P0", "P1", "BOOST", "VDD", "VSS"}
-inner = sorted({net for _title, items in groups for item in items for net in item[2:5]} - ports)
-for i, net in enumerate(inner):
-    x = 400 * (i % 6)
-    yy = y + 300 * (i // 6)
-    out.append("C {capa.sym} %d %d 0 0 {name=CW%s value=1f}" % (x, yy, net))
-    lab(x, yy - 30, net); lab(x, yy + 30, "VSS")
-    out.append("T {estimated wiring} %d %d 0 0 0.15 0.15 {}" % (x - 60, yy + 60))
-y += 300 * ((len(inner) + 5) // 6) + 300
-out.append("C {capa.sym} 0 %d 0 0 {name=CWP0 value=10f}" % y)
-lab(0, y - 30, "P0"); lab(0, y + 30, "VSS")
-out.append("T {estimated wiring to three drivers} -60 %d 0 0 0.15 0.15 {}" % (y + 60))
-out.append("C {capa.sym} 400 %d 0 0 {name=CWP1 value=10f}" % y)
-lab(400, y - 30, "P1"); lab(400, y + 30, "VSS")
-out.append("T {estimated wiring to three drivers} 340 %d 0 0 0.15 0.15 {}" % (y + 60))
+
+# estimated wiring
+# The storage nodes carry none, so that they hold without it once the block is drawn.
+out.append("T {estimated wiring} 0 %d 0 0 0.3 0.3 {}" % (y - 100))
+for i, (net, value) in enumerate(WIRING.items()):
+    x = 400 * i
+    out.append("C {capa.sym} %d %d 0 0 {name=CW%s value=%gf}" % (x, y, net, value))
+    lab(x, y - 30, net); lab(x, y + 30, "VSS")
+    out.append("T {estimated wiring} %d %d 0 0 0.15 0.15 {}" % (x - 60, y + 60))
 sys.stderr.write("clock_gen: %d transistors\n" % count)
 open(sys.argv[1] if len(sys.argv) > 1 else "/dev/stdout", "w").write("\n".join(x for x in out if x) + "\n")

@@ -22,4 +22,8 @@ CWIN VIN VSS 100f
 CWOUT VOUT VSS 200f
 CWFB FB VSS 20f
 
+* phase wiring to the three drivers of each half-pump, estimated
+CWP0 P0 VSS 10f
+CWP1 P1 VSS 10f
+
 .ends noa_lift_core
