@@ -85,7 +85,9 @@ signoff: all
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
+# The MIM stand-in runs after the sign-off, so that both never share the cores.
 check: all test signoff
+	$(MAKE) -j4 mim-coupling
 
 # model records over load, supply and supply frequency, outside CI
 # RUN is a finished sign-off run, whose model bench left its parameters.
@@ -106,5 +108,5 @@ clean:
 # block benches at the crossings of the ranges, outside CI
 -include crossings/crossings.mk
 
-# pump runs without the doubled MIM coupling, outside CI
+# pump runs without the doubled MIM coupling, the stand-in of a tool row
 -include mim/mim.mk

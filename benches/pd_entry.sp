@@ -17,10 +17,15 @@ BLOAD vout 0 i = (time < 0.5u ? 20u : 0) * min(1, max(0, v(vout) / 0.3))
 
 .control
 set num_threads=1
-save v(vout) v(disch)
+save v(vout) v(disch) v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
 tran 0.5n 5u
 meas tran vout_start avg v(vout) from=0.3u to=0.5u
 meas tran t_low_s when v(vout)=0.1 fall=1
 let t_discharge = (t_low_s - 0.5u) * 1e6
 print vout_start t_discharge
+
+* phase edges against CLK, RUN, PUMP and BOOST, for the stray-edge count
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
 .endc

@@ -8,7 +8,7 @@ VDD vdd 0 {vdd}
 
 .control
 set num_threads=1
-save v(vout) i(vdd) v(vdd)
+save v(vout) i(vdd) v(vdd) v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
 tran 0.5n 2.3u
 meas tran vout_start find v(vout) at=0.3u
 meas tran vout_mean avg v(vout) from=0.3u to=2.3u
@@ -21,4 +21,9 @@ let idd = -idd_a * 1e6
 let efficiency = 100 * vout_mean * 20e-6 / (vdd_v * -idd_a)
 print vout_start vout_mean ripple_pp idd efficiency
 wrdata vout.txt v(vout)
+
+* phase edges against CLK, RUN, PUMP and BOOST, for the stray-edge count
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
 .endc

@@ -28,7 +28,7 @@ BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
 
 .control
 set num_threads=1
-save v(vout) v(ready)
+save v(vout) v(ready) v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
 tran 2n 9.2u
 meas tran t_ready_s when v(ready)=0.9 rise=1
 meas tran vout_peak max v(vout) from=0.2u to=9.2u
@@ -37,4 +37,9 @@ let t_ready = (t_ready_s - 0.2u) * 1e6
 print t_ready vout_peak vout_final
 wrdata vout.txt v(vout)
 wrdata ready.txt v(ready)
+
+* phase edges against CLK, RUN, PUMP and BOOST, for the stray-edge count
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
 .endc

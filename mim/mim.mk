@@ -1,4 +1,4 @@
-# pump capacitor coupling, outside CI
+# pump capacitor coupling, the stand-in of a tool row
 
 MIM_CONFIG := mim/coupling.toml
 MIM_DIR := $(BUILD)/mim
@@ -9,7 +9,7 @@ MIM_RUNS := $(MIM_BENCHES:%=stripped_%) $(MIM_BENCHES:%=extracted_%)
 .PHONY: mim-coupling mim-netlists $(MIM_RUNS:%=mim-%)
 
 # every run, then the four figures
-# Run it as make -j2 mim-coupling to keep two ngspice runs going at once.
+# Run it as make -j4 mim-coupling to keep its four ngspice runs going at once.
 mim-coupling: $(MIM_RUNS:%=mim-%)
 	@$(PYTHON) mim/summary.py $(MIM_DIR) $(MIM_RUNS)
 

@@ -10,6 +10,23 @@ FIGURES = {"pump": ["vout_25u"], "steady": ["vout_mean", "ripple_pp"]}
 UNITS = {"vout_25u": "V", "vout_mean": "V", "ripple_pp": "mV"}
 NETLISTS = {"stripped": "extraction less the bare MIM coupling", "extracted": "sign-off extraction"}
 
+# limits of the rows that these figures stand in for: pump_strength, vout_mean and ripple
+LIMITS = {"vout_25u": (5.15, None), "vout_mean": (4.85, 5.15), "ripple_pp": (None, 40.0)}
+
+
+def verdict(name, value):
+    low, high = LIMITS[name]
+    if value is None:
+        return "missing"
+    if low is not None and value < low or high is not None and value > high:
+        return "missed"
+    return "met"
+
+
+def limit_text(name):
+    low, high = LIMITS[name]
+    return " and ".join(part for part in (low is not None and f">= {low:g}", high is not None and f"<= {high:g}") if part)
+
 
 def printed_figures(log, bench, corner):
     """Figures from the line that signoff sim prints for the bench, e.g. 'pump ss_cold: vout_25u=5.47, ...'."""
@@ -37,16 +54,19 @@ def main():
         found = printed_figures(log, bench, corner) if log.exists() else {}
         for name in FIGURES[bench]:
             value = found.get(name)
+            judged = verdict(name, value)
             rows.append([f"{bench}.{name}", corner, NETLISTS[netlist],
-                         "missing" if value is None else f"{value:.5g}", UNITS[name], code])
-            failed += value is None or code != "0"
+                         "missing" if value is None else f"{value:.5g}", UNITS[name], limit_text(name), judged, code])
+            failed += judged != "met" or code != "0"
 
-    # one table of figures
-    header = ["Figure", "Corner", "Netlist", "Value", "Unit", "Exit"]
+    # one table of figures, each held to its row's limits
+    header = ["Figure", "Corner", "Netlist", "Value", "Unit", "Limit", "Verdict", "Exit"]
     widths = [max(len(row[index]) for row in [header, *rows]) for index in range(len(header))]
     print()
     for row in [header, ["-" * width for width in widths], *rows]:
         print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    print()
+    print(f"mim coupling: {len(rows) - failed} of {len(rows)} figures met" + (", FAILED" if failed else ""))
     return 1 if failed else 0
 
 

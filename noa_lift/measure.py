@@ -96,6 +96,121 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
+PHASE_SIGNALS = ("clk", "run", "pump", "boost", "p0", "p1")
+
+
+def read_phases(path):
+    """Time and the clock generator's six logic waveforms from a wrdata file with one time column and a name row."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    # name each column by its last hierarchical part, v(xdut.p0) as p0
+    names = [word.strip().lower().removeprefix("v(").removesuffix(")").split(".")[-1] for word in lines[0].split()]
+    if names[0] != "time" or sorted(names[1:]) != sorted(PHASE_SIGNALS):
+        raise MeasureError(f"{path}: the name row {lines[0].strip()!r} is not time and {', '.join(PHASE_SIGNALS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, not {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than three samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: time is not strictly rising, or a value is not finite")
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}
+
+
+def crossings(time, value, threshold):
+    """Times at which value crosses threshold, and +1 or -1 for the direction of each."""
+    high = value > threshold
+    where = np.nonzero(high[1:] != high[:-1])[0]
+    t0, t1, v0, v1 = time[where], time[where + 1], value[where], value[where + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), np.where(high[where + 1], 1, -1)
+
+
+def _highest(time, value, start, stop):
+    """Largest value from start to stop, with both ends interpolated in."""
+    inside = value[(time > start) & (time < stop)]
+    return max(np.max(np.interp([start, stop], time, value)), np.max(inside, initial=-np.inf))
+
+
+def _lowest(time, value, start, stop):
+    return -_highest(time, -value, start, stop)
+
+
+def phase_edges(time, signals, threshold, setup=1e-9, hold=1e-9):
+    """Phase edges of the clock generator judged against CLK, RUN, PUMP and BOOST.
+
+    A CLK half-period is counted once RUN has been high for a whole CLK period
+    and while RUN stays high to its end. In a counted half-period a phase edge
+    is stray when its enable was low from setup before the CLK edge until the
+    phase edge (PUMP for P0, PUMP or BOOST for P1), and every edge of a phase
+    after its first is stray. An edge is missing where the enable was high from
+    setup before the CLK edge to hold after it and the phase did not move.
+    Lateness is the latest phase edge after the CLK edge that opened its
+    half-period. Pulses are taken between successive edges of a phase while
+    RUN is high.
+    """
+    clock, directions = crossings(time, signals["clk"], threshold)
+    rises = clock[directions > 0]
+    if len(rises) < 3:
+        raise MeasureError("fewer than three CLK rises")
+    period = float(np.median(np.diff(rises)))
+
+    # RUN high intervals, open at either end of the run
+    run_times, run_directions = crossings(time, signals["run"], threshold)
+    starts = list(run_times[run_directions > 0])
+    stops = list(run_times[run_directions < 0])
+    if signals["run"][0] > threshold:
+        starts.insert(0, time[0])
+    if signals["run"][-1] > threshold:
+        stops.append(time[-1])
+    intervals = list(zip(starts, stops))
+
+    # counted half-periods, each from one CLK edge to the next
+    halves = []
+    for start, stop in intervals:
+        opened = clock[(clock >= start + period) & (clock <= stop)]
+        halves += list(zip(opened[:-1], opened[1:]))
+    counted = len(halves)
+
+    enables = {"p0": [signals["pump"]], "p1": [signals["pump"], signals["boost"]]}
+    stray = missing = 0
+    late = -np.inf
+    pulse = np.inf
+    for phase, enable in enables.items():
+        edges, _ = crossings(time, signals[phase], threshold)
+        for start, stop in intervals:
+            running = edges[(edges >= start) & (edges < stop)]
+            if len(running) > 1:
+                pulse = min(pulse, float(np.min(np.diff(running))))
+        for begin, end in halves:
+            inside = edges[(edges >= begin) & (edges < end)]
+            for index, edge in enumerate(inside):
+                off = any(_highest(time, level, begin - setup, edge) <= threshold for level in enable)
+                stray += int(index > 0 or off)
+                late = max(late, edge - begin)
+            if not len(inside) and all(_lowest(time, level, begin - setup, begin + hold) > threshold
+                                       for level in enable):
+                missing += 1
+    if not counted:
+        raise MeasureError("no CLK half-period while RUN had been high for a whole period")
+    if not np.isfinite(late):
+        raise MeasureError("no phase edge in a counted half-period")
+    if not np.isfinite(pulse):
+        raise MeasureError("no phase made two edges while RUN was high")
+    return {"stray": stray, "missing": missing, "late": late, "pulse": pulse, "counted": counted}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Print a bench figure measured from an ngspice wrdata file.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -113,7 +228,26 @@ def main(arguments=None):
     for command in (fourier, settle):
         command.add_argument("--name", required=True)
         command.add_argument("--scale", type=float, default=1.0, help="multiplier into the figure's unit")
+    phases = commands.add_parser("phases", help="stray, missing and late phase edges and the shortest phase pulse")
+    phases.add_argument("file")
+    phases.add_argument("--vdd", type=float, required=True, help="supply, whose half is the logic threshold")
+    phases.add_argument("--prefix", required=True, help="start of each printed name")
     options = parser.parse_args(arguments)
+
+    if options.command == "phases":
+        try:
+            time, signals = read_phases(options.file)
+            found = phase_edges(time, signals, options.vdd / 2)
+        except MeasureError as error:
+            print(f"Error: {options.prefix}: {error}", file=sys.stderr)
+            print(f"error: measure {options.prefix} failed: {error}")
+            return 1
+        print(f"{options.prefix}_stray = {found['stray']}")
+        print(f"{options.prefix}_missing = {found['missing']}")
+        print(f"{options.prefix}_late_ns = {found['late'] * 1e9:.6g}")
+        print(f"{options.prefix}_pulse_ns = {found['pulse'] * 1e9:.6g}")
+        print(f"{options.prefix}_half_periods = {found['counted']}")
+        return 0
 
     try:
         time, value = read_wrdata(options.file)

@@ -1,0 +1,44 @@
+"""Tests of the MIM coupling summary."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ["stripped_pump_ss_cold", "stripped_steady_ff_hot"]
+
+
+def write_runs(folder, pump, steady, code="0"):
+    (folder / "stripped_pump_ss_cold.log").write_text(f"pump ss_cold: vout_25u={pump}, other=1\n")
+    (folder / "stripped_steady_ff_hot.log").write_text(f"steady ff_hot: {steady}\n")
+    for run in RUNS:
+        (folder / f"{run}.rc").write_text(code + "\n")
+
+
+def summary(folder):
+    return subprocess.run([sys.executable, str(ROOT / "mim" / "summary.py"), str(folder), *RUNS],
+                          capture_output=True, text=True)
+
+
+def test_figures_inside_their_limits_pass(tmp_path):
+    write_runs(tmp_path, 5.45, "vout_mean=5.002, ripple_pp=26.5")
+    done = summary(tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert "3 of 3 figures met" in done.stdout
+
+
+def test_each_limit_fails_alone(tmp_path):
+    for pump, steady in [(5.10, "vout_mean=5.002, ripple_pp=26.5"), (5.45, "vout_mean=4.80, ripple_pp=26.5"),
+                         (5.45, "vout_mean=5.20, ripple_pp=26.5"), (5.45, "vout_mean=5.002, ripple_pp=41.0")]:
+        write_runs(tmp_path, pump, steady)
+        done = summary(tmp_path)
+        assert done.returncode == 1 and "missed" in done.stdout, (pump, steady)
+
+
+def test_missing_figure_or_failed_run_fails(tmp_path):
+    write_runs(tmp_path, 5.45, "vout_mean=5.002")
+    assert summary(tmp_path).returncode == 1
+    write_runs(tmp_path, 5.45, "vout_mean=5.002, ripple_pp=26.5", code="1")
+    assert summary(tmp_path).returncode == 1
+    (tmp_path / "stripped_pump_ss_cold.rc").unlink()
+    assert summary(tmp_path).returncode == 1
