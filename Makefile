@@ -110,3 +110,6 @@ clean:
 
 # pump runs without the doubled MIM coupling, the stand-in of a tool row
 -include mim/mim.mk
+
+# steady runs at two charge tolerances, outside CI
+-include tolerance/tolerance.mk

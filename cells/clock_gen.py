@@ -2,8 +2,8 @@
 import sys
 
 # sizes of the clock, select, buffer and output devices, um
-SIZES = {"nand_ck_p": 8.0, "nand_ck_n": 4.0, "ck_p": 8.0, "ck_n": 3.5, "latch_p": 1.5, "latch_n": 0.6,
-         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.5, "out_p": 8.0, "out_n": 4.0}
+SIZES = {"nand_ck_p": 7.0, "nand_ck_n": 3.5, "ck_p": 7.0, "ck_n": 3.0, "latch_p": 1.5, "latch_n": 0.6,
+         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 8.0, "out_n": 4.0}
 
 # estimated wiring, fF
 WIRING = {"CK": 5, "CKN": 5, "M0": 2, "M1": 2}
@@ -93,12 +93,12 @@ def aoi22(name, a1, b1, a2, b2, y, wp, wn, note_p, note_n):
 # clock gate and clock phases
 group("clock")
 nand("MCKN", "CLK", "RUN", "CKN", z("nand_ck_p"), z("nand_ck_n"),
-     "clock gate, its rise starts every phase edge at a CLK fall, 8 um for about 0.1 ns at ss_cold",
-     "clock gate with CLK on the output side so that its node only charges once in power-down, 4 um, two in series",
+     "clock gate, its rise starts every phase edge at a CLK fall, 7 um for about 0.1 ns at ss_cold",
+     "clock gate with CLK on the output side so that its node only charges once in power-down, 3.5 um, two in series",
      1.0, "holds the clock gate high while RUN is low, 1 um, it only holds")
 inv("MCK", "CKN", "CK", z("ck_p"), z("ck_n"),
-    "clock, 8 um, it drives the selects, latches and keepers of both toggles and 5 fF of wire in about 0.1 ns",
-    "clock, 3.5 um, 2.3 times less than the hvt PMOS for equal edges")
+    "clock, 7 um, it drives the selects, latches and keepers of both toggles and 5 fF of wire in about 0.1 ns",
+    "clock, 3 um, 2.3 times narrower than the hvt PMOS for equal edges")
 
 # enables
 group("enables")
@@ -138,9 +138,9 @@ for k in "01":
         "buffer of latch B, 1.2 um as in latch A")
     tg("MSA" + k, a2, m, "CK", "CKN", z("sel_n"), z("sel_p"),
        "passes latch A while CLK is high, so while it holds, 1.5 um, it lowers the output node in about 0.1 ns",
-       "output select, 3.5 um, it raises the output node with the buffer's PMOS in about 0.15 ns")
+       "output select, 3 um, it raises the output node with the buffer's PMOS in about 0.15 ns")
     tg("MSB" + k, b2, m, "CKN", "CK", z("sel_n"), z("sel_p"), "passes latch B while CLK is low, 1.5 um as for latch A",
-       "output select, 3.5 um as for latch A")
+       "output select, 3 um as for latch A")
     inv("MO" + k, m, out, z("out_p"), z("out_n"),
         "phase output, 8 um, it raises three drivers and 10 fF of wire at ss_cold in about 0.2 ns",
         "phase output, 4 um, it lowers them in about 0.15 ns")
