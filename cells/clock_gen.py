@@ -2,8 +2,10 @@
 import sys
 
 # sizes of the clock, select, buffer and output devices, um
-SIZES = {"nand_ck_p": 7.0, "nand_ck_n": 3.5, "ck_p": 7.0, "ck_n": 3.0, "latch_p": 1.5, "latch_n": 0.6,
-         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 8.0, "out_n": 4.0}
+SIZES = {"nand_ck_p": 7.0, "nand_ck_n": 3.5, "ck_p": 7.0, "ck_n": 3.0, "latch_p": 2.0, "latch_n": 0.8,
+         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 8.0, "out_n": 4.0,
+         "en_p": 2.0, "en_n": 0.8, "en1_p": 2.0, "en1_n": 1.5, "aoi_p": 2.5, "aoi_n": 1.0,
+         "write_p": 1.5, "write_n": 0.6, "keep_p": 1.68, "keep_n": 0.84}
 
 # estimated wiring, fF
 WIRING = {"CK": 5, "CKN": 5, "M0": 2, "M1": 2}
@@ -62,12 +64,12 @@ def inv(name, a, y, wp, wn, note_p, note_n, lp=0.15, ln=0.15):
 
 COMPLEMENT = {"CK": "CKN", "CKN": "CK", "CNT": "CLR", "C": "CN", "CN": "C"}
 
-def keeper(name, a, y, hold, note):
-    dev(name + "P", "p", y, a, name + "Y", 0.84, note)
-    dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", 0.84, "opens the keeper pull-up while the latch holds")
-    dev(name + "N", "n", y, a, name + "X", 0.42, note + ", minimum width, it only holds the node")
-    dev(name + "H", "n", name + "X", hold, "VSS", 0.42,
-        "opens the keeper pull-down while the latch holds, so the open latch's input never fights it, minimum width as the keeper")
+def keeper(name, a, y, hold, note, wp=0.84, wn=0.42):
+    dev(name + "P", "p", y, a, name + "Y", wp, note)
+    dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", wp, "opens the keeper pull-up while the latch holds")
+    dev(name + "N", "n", y, a, name + "X", wn, note)
+    dev(name + "H", "n", name + "X", hold, "VSS", wn,
+        "opens the keeper pull-down while the latch holds, so the open latch's input never fights it")
 
 def tg(name, a, b, gn, gp, wn, wp, note_n, note_p):
     dev(name + "N", "n", b, gn, a, wn, note_n)
@@ -102,16 +104,17 @@ inv("MCK", "CKN", "CK", z("ck_p"), z("ck_n"),
 
 # enables
 group("enables")
-inv("MPN", "PUMP", "PUMPN", 0.84, 0.42,
-    "enable of half-pump 0 is PUMP alone, so that the CLK edge that RUN lets through toggles P0",
-    "inverse of PUMP")
+inv("MPN", "PUMP", "PUMPN", z("en_p"), z("en_n"),
+    "enable of half-pump 0 is PUMP alone, so that the CLK edge that RUN lets through toggles P0, 2 um, it turns both latch inputs in about 0.15 ns at ss_cold",
+    "inverse of PUMP, 0.8 um, 2.5 times narrower than the hvt PMOS")
 nand("MCLR", "PUMP", "RUN", "CLR", 0.84, 0.84, "clears the count while PUMP or RUN is low",
      "clears the count")
 inv("MCNT", "CLR", "CNT", 1.0, 0.5, "count enable", "count enable")
-nand("MEN1", "PUMP", "BOOST", "EN1N", 0.84, 0.84,
-     "enable of half-pump 1, from PUMP so that it drops with the enable of half-pump 0",
-     "enable of half-pump 1")
-inv("MEN1", "EN1N", "EN1", 1.0, 0.5, "enable of half-pump 1", "enable of half-pump 1")
+nand("MEN1", "PUMP", "BOOST", "EN1N", z("en1_p"), z("en1_n"),
+     "enable of half-pump 1, from PUMP so that it drops with the enable of half-pump 0, 2 um so that half-pump 1 sees a PUMP fall as early as half-pump 0",
+     "enable of half-pump 1, 1.5 um, two in series")
+inv("MEN1", "EN1N", "EN1", z("en_p"), z("en_n"), "enable of half-pump 1, 2 um as the inverse of PUMP",
+    "enable of half-pump 1, 0.8 um as the inverse of PUMP")
 
 # double-edge toggles
 for k in "01":
@@ -119,21 +122,23 @@ for k in "01":
     en, enn = ("PUMP", "PUMPN") if k == "0" else ("EN1", "EN1N")
     ta, tb, a, an, a2, b, bn, b2, m, out = ("TA" + k, "TB" + k, "A" + k, "AN" + k, "A2" + k,
                                             "B" + k, "BN" + k, "B2" + k, "M" + k, "P" + k)
-    aoi22("MXA" + k, en, b, enn, bn, ta, 1.68, 0.84,
-          "input of latch A, the inverse of latch B when enabled and latch B itself when not, static so that the enable edge joins no two nodes",
-          "input of latch A")
-    tg("MLA" + k, ta, a, "CKN", "CK", 0.42, 0.84, "latch A, transparent while CLK is low",
-       "latch A input")
-    inv("MIA" + k, a, an, z("latch_p"), z("latch_n"), "latch A", "latch A")
-    keeper("MKA" + k, an, a, "CK", "keeper of latch A, clocked inverter of normal strength")
+    aoi22("MXA" + k, en, b, enn, bn, ta, z("aoi_p"), z("aoi_n"),
+          "input of latch A, the inverse of latch B when enabled and latch B itself when not, static so that the enable edge joins no two nodes, 2.5 um, two in series, it writes the latch in about 0.3 ns at ss_cold",
+          "input of latch A, 1 um, two in series")
+    tg("MLA" + k, ta, a, "CKN", "CK", z("write_n"), z("write_p"), "latch A, transparent while CLK is low, 0.6 um",
+       "latch A input, 1.5 um, the hvt PMOS passes the high level")
+    inv("MIA" + k, a, an, z("latch_p"), z("latch_n"), "latch A, 2 um, 2.5 times the NMOS",
+        "latch A, 0.8 um, with the keeper it settles a latch caught mid-way within about 0.1 ns at ss_cold")
+    keeper("MKA" + k, an, a, "CK", "keeper of latch A", z("keep_p"), z("keep_n"))
     inv("MDA" + k, an, a2, z("buf_p"), z("buf_n"),
         "buffer of latch A, keeps the output select's charge off the latch loop, 4 um, it raises the 25 fF of the output node through the select in about 0.15 ns",
         "buffer of latch A, 1.2 um, it lowers the output node through the select in about 0.1 ns")
-    aoi22("MXB" + k, en, a, enn, an, tb, 1.68, 0.84, "input of latch B", "input of latch B")
-    tg("MLB" + k, tb, b, "CK", "CKN", 0.42, 0.84, "latch B, transparent while CLK is high",
-       "latch B input")
-    inv("MIB" + k, b, bn, z("latch_p"), z("latch_n"), "latch B", "latch B")
-    keeper("MKB" + k, bn, b, "CKN", "keeper of latch B, clocked inverter of normal strength")
+    aoi22("MXB" + k, en, a, enn, an, tb, z("aoi_p"), z("aoi_n"), "input of latch B, 2.5 um as for latch A",
+          "input of latch B, 1 um as for latch A")
+    tg("MLB" + k, tb, b, "CK", "CKN", z("write_n"), z("write_p"), "latch B, transparent while CLK is high, 0.6 um",
+       "latch B input, 1.5 um as for latch A")
+    inv("MIB" + k, b, bn, z("latch_p"), z("latch_n"), "latch B, 2 um as in latch A", "latch B, 0.8 um as in latch A")
+    keeper("MKB" + k, bn, b, "CKN", "keeper of latch B", z("keep_p"), z("keep_n"))
     inv("MDB" + k, bn, b2, z("buf_p"), z("buf_n"), "buffer of latch B, 4 um as in latch A",
         "buffer of latch B, 1.2 um as in latch A")
     tg("MSA" + k, a2, m, "CK", "CKN", z("sel_n"), z("sel_p"),

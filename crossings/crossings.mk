@@ -3,7 +3,7 @@
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_DIR := $(BUILD)/crossings
 CROSSING_CORNERS := ss_cold_rc_high ff_hot_rc_low ff_hot_1v62 ss_hot ff_cold
-CROSSING_BENCHES := pump assist driver clock_gen comparator divider discharge header
+CROSSING_BENCHES := pump assist driver clock_gen clock_gen_sweep comparator divider discharge header
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)_$(corner))) steady_ff_cold
 
 .PHONY: crossings $(CROSSING_RUNS:%=crossing-%)
@@ -22,6 +22,8 @@ crossing-steady_ff_cold: CROSSING_SAMPLES := 8
 crossing-steady_ff_cold: CROSSING_JOBS := 2
 
 # one bench at one corner
+# clock_gen_sweep is listed after clock_gen, so that the last name that a run
+# starts with names its bench.
 # Each run records its exit code instead of failing, so that make goes on with
 # the others and the verdict above can name every failed run.
 $(CROSSING_RUNS:%=crossing-%): crossing-%: netlists rtl
