@@ -5,16 +5,17 @@ import sys
 SIZES = {"nand_ck_p": 7.0, "nand_ck_n": 3.5, "ck_p": 7.0, "ck_n": 3.0, "latch_p": 2.0, "latch_n": 0.8,
          "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 8.0, "out_n": 4.0,
          "en_p": 2.0, "en_n": 0.8, "en1_p": 2.0, "en1_n": 1.5, "aoi_p": 2.5, "aoi_n": 1.0,
-         "write_p": 1.5, "write_n": 0.6, "keep_p": 1.68, "keep_n": 0.84}
+         "write_p": 1.5, "write_n": 0.6, "keep_p": 1.68, "keep_n": 0.84,
+         "hold_p": 1.0, "hold_n": 0.42}
 
 # estimated wiring, fF
 WIRING = {"CK": 5, "CKN": 5, "M0": 2, "M1": 2}
 
 HEAD = """T {clock_gen} 0 -700 0 0 0.4 0.4 {}
 T {P0 and P1 are double-edge toggles. Each has latch A (open while CLK is low) and latch B (open while CLK is high),
-and the output select passes the buffered latch that holds. An open latch takes the inverse of the other latch when
-its enable is high and the other latch itself when it is low, through a static AOI22, so a PUMP change between edges
-only moves the latch that is not selected and never joins two driven nodes.
+and the output select passes the buffered latch that holds. Each latch input is a static AOI22: the inverse of the
+other latch when the enable is high, and the hold level Q (equal to the phase) when it is low. A closed latch is the
+selected one, so Q equals its own level and an enable edge leaves its input where it is; PUMP only moves the open latch.
 The enable of P0 is PUMP, the enable of P1 is PUMP and BOOST. RUN low blocks CLK at the clock gate.
 
 Every storage node is driven at all times, by its input while open and by a clocked inverter of normal strength
@@ -120,10 +121,10 @@ inv("MEN1", "EN1N", "EN1", z("en_p"), z("en_n"), "enable of half-pump 1, 2 um as
 for k in "01":
     group("toggle " + k)
     en, enn = ("PUMP", "PUMPN") if k == "0" else ("EN1", "EN1N")
-    ta, tb, a, an, a2, b, bn, b2, m, out = ("TA" + k, "TB" + k, "A" + k, "AN" + k, "A2" + k,
-                                            "B" + k, "BN" + k, "B2" + k, "M" + k, "P" + k)
-    aoi22("MXA" + k, en, b, enn, bn, ta, z("aoi_p"), z("aoi_n"),
-          "input of latch A, the inverse of latch B when enabled and latch B itself when not, static so that the enable edge joins no two nodes, 2.5 um, two in series, it writes the latch in about 0.3 ns at ss_cold",
+    ta, tb, a, an, a2, b, bn, b2, m, q, out = ("TA" + k, "TB" + k, "A" + k, "AN" + k, "A2" + k,
+                                               "B" + k, "BN" + k, "B2" + k, "M" + k, "Q" + k, "P" + k)
+    aoi22("MXA" + k, en, b, enn, q, ta, z("aoi_p"), z("aoi_n"),
+          "input of latch A, the inverse of latch B when enabled and the phase when not, static so that the enable edge joins no two nodes, 2.5 um, two in series, it writes the latch in about 0.3 ns at ss_cold",
           "input of latch A, 1 um, two in series")
     tg("MLA" + k, ta, a, "CKN", "CK", z("write_n"), z("write_p"), "latch A, transparent while CLK is low, 0.6 um",
        "latch A input, 1.5 um, the hvt PMOS passes the high level")
@@ -133,7 +134,7 @@ for k in "01":
     inv("MDA" + k, an, a2, z("buf_p"), z("buf_n"),
         "buffer of latch A, keeps the output select's charge off the latch loop, 4 um, it raises the 25 fF of the output node through the select in about 0.15 ns",
         "buffer of latch A, 1.2 um, it lowers the output node through the select in about 0.1 ns")
-    aoi22("MXB" + k, en, a, enn, an, tb, z("aoi_p"), z("aoi_n"), "input of latch B, 2.5 um as for latch A",
+    aoi22("MXB" + k, en, a, enn, q, tb, z("aoi_p"), z("aoi_n"), "input of latch B, 2.5 um as for latch A",
           "input of latch B, 1 um as for latch A")
     tg("MLB" + k, tb, b, "CK", "CKN", z("write_n"), z("write_p"), "latch B, transparent while CLK is high, 0.6 um",
        "latch B input, 1.5 um as for latch A")
@@ -146,6 +147,9 @@ for k in "01":
        "output select, 3 um, it raises the output node with the buffer's PMOS in about 0.15 ns")
     tg("MSB" + k, b2, m, "CKN", "CK", z("sel_n"), z("sel_p"), "passes latch B while CLK is low, 1.5 um as for latch A",
        "output select, 3 um as for latch A")
+    inv("MQ" + k, m, q, z("hold_p"), z("hold_n"),
+        "hold level, equal to the phase, so that a closed latch sees its own level at its input whatever the enable does, 1 um, twice the NMOS",
+        "hold level, minimum width to keep the output node light, it has half a period to settle")
     inv("MO" + k, m, out, z("out_p"), z("out_n"),
         "phase output, 8 um, it raises three drivers and 10 fF of wire at ss_cold in about 0.2 ns",
         "phase output, 4 um, it lowers them in about 0.15 ns")
