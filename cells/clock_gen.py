@@ -15,7 +15,8 @@ HEAD = """T {clock_gen} 0 -700 0 0 0.4 0.4 {}
 T {P0 and P1 are double-edge toggles. Each has latch A (open while CLK is low) and latch B (open while CLK is high),
 and the output select passes the buffered latch that holds. Each latch input is a static AOI22: the inverse of the
 other latch when the enable is high, and the hold level Q (equal to the phase) when it is low. A closed latch is the
-selected one, so Q equals its own level and an enable edge leaves its input where it is; PUMP only moves the open latch.
+selected one, so Q equals its own level and a falling enable leaves its input where it is. A rising enable still moves a
+closed latch's input to its opposite level until the open latch is written, about 0.3 ns (design notes, open item).
 The enable of P0 is PUMP, the enable of P1 is PUMP and BOOST. RUN low blocks CLK at the clock gate.
 
 Every storage node is driven at all times, by its input while open and by a clocked inverter of normal strength

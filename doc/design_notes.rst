@@ -213,7 +213,8 @@ Clock generator of kit cells
    more than half of the steady bench's devices, and every whole-macro
    transient pays for each device at every time point. It is now drawn in
    transistors (``cells/clock_gen.py`` types out its schematic), 147 of
-   them with every PMOS hvt and every latch static, with the same pins.
+   them at first and 180 now, with every PMOS hvt and every latch static,
+   with the same pins.
    Each phase is a double-edge toggle of two latches, one open while CLK
    is low and one while it is high, and an output select that passes the
    latch that holds. BOOST is counted by a four-latch ring on the edges of
@@ -313,6 +314,312 @@ Figures moved by the new clock generator
    on P0 and 9.84 ns on P1. If RUN falls while CLK is high, that CLK pulse ends early
    and P0 toggles once more when PUMP is high. RUN falls only at the start
    of power-down, so no runt follows, and the bench does not cover it.
+
+Stray phase edge from a closed latch
+   With the 1 fF of estimated wiring taken off its inner nets, the
+   147-transistor generator gave the stray edge again in the steady bench
+   at ff_hot: P1 rose at 0.36 us with BOOST low and the ripple read
+   44.08 mV. The same run at chgtol 1e-16 gave a second P0 edge in the half
+   period after 0.10 us, so the tight tolerance did not cure it either
+   (``make tolerance`` on a scratch copy of that version, not kept). The
+   drawn block would have had no such wiring, so the storage itself had to
+   change. Two causes were found in the latch inputs:
+
+   1. Each latch input was a pair of transmission gates, one from the
+      other latch's inverse (toggle) and one from the predriver (hold).
+      Both conduct while the enable switches, which joins two driven nodes
+      of opposite level for a moment. The count clock's mux did the same
+      to P0 and its inverse while R switched.
+   2. The input of a closed latch still moved with the enable. A first
+      repair put a static AOI22 at each input, with the hold term taken
+      from the other latch. It passed at the default tolerance, but at
+      chgtol 1e-16 the closed latch A0 followed its input in the one
+      0.37 ns time step in which PUMP fell at 106.9 ns. In that step the
+      input fell from 1.98 V to 0.15 V, the opposite of the stored level,
+      because the open latch had not yet taken the hold value. With a
+      0.05 ns maximum step the same run kept A0 high, so the flip is the
+      simulator's, but it needs an input that swings against a closed
+      latch.
+
+   Each latch input is now a static AOI22 whose toggle term is the other
+   latch's inverse and whose hold term is Q, the phase's own level from a
+   small inverter on the select output. A closed latch is the one that
+   the select passes, so both terms of its input equal its own level and
+   an enable edge leaves it still. Every latch keeps a clocked keeper of
+   normal strength, a buffer keeps the select's charge off the latch
+   loop, and the predriver is gone (the buffers drive the select). The
+   count clock is an AOI22 as well, and H and BOOST are set-reset gates
+   with full-strength feedback instead of ratioed keepers. BOOST's set
+   term takes S4 itself, which falls before H can rise at the fourth
+   edge, so the two never overlap there. No storage node carries
+   estimated wiring. Only CK and CKN (5 fF each) and the select outputs M0
+   and M1 (2 fF each) do, and P0 and P1 carry 10 fF each in the macro
+   netlist and in the benches that load them with drivers.
+
+Closed latch flipped when PUMP rose, not mended
+   The steady bench at tt on the design as committed gave a 2.90 ns phase
+   pulse. PUMP rose at 1.6571 us while CLK was low, P0 toggled 0.44 ns
+   later, in the middle of the half-period, and again at the CLK edge at
+   1.6602 us. The structural count calls it legitimate, because PUMP rose
+   before that phase edge, so ``phase_stray`` read 0 and only
+   ``phase_late_ns`` (7.39 ns) and ``phase_pulse_ns`` show it. A scratch
+   copy of the sweep deck with a PUMP source free of breakpoints gave the
+   same at ff_hot (PUMP rose at 1.0491 us, 1.0 ns pulse). There the
+   simulator took one 0.5 ns step across the whole PUMP edge, and the
+   closed latch A0 fell from 1.98 V to 0.23 V in it.
+
+   When the enable rises, the closed latch's input turns from the hold
+   term to the toggle term, the inverse of the open latch. The open latch
+   still holds the hold value until it is written, about 0.3 ns, so for
+   that time the closed latch's input sits at its opposite level. Taking
+   the hold term from Q removed this at a PUMP fall and left it at a PUMP
+   rise. The mend is an input that passes the latch's own level whenever
+   the latch is closed (the latch clock in the input gate, with the clock
+   edges ordered so that the change-over cannot glitch), and it is not
+   done. ``make tolerance`` did not show it, and the clock_gen_sweep bench
+   cannot, because its PUMP source's breakpoints force short time steps
+   at every PUMP edge.
+
+Charge tolerance pair
+   ``make tolerance`` (``make -j2 tolerance`` runs both at once) runs the
+   steady bench at ff_hot from the sign-off configuration and from
+   ``tolerance/tolerance.toml``, which adds chgtol 1e-16, and compares the
+   phase edges of the two runs. The regulation loop decides differently
+   in the two runs whenever a comparator trip lands near a CLK edge, so the
+   skip pattern drifts apart and the edges cannot be paired in order over
+   the whole run. They are paired by the CLK half-period that they fall
+   in, from one CLK period after RUN rises:
+
+   - Where both runs have an edge and PUMP and BOOST were steady within
+     1 ns of the CLK edge in both, the two edges must lie within 50 ps.
+   - Where only one run has an edge, its own PUMP or BOOST must have
+     differed from the other run's, or moved, within 1 ns of the CLK edge.
+   - In each run on its own, no phase may have a second edge in a half
+     period, an edge with its enable low, or no edge with it high.
+
+   The target exits non-zero on any mismatch and on a run whose
+   ``phases.txt`` is missing or ends early.
+
+   .. list-table:: ``make tolerance`` on the design as committed
+      :header-rows: 1
+
+      * - Run
+        - P0 edges
+        - P1 edges
+        - Stray, missing
+        - CPU
+      * - default tolerance
+        - 67
+        - 0
+        - 0, 0
+        - 92.5 s
+      * - chgtol 1e-16
+        - 67
+        - 0
+        - 0, 0
+        - 141.6 s
+
+   The two runs took an edge in the same half-period 40 times, at most
+   5.5 ps apart, and the loop decided differently in 54 half-periods, with
+   no mismatch. BOOST never rises in the steady bench at ff_hot, so any P1
+   edge there would be stray, and none came. The default run gave a mean
+   output of 5.0009 V, 26.68 mV of ripple and 193.3 uA of supply current.
+   Note that one pair is a sample, not a proof (next entry).
+
+Latch held half-way in the PUMP sweep
+   The first sweep of a version with larger latch inputs but the first
+   keepers gave a 1.36 ns pulse at ss_cold. PUMP rose 0.47 ns before a
+   CLK fall, latch B0 closed at about 1.0 V, and B0 and its inverse then
+   sat together at 0.7 V for 9 ns while the simulator took 0.5 ns steps.
+   P0 toggled 9.07 ns after the CLK edge and again at the next edge. The
+   latch was written slowly (the node took about 1 ns to cross through a
+   0.84 um hvt transmission gate at ss_cold), so it was often caught
+   half-way, and its keeper of 0.84 and 0.42 um devices in series had
+   little gain at 0.7 V with the hvt PMOS at -40 C. The latches now have
+   faster inputs (AOI22 of 2.5 and 1 um, transmission gate of 1.5 and
+   0.6 um), an inverter of 2 and 0.8 um and a keeper of 1.68 and 0.84 um
+   devices in series, and PUMP's inverse and half-pump 1's enable are
+   driven by 2 um PMOS. The sweep then moves from no edge to a full edge
+   within one 50 ps step and never gives a late edge (table below).
+
+PUMP at the CLK edge
+   The comparator changes PUMP at any time against CLK, so the
+   ``clock_gen_sweep`` bench drives PUMP high for ten CLK half-periods and
+   low for one, 25 ps later against CLK in every period. Each PUMP edge
+   therefore meets the CLK rise and the CLK fall in turn, and steps across
+   each in 50 ps steps from 1.1 ns before it to 1.175 ns after it. PUMP
+   stays high long enough for BOOST to rise before every fall, so P1 is
+   tested at every PUMP fall. RUN comes from a sky130_fd_sc_hd__dfrtp_1
+   clocked through a sky130_fd_sc_hd__or3_1 from the bench's CLK, with
+   RESET_B from PD through a sky130_fd_sc_hd__clkinv_1, as in the
+   sequencer. The sweep is two runs of 46 PUMP periods (the parameter
+   ``part``), and ``noa_lift.measure phases`` judges each from its
+   ``phases.txt``. Its rows are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - Judges
+      * - ``clock_gen_sweep_pulse``
+        - at least 9 ns
+        - shortest phase pulse while RUN is high
+      * - ``clock_gen_sweep_stray``
+        - 0 edges
+        - a second edge of a phase in one half-period, or an edge whose
+          enable (PUMP, and BOOST for P1) was low from 1 ns before the CLK
+          edge to the phase edge
+      * - ``clock_gen_sweep_missing``
+        - 0 edges
+        - no edge where the enable was high from 1 ns before the CLK
+          edge to 1 ns after it
+      * - ``clock_gen_late``
+        - at most 2.5 ns
+        - latest phase edge after its CLK edge
+
+   A late edge starts the next packet late, which adds 0.4 mV of ripple
+   per ns at 20 uA into 50 pF, so 2.5 ns takes 1 mV of the 9.7 mV left in
+   the ripple budget. Half-periods count from one CLK period after RUN
+   rises. At ss_cold a PUMP rise is taken by the next CLK edge when it
+   leads it by 0.41 ns and not when it leads by 0.36 ns, and a PUMP fall
+   stops the next edge of both phases when it leads by 0.40 to 0.45 ns, so
+   the undecided band lies well inside the 1 ns on either side of the CLK
+   edge that the rows leave open.
+
+Clock-to-phase delay
+   The path from CLK is the clock gate (CKN), the clock inverter (CK), the
+   output select and the phase output stage, four stages, one fewer than
+   the first transistor-level version had. The latch buffers drive the
+   select, so the path does not wait for a predriver. The delay row keeps
+   0.6 ns, and the schematic is held to 0.5 ns at ss_cold, with the
+   estimated wiring above and three drivers and 10 fF on each phase, to
+   leave room for the drawn block's own wiring.
+
+   .. list-table:: clock_gen and clock_gen_sweep benches, design as committed
+      :header-rows: 1
+
+      * - Corner
+        - Delay
+        - BOOST edge
+        - BOOST drop
+        - Edge errors
+        - Pulse
+        - Leakage
+        - Sweep stray, missing
+        - Sweep pulse
+        - Latest edge
+      * - tt
+        - 0.320 ns
+        - 8
+        - 0
+        - 0
+        - 9.498 ns
+        - 6.59 nA
+        - 0, 0
+        - 9.947 ns
+        - 0.409 ns
+      * - ss_cold
+        - 0.478 ns
+        - 8
+        - 0
+        - 0
+        - 9.531 ns
+        - 4.90 nA
+        - 0, 0
+        - 9.967 ns
+        - 0.511 ns
+      * - ff_hot
+        - 0.251 ns
+        - 8
+        - 0
+        - 0
+        - 9.502 ns
+        - 16.01 nA
+        - 0, 0
+        - 9.916 ns
+        - 0.322 ns
+      * - ss_cold_rc_high
+        - 0.478 ns
+        - 8
+        - 0
+        - 0
+        - 9.531 ns
+        - 4.90 nA
+        - 0, 0
+        - 9.967 ns
+        - 0.511 ns
+      * - ff_hot_rc_low
+        - 0.251 ns
+        - 8
+        - 0
+        - 0
+        - 9.502 ns
+        - 16.01 nA
+        - 0, 0
+        - 9.916 ns
+        - 0.322 ns
+      * - ff_hot_1v62
+        - 0.354 ns
+        - 8
+        - 0
+        - 0
+        - 9.510 ns
+        - 13.60 nA
+        - 0, 0
+        - 9.974 ns
+        - 0.422 ns
+      * - ss_hot
+        - 0.431 ns
+        - 8
+        - 0
+        - 0
+        - 9.484 ns
+        - 10.55 nA
+        - 0, 0
+        - 9.904 ns
+        - 0.547 ns
+      * - ff_cold
+        - 0.234 ns
+        - 8
+        - 0
+        - 0
+        - 9.514 ns
+        - 5.70 nA
+        - 0, 0
+        - 9.970 ns
+        - 0.277 ns
+
+   The figures come from one ``signoff sim`` run of each bench at each
+   corner, the crossings through ``make crossing-clock_gen_CORNER`` and
+   ``make crossing-clock_gen_sweep_CORNER``. The crossings with other
+   passives gave the same figures as their corners, because neither bench
+   holds a passive device. At ss_cold the clock_gen bench took 115 s of
+   CPU and the two sweep runs 268 s together, about 134 s each. The sweep
+   at ff_cold took 443 s for its two runs, the most of any corner.
+
+   The supply current with both phases toggling (``run_ua`` of the
+   clock_gen bench) rose from 24.9, 28.9 and 33.1 uA to 28.2, 32.5 and
+   37.2 uA at ss_cold, tt and ff_hot, because the latches and their
+   inputs are larger and the estimated wiring on CK and CKN is 5 fF instead
+   of 1 fF. With RUN high and PUMP low the block drew 7.65 uA at ff_hot in
+   a scratch run of an intermediate version with the same clock path,
+   against 4.51 uA for the 147-transistor version.
+
+Top-stage phases for the low range
+   P0T and P1T are still to be added. Each will take its half-pump's
+   top-stage driver from P0 or P1, so today's output stage will shrink to
+   two drivers' worth. Each will have its own small select pair from the
+   latch buffers and its own output NAND with LOWN, which holds the top
+   stage's driver input high in the low range. M0 and M1 then carry less
+   than today. The M0 side of that NAND (2.7 um PMOS, 1.35 um NMOS) is one
+   third of today's output stage, and its LOWN NMOS is 4 um, so M0 carries
+   the same gate as today. In a scratch run of the delay at ss_cold with
+   P0T and P1T so added, each on one driver and 3.5 fF, and P0 and P1 on
+   two drivers and 7 fF, P0 read 0.482 ns and P0T 0.485 ns, against
+   0.477 ns for P0 in the same deck today. Two other ways were tried
+   there and eat the margin: a NOR of M0 and LOW (P0T 0.511 ns), and a
+   select pair of its own for P0T (0.548 ns).
 
 Comparator
 ----------
