@@ -606,6 +606,16 @@ Clock-to-phase delay
    a scratch run of an intermediate version with the same clock path,
    against 4.51 uA for the 147-transistor version.
 
+Figures moved by the new storage
+   One ``signoff sim`` run of each bench on the design as committed gives
+   these. The steady bench at ff_hot read a mean output of 5.0009 V,
+   26.68 mV of ripple and 193.3 uA of supply current, against 5.0008 V,
+   26.32 mV and 185.6 uA in one run of the same bench on the
+   147-transistor generator with its wiring estimates. The steady bench at
+   tt read 4.9990 V, 19.82 mV and 207.8 uA, and the pd bench at ff_hot
+   0.0382 uA at 105 C and 0.0016 uA at -40 C, against 4.9989 V, 19.91 mV,
+   204.3 uA, 0.0374 uA and 0.0016 uA in the clean-clone CI run of 9aec035.
+
 Top-stage phases for the low range
    P0T and P1T are still to be added. Each will take its half-pump's
    top-stage driver from P0 or P1, so today's output stage will shrink to
