@@ -17,10 +17,12 @@ XH vd vin on_b 0 cp_header
 XCG clk on_b on_b p0 p1 boost vd 0 clock_gen
 XP0 vin vout p0 vd 0 half_pump
 XP1 vin vout p1 vd 0 half_pump
-CW0 p0 0 10f
-CW1 p1 0 10f
 CL vout 0 5p
 IL vout 0 25u
+
+* estimated wiring to the three drivers of each phase
+CW0 p0 0 10f
+CW1 p1 0 10f
 
 * half-pump 0 alone into 5.0 V
 XH2 vd vin2 on_b 0 cp_header
