@@ -15,12 +15,14 @@ HEAD = """T {clock_gen} 0 -700 0 0 0.4 0.4 {}
 T {P0 and P1 are double-edge toggles. Each has latch A (open while CLK is low) and latch B (open while CLK is high),
 and the output select passes the buffered latch that holds. Each latch input is a static AOI22: the inverse of the
 other latch when the enable is high, and the hold level Q (equal to the phase) when it is low. A closed latch is the
-selected one, so Q equals its own level and a falling enable leaves its input where it is. A rising enable still moves a
-closed latch's input to its opposite level until the open latch is written, about 0.3 ns (design notes, open item).
+selected one, so Q equals its own level and a falling enable leaves its input where it is, because the inverse enable
+rises before the enable falls. A rising enable still moves a closed latch's input to its opposite level until the open
+latch is written, about 0.3 ns (design notes, open item).
 The enable of P0 is PUMP, the enable of P1 is PUMP and BOOST. RUN low blocks CLK at the clock gate.
 
 Every storage node is driven at all times, by its input while open and by a clocked inverter of normal strength
-while it holds, and no node of a latch loop drives a transmission gate.
+while it holds. A storage node drives only its own inverter, and no node of a latch loop drives a transmission gate
+or a gate whose stack switches with PUMP.
 
 BOOST rises after the eighth consecutive enabled edge, so half-pump 1 joins from the ninth, as in the model.
 The count clock C is P0 against its level at the start of the run, RL, so it always starts low and counts P0 edges.
@@ -109,6 +111,9 @@ group("enables")
 inv("MPN", "PUMP", "PUMPN", z("en_p"), z("en_n"),
     "enable of half-pump 0 is PUMP alone, so that the CLK edge that RUN lets through toggles P0, 2 um, it turns both latch inputs in about 0.15 ns at ss_cold",
     "inverse of PUMP, 0.8 um, 2.5 times narrower than the hvt PMOS")
+inv("MEN0", "PUMPN", "EN0", z("en_p"), z("en_n"),
+    "enable of half-pump 0, after its inverse so that a PUMP fall turns the hold term on before the toggle term off, 2 um as the inverse",
+    "enable of half-pump 0, 0.8 um as the inverse")
 nand("MCLR", "PUMP", "RUN", "CLR", 0.84, 0.84, "clears the count while PUMP or RUN is low",
      "clears the count")
 inv("MCNT", "CLR", "CNT", 1.0, 0.5, "count enable", "count enable")
@@ -121,11 +126,11 @@ inv("MEN1", "EN1N", "EN1", z("en_p"), z("en_n"), "enable of half-pump 1, 2 um as
 # double-edge toggles
 for k in "01":
     group("toggle " + k)
-    en, enn = ("PUMP", "PUMPN") if k == "0" else ("EN1", "EN1N")
+    en, enn = ("EN0", "PUMPN") if k == "0" else ("EN1", "EN1N")
     ta, tb, a, an, a2, b, bn, b2, m, q, out = ("TA" + k, "TB" + k, "A" + k, "AN" + k, "A2" + k,
                                                "B" + k, "BN" + k, "B2" + k, "M" + k, "Q" + k, "P" + k)
-    aoi22("MXA" + k, en, b, enn, q, ta, z("aoi_p"), z("aoi_n"),
-          "input of latch A, the inverse of latch B when enabled and the phase when not, static so that the enable edge joins no two nodes, 2.5 um, two in series, it writes the latch in about 0.3 ns at ss_cold",
+    aoi22("MXA" + k, en, b2, enn, q, ta, z("aoi_p"), z("aoi_n"),
+          "input of latch A, the inverse of latch B (from its buffer, so that no switching stack loads a storage node) when enabled and the phase when not, static so that the enable edge joins no two nodes, 2.5 um, two in series, it writes the latch in about 0.3 ns at ss_cold",
           "input of latch A, 1 um, two in series")
     tg("MLA" + k, ta, a, "CKN", "CK", z("write_n"), z("write_p"), "latch A, transparent while CLK is low, 0.6 um",
        "latch A input, 1.5 um, the hvt PMOS passes the high level")
@@ -135,7 +140,7 @@ for k in "01":
     inv("MDA" + k, an, a2, z("buf_p"), z("buf_n"),
         "buffer of latch A, keeps the output select's charge off the latch loop, 4 um, it raises the 25 fF of the output node through the select in about 0.15 ns",
         "buffer of latch A, 1.2 um, it lowers the output node through the select in about 0.1 ns")
-    aoi22("MXB" + k, en, a, enn, q, tb, z("aoi_p"), z("aoi_n"), "input of latch B, 2.5 um as for latch A",
+    aoi22("MXB" + k, en, a2, enn, q, tb, z("aoi_p"), z("aoi_n"), "input of latch B, 2.5 um as for latch A",
           "input of latch B, 1 um as for latch A")
     tg("MLB" + k, tb, b, "CK", "CKN", z("write_n"), z("write_p"), "latch B, transparent while CLK is high, 0.6 um",
        "latch B input, 1.5 um as for latch A")
