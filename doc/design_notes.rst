@@ -213,7 +213,7 @@ Clock generator of kit cells
    more than half of the steady bench's devices, and every whole-macro
    transient pays for each device at every time point. It is now drawn in
    transistors (``cells/clock_gen.py`` types out its schematic), 147 of
-   them at first and 180 now, with every PMOS hvt and every latch static,
+   them at first and 182 now, with every PMOS hvt and every latch static,
    with the same pins.
    Each phase is a double-edge toggle of two latches, one open while CLK
    is low and one while it is high, and an output select that passes the
@@ -323,62 +323,67 @@ Stray phase edge from a closed latch
    period after 0.10 us, so the tight tolerance did not cure it either
    (``make tolerance`` on a scratch copy of that version, not kept). The
    drawn block would have had no such wiring, so the storage itself had to
-   change. Two causes were found in the latch inputs:
+   change. Every flip seen came in one time step that held a whole PUMP
+   edge, and each needed a closed latch that PUMP could reach. Four such
+   paths were found and closed in turn, and a fifth is still open (next
+   entry):
 
    1. Each latch input was a pair of transmission gates, one from the
       other latch's inverse (toggle) and one from the predriver (hold).
       Both conduct while the enable switches, which joins two driven nodes
       of opposite level for a moment. The count clock's mux did the same
-      to P0 and its inverse while R switched.
-   2. The input of a closed latch still moved with the enable. A first
-      repair put a static AOI22 at each input, with the hold term taken
-      from the other latch. It passed at the default tolerance, but at
-      chgtol 1e-16 the closed latch A0 followed its input in the one
-      0.37 ns time step in which PUMP fell at 106.9 ns. In that step the
-      input fell from 1.98 V to 0.15 V, the opposite of the stored level,
-      because the open latch had not yet taken the hold value. With a
-      0.05 ns maximum step the same run kept A0 high, so the flip is the
-      simulator's, but it needs an input that swings against a closed
-      latch.
+      to P0 and its inverse while R switched. Both are static AOI22 gates
+      now.
+   2. With the hold term taken from the other latch, a closed latch's
+      input swung to its opposite level at a PUMP fall until the open
+      latch took the hold value. At chgtol 1e-16 the closed latch A0
+      followed its input in the one 0.37 ns step in which PUMP fell at
+      106.9 ns, and with a 0.05 ns maximum step the same run kept A0
+      high. The hold term is now Q, the phase's own level from a small
+      inverter on the select output, which equals the closed latch.
+   3. The enable of P0 was PUMP itself and its inverse came one inverter
+      later, so at a PUMP fall both terms of a closed latch's AOI22 were
+      off for that delay. The wake bench at ss_cold gave a stray P0 edge
+      at 6.9991 us and an 8.43 ns pulse. The enable now comes after its
+      inverse, as the enable of P1 already did.
+   4. Each storage node drove the other latch's AOI22, whose stack
+      switches with PUMP. With the first three closed, the steady bench at
+      tt still gave a stray P0 edge in the step in which PUMP fell at
+      2.1580 us, with the closed latch's input steady. Each AOI22 now
+      takes the other latch from its buffer.
 
-   Each latch input is now a static AOI22 whose toggle term is the other
-   latch's inverse and whose hold term is Q, the phase's own level from a
-   small inverter on the select output. A closed latch is the one that
-   the select passes, so both terms of its input equal its own level and
-   an enable edge leaves it still. Every latch keeps a clocked keeper of
-   normal strength, a buffer keeps the select's charge off the latch
-   loop, and the predriver is gone (the buffers drive the select). The
-   count clock is an AOI22 as well, and H and BOOST are set-reset gates
-   with full-strength feedback instead of ratioed keepers. BOOST's set
-   term takes S4 itself, which falls before H can rise at the fourth
-   edge, so the two never overlap there. No storage node carries
-   estimated wiring. Only CK and CKN (5 fF each) and the select outputs M0
-   and M1 (2 fF each) do, and P0 and P1 carry 10 fF each in the macro
-   netlist and in the benches that load them with drivers.
+   A storage node now drives only its own inverter, its keeper and its
+   transmission gate. Every latch has a clocked keeper of normal strength,
+   a buffer keeps the select's charge and the other latch's input off the
+   latch loop, and the predriver is gone (the buffers drive the select). H
+   and BOOST are set-reset gates with full-strength feedback instead of
+   ratioed keepers. BOOST's set term takes S4 itself, which falls before H
+   can rise at the fourth edge, so the two never overlap there. No storage
+   node carries estimated wiring. Only CK and CKN (5 fF each) and the
+   select outputs M0 and M1 (2 fF each) do, and P0 and P1 carry 10 fF each
+   in the macro netlist and in the benches that load them with drivers.
 
-Closed latch flipped when PUMP rose, not mended
-   The steady bench at tt on the design as committed gave a 2.90 ns phase
-   pulse. PUMP rose at 1.6571 us while CLK was low, P0 toggled 0.44 ns
-   later, in the middle of the half-period, and again at the CLK edge at
-   1.6602 us. The structural count calls it legitimate, because PUMP rose
-   before that phase edge, so ``phase_stray`` read 0 and only
-   ``phase_late_ns`` (7.39 ns) and ``phase_pulse_ns`` show it. A scratch
-   copy of the sweep deck with a PUMP source free of breakpoints gave the
-   same at ff_hot (PUMP rose at 1.0491 us, 1.0 ns pulse). There the
-   simulator took one 0.5 ns step across the whole PUMP edge, and the
-   closed latch A0 fell from 1.98 V to 0.23 V in it.
-
-   When the enable rises, the closed latch's input turns from the hold
-   term to the toggle term, the inverse of the open latch. The open latch
-   still holds the hold value until it is written, about 0.3 ns, so for
-   that time the closed latch's input sits at its opposite level. Taking
-   the hold term from Q removed this at a PUMP fall and left it at a PUMP
-   rise. The mend is an input that passes the latch's own level whenever
-   the latch is closed (the latch clock in the input gate, with the clock
-   edges ordered so that the change-over cannot glitch), and it is not
-   done. ``make tolerance`` did not show it, and the clock_gen_sweep bench
-   cannot, because its PUMP source's breakpoints force short time steps
-   at every PUMP edge.
+PUMP rise against a closed latch
+   One path is left by the toggle itself. When the enable rises, a closed
+   latch's input turns from the hold term to the toggle term, the inverse
+   of the open latch, and the open latch still holds the hold value until
+   it is written, about 0.3 ns. For that time the closed latch's input
+   sits at its opposite level. On the version before item 3 and 4 this
+   gave a 2.90 ns pulse in the steady bench at tt (PUMP rose at
+   1.6571 us with CLK low, and P0 toggled 0.44 ns later and again at the
+   CLK edge), and a 1.0 ns pulse at ff_hot in a scratch copy of the sweep
+   deck whose PUMP source has no breakpoints, where the simulator took one
+   0.5 ns step across the PUMP edge. The structural count calls such an
+   edge legitimate, because PUMP rose before it, so ``phase_stray`` reads
+   0 and only the late and pulse figures show it. On the design as committed it gave a stray P0 edge in
+   the wake bench at ss_cold: PUMP rose at 8.8585 us with CLK low, P0
+   toggled 0.13 ns before PUMP crossed half the supply and again at the
+   next CLK edge (a 2.26 ns pulse), and the wake_stray row misses there. The mend
+   is an input gate that passes the latch's own level whenever the latch
+   is closed (the latch clock in the input gate, with the clock edges
+   ordered so that the change-over cannot glitch). It is not done. The
+   clock_gen_sweep bench cannot show this path, because its PUMP source's
+   breakpoints force short time steps at every PUMP edge.
 
 Charge tolerance pair
    ``make tolerance`` (``make -j2 tolerance`` runs both at once) runs the
@@ -409,22 +414,23 @@ Charge tolerance pair
         - Stray, missing
         - CPU
       * - default tolerance
-        - 67
+        - 65
         - 0
         - 0, 0
-        - 92.5 s
+        - 99.6 s
       * - chgtol 1e-16
-        - 67
+        - 65
         - 0
         - 0, 0
-        - 141.6 s
+        - 142.4 s
 
-   The two runs took an edge in the same half-period 40 times, at most
-   5.5 ps apart, and the loop decided differently in 54 half-periods, with
-   no mismatch. BOOST never rises in the steady bench at ff_hot, so any P1
-   edge there would be stray, and none came. The default run gave a mean
-   output of 5.0009 V, 26.68 mV of ripple and 193.3 uA of supply current.
-   Note that one pair is a sample, not a proof (next entry).
+   Every edge of one run had its partner in the same half-period of the
+   other, at most 5.3 ps apart. In an earlier pair on the 180-transistor
+   version the loop decided differently in 54 half-periods, which is why
+   the edges are paired by half-period. BOOST never rises in the steady
+   bench at ff_hot, so any P1 edge there would be stray, and none came.
+   Note that one pair is a sample, not a proof (PUMP rise against a closed
+   latch, above).
 
 Latch held half-way in the PUMP sweep
    The first sweep of a version with larger latch inputs but the first
@@ -439,8 +445,8 @@ Latch held half-way in the PUMP sweep
    faster inputs (AOI22 of 2.5 and 1 um, transmission gate of 1.5 and
    0.6 um), an inverter of 2 and 0.8 um and a keeper of 1.68 and 0.84 um
    devices in series, and PUMP's inverse and half-pump 1's enable are
-   driven by 2 um PMOS. The sweep then moves from no edge to a full edge
-   within one 50 ps step and never gives a late edge (table below).
+   driven by 2 um PMOS. The sweep's latest edge is then 0.69 ns after its
+   CLK edge at ss_cold (table below).
 
 PUMP at the CLK edge
    The comparator changes PUMP at any time against CLK, so the
@@ -481,11 +487,12 @@ PUMP at the CLK edge
    A late edge starts the next packet late, which adds 0.4 mV of ripple
    per ns at 20 uA into 50 pF, so 2.5 ns takes 1 mV of the 9.7 mV left in
    the ripple budget. Half-periods count from one CLK period after RUN
-   rises. At ss_cold a PUMP rise is taken by the next CLK edge when it
-   leads it by 0.41 ns and not when it leads by 0.36 ns, and a PUMP fall
-   stops the next edge of both phases when it leads by 0.40 to 0.45 ns, so
-   the undecided band lies well inside the 1 ns on either side of the CLK
-   edge that the rows leave open.
+   rises. At ss_cold a PUMP rise was taken by the next CLK edge when it
+   led it by 0.42 ns or more and not when it led by 0.26 ns or less. A
+   PUMP fall gave either outcome when it led by 0.23 to 0.52 ns, not in
+   order of the lead, most likely because the open latch is then written
+   across a few large time steps. Both bands lie well inside the 1 ns on
+   either side of the CLK edge that the rows leave open.
 
 Clock-to-phase delay
    The path from CLK is the clock gate (CKN), the clock inverter (CK), the
@@ -510,96 +517,97 @@ Clock-to-phase delay
         - Sweep pulse
         - Latest edge
       * - tt
-        - 0.320 ns
+        - 0.325 ns
         - 8
         - 0
         - 0
-        - 9.498 ns
-        - 6.59 nA
+        - 9.497 ns
+        - 5.57 nA
         - 0, 0
-        - 9.947 ns
-        - 0.409 ns
+        - 9.935 ns
+        - 0.380 ns
       * - ss_cold
-        - 0.478 ns
+        - 0.458 ns
         - 8
         - 0
         - 0
         - 9.531 ns
-        - 4.90 nA
+        - 7.08 nA
         - 0, 0
-        - 9.967 ns
-        - 0.511 ns
+        - 9.797 ns
+        - 0.687 ns
       * - ff_hot
-        - 0.251 ns
+        - 0.250 ns
         - 8
         - 0
         - 0
         - 9.502 ns
-        - 16.01 nA
+        - 16.87 nA
         - 0, 0
-        - 9.916 ns
-        - 0.322 ns
+        - 9.917 ns
+        - 0.328 ns
       * - ss_cold_rc_high
-        - 0.478 ns
+        - 0.458 ns
         - 8
         - 0
         - 0
         - 9.531 ns
-        - 4.90 nA
+        - 7.08 nA
         - 0, 0
-        - 9.967 ns
-        - 0.511 ns
+        - 9.797 ns
+        - 0.687 ns
       * - ff_hot_rc_low
-        - 0.251 ns
+        - 0.250 ns
         - 8
         - 0
         - 0
         - 9.502 ns
-        - 16.01 nA
+        - 16.87 nA
         - 0, 0
-        - 9.916 ns
-        - 0.322 ns
+        - 9.917 ns
+        - 0.328 ns
       * - ff_hot_1v62
-        - 0.354 ns
+        - 0.362 ns
         - 8
         - 0
         - 0
-        - 9.510 ns
-        - 13.60 nA
+        - 9.509 ns
+        - 12.19 nA
         - 0, 0
-        - 9.974 ns
-        - 0.422 ns
+        - 9.850 ns
+        - 0.504 ns
       * - ss_hot
-        - 0.431 ns
+        - 0.463 ns
         - 8
         - 0
         - 0
-        - 9.484 ns
-        - 10.55 nA
+        - 9.485 ns
+        - 9.11 nA
         - 0, 0
-        - 9.904 ns
-        - 0.547 ns
+        - 9.934 ns
+        - 0.595 ns
       * - ff_cold
         - 0.234 ns
         - 8
         - 0
         - 0
         - 9.514 ns
-        - 5.70 nA
+        - 5.66 nA
         - 0, 0
-        - 9.970 ns
-        - 0.277 ns
+        - 9.946 ns
+        - 0.284 ns
 
    The figures come from one ``signoff sim`` run of each bench at each
    corner, the crossings through ``make crossing-clock_gen_CORNER`` and
    ``make crossing-clock_gen_sweep_CORNER``. The crossings with other
    passives gave the same figures as their corners, because neither bench
-   holds a passive device. At ss_cold the clock_gen bench took 115 s of
-   CPU and the two sweep runs 268 s together, about 134 s each. The sweep
-   at ff_cold took 443 s for its two runs, the most of any corner.
+   holds a passive device. At ss_cold the clock_gen bench took 138 s of
+   CPU and the two sweep runs 363 s together, about 182 s each, on a
+   machine shared with two other jobs. The sweep at ff_cold took 501 s
+   for its two runs, the most of any corner.
 
    The supply current with both phases toggling (``run_ua`` of the
-   clock_gen bench) rose from 24.9, 28.9 and 33.1 uA to 28.2, 32.5 and
+   clock_gen bench) rose from 24.9, 28.9 and 33.1 uA to 27.7, 32.9 and
    37.2 uA at ss_cold, tt and ff_hot, because the latches and their
    inputs are larger and the estimated wiring on CK and CKN is 5 fF instead
    of 1 fF. With RUN high and PUMP low the block drew 7.65 uA at ff_hot in
@@ -608,28 +616,33 @@ Clock-to-phase delay
 
 Figures moved by the new storage
    One ``signoff sim`` run of each bench on the design as committed gives
-   these. The steady bench at ff_hot read a mean output of 5.0009 V,
-   26.68 mV of ripple and 193.3 uA of supply current, against 5.0008 V,
-   26.32 mV and 185.6 uA in one run of the same bench on the
-   147-transistor generator with its wiring estimates. The steady bench at
-   tt read 4.9990 V, 19.82 mV and 207.8 uA, and the pd bench at ff_hot
-   0.0382 uA at 105 C and 0.0016 uA at -40 C, against 4.9989 V, 19.91 mV,
-   204.3 uA, 0.0374 uA and 0.0016 uA in the clean-clone CI run of 9aec035.
+   these. The steady bench at ff_hot (the default run of ``make
+   tolerance``) read a mean output of 5.0010 V, 27.09 mV of ripple and
+   190.7 uA of supply current, against 5.0008 V, 26.32 mV and 185.6 uA in
+   one run of the same bench on the 147-transistor generator with its
+   wiring estimates. The steady bench at tt read 4.9990 V, 19.61 mV and
+   208.5 uA, and the pd bench at ff_hot 0.0374 uA at 105 C and 0.0016 uA
+   at -40 C, against 4.9989 V, 19.91 mV, 204.3 uA, 0.0374 uA and
+   0.0016 uA in the clean-clone CI run of 9aec035. The wake bench at
+   ss_cold gave READY 6.7008 us after PD release, against 6.721 us there,
+   and took 767 s of CPU on the shared machine, against 386 s for the
+   147-transistor generator in that CI run. That is over the 600 s that
+   one run may take, and it is to be measured again on an idle machine.
 
 Top-stage phases for the low range
    P0T and P1T are still to be added. Each will take its half-pump's
    top-stage driver from P0 or P1, so today's output stage will shrink to
-   two drivers' worth. Each will have its own small select pair from the
-   latch buffers and its own output NAND with LOWN, which holds the top
-   stage's driver input high in the low range. M0 and M1 then carry less
-   than today. The M0 side of that NAND (2.7 um PMOS, 1.35 um NMOS) is one
-   third of today's output stage, and its LOWN NMOS is 4 um, so M0 carries
-   the same gate as today. In a scratch run of the delay at ss_cold with
-   P0T and P1T so added, each on one driver and 3.5 fF, and P0 and P1 on
-   two drivers and 7 fF, P0 read 0.482 ns and P0T 0.485 ns, against
-   0.477 ns for P0 in the same deck today. Two other ways were tried
-   there and eat the margin: a NOR of M0 and LOW (P0T 0.511 ns), and a
-   select pair of its own for P0T (0.548 ns).
+   two drivers' worth, and each will be a NAND of M0 (or M1) and LOWN,
+   which holds the top stage's driver input high in the low range. The M0
+   side of that NAND (2.7 um PMOS, 1.35 um NMOS) is the missing third of
+   today's output stage, and its LOWN NMOS is 4 um, so M0 carries the same
+   gate as today and the clock path gains no load. In a scratch run of the
+   delay at ss_cold on the 180-transistor version with P0T and P1T so
+   added, each on one driver and 3.5 fF, and P0 and P1 on two drivers and
+   7 fF, P0 read 0.482 ns and P0T 0.485 ns, against 0.477 ns for P0 in the
+   same deck without them. Two other ways tried there eat the margin: a
+   NOR of M0 and LOW (P0T 0.511 ns), and a select pair of its own for P0T
+   (0.548 ns).
 
 Comparator
 ----------
