@@ -108,3 +108,6 @@ clean:
 
 # pump runs without the doubled MIM coupling, outside CI
 -include mim/mim.mk
+
+# mismatch samples of single benches, outside CI
+-include mismatch/mismatch.mk
