@@ -66,31 +66,31 @@ C {lab_pin.sym} 780 300 0 0 {name=l33 sig_type=std_logic lab=BIAS_ON}
 C {lab_pin.sym} 820 270 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 300 0 0 {name=l35 sig_type=std_logic lab=VDD}
 T {holds the bleed sources off during power-down} 740 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MTAIL model=nfet_01v8 W=24 L=1 nf=24}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MTAIL model=nfet_01v8 W=28 L=1 nf=28}
 C {lab_pin.sym} 1220 270 0 0 {name=l36 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1180 300 0 0 {name=l37 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1220 330 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {12 times the reference, about 33 uA tail at tt} 1140 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MIN1 model=nfet_01v8 W=20 L=1 nf=4}
+T {14 times the reference, about 37 uA tail at tt, so the pair's gm outweighs the load offset} 1140 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MIN1 model=nfet_01v8 W=24 L=1 nf=4}
 C {lab_pin.sym} 1620 270 0 0 {name=l40 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1580 300 0 0 {name=l41 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1620 330 0 0 {name=l42 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1620 300 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {20 um2 for 1.1 mV sigma pair offset, weak inversion for gm} 1540 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MIN2 model=nfet_01v8 W=20 L=1 nf=4}
+T {24 um2 for 1.0 mV sigma pair offset, weak inversion for gm, no wider because its drain capacitance on N1 sets the step delay at 1.62 V} 1540 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MIN2 model=nfet_01v8 W=24 L=1 nf=4}
 C {lab_pin.sym} 2020 270 0 0 {name=l44 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1980 300 0 0 {name=l45 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2020 330 0 0 {name=l46 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2020 300 0 0 {name=l47 sig_type=std_logic lab=VSS}
 T {matched to MIN1} 1940 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MBLEED1 model=pfet_01v8 W=14 L=2 nf=7}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MBLEED1 model=pfet_01v8 W=18 L=2 nf=9}
 C {lab_pin.sym} 20 630 0 0 {name=l48 sig_type=std_logic lab=N1}
 C {lab_pin.sym} -20 600 0 0 {name=l49 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 570 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 0 {name=l51 sig_type=std_logic lab=VDD}
-T {supplies 8 uA of the branch so the loads stay small, 28 um2 for matching} -60 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MBLEED2 model=pfet_01v8 W=14 L=2 nf=7}
+T {supplies 12 uA of the branch, the tail's increase included, so the loads keep 6.5 uA and stay small, 36 um2 for matching} -60 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MBLEED2 model=pfet_01v8 W=18 L=2 nf=9}
 C {lab_pin.sym} 420 630 0 0 {name=l52 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 380 600 0 0 {name=l53 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 420 570 0 0 {name=l54 sig_type=std_logic lab=VDD}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 820 630 0 0 {name=l56 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 780 600 0 0 {name=l57 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 820 570 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 600 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {low-VT for headroom at 1.62 V and -40 C, 0.72 um2 sets the load offset} 740 660 0 0 0.15 0.15 {}
+T {low-VT for headroom at 1.62 V and -40 C, 0.72 um2 sets the largest part of the offset, and more area slows N1 past the ramp delay rows} 740 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MLOAD2 model=pfet_01v8_lvt W=1.2 L=0.6}
 C {lab_pin.sym} 1220 630 0 0 {name=l60 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 sig_type=std_logic lab=N2}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1980 600 0 0 {name=l69 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2020 570 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 600 0 0 {name=l71 sig_type=std_logic lab=VDD}
 T {matched to MCROSS1} 1940 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MHYS model=nfet_01v8 W=0.42 L=3.4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MHYS model=nfet_01v8 W=0.42 L=3.1}
 C {lab_pin.sym} 20 870 0 0 {name=l72 sig_type=std_logic lab=HYST}
 C {lab_pin.sym} -20 900 0 0 {name=l73 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 930 0 0 {name=l74 sig_type=std_logic lab=VSS}
