@@ -336,6 +336,274 @@ Step delay over 5 ns at 1.62 V
       ff_hot_1v62, the falling ramp 9.56 ns and 7.78 ns, and the comparator's
       supply current at ss_cold_rc_high rose from 30.9 uA to 35.0 uA.
 
+Offset too close to the 3.3 V range's share
+   The 3.3 V range leaves the comparator 25 mV of VOUT, which is 9 mV at
+   FB, and an offset row with 8 samples is too coarse to size against
+   (review finding R25). ``make mismatch-comparator`` runs the comparator
+   bench at tt with 64 fixed-seed mismatch samples (seeds 1 to 64) and the
+   nominal run. It prints the mean, sigma and 3 sigma of the offset, the
+   hysteresis, the supply current and the delays, with sigma taken over
+   n - 1 as in the offset row, and it fails when any run left no figure.
+   Its first run, on commit 80de632 with the comparator as first sized,
+   gave an offset 3 sigma of 7.36 mV about a mean of -0.51 mV. The mean
+   less 3 sigma, which the row judges, was -7.87 mV, beyond the 7.5 mV
+   aimed at.
+
+   The input pair was not the main term. From the operating point at tt and
+   the kit's mismatch coefficients, the sigma of each device pair's
+   difference, referred to FB through its gm against the input pair's, is
+   1.10 mV for MIN1 and MIN2, 1.62 mV for MLOAD, 1.34 mV for MCROSS and
+   0.47 mV for MBLEED, 2.42 mV together against the 2.45 mV measured. The
+   low-VT loads have more than three times the threshold mismatch per
+   square root of area of the input pair. Each attempt was judged by that
+   estimate and by nominal runs at tt and at ss_cold_rc_high and
+   ff_hot_1v62, the crossings with the least delay margin (``signoff sim``
+   of the comparator bench on a patched netlist):
+
+   1. Input pair 40 um wide in 8 fingers: 2.05 mV, but a step delay of
+      5.39 ns at ff_hot_1v62 and a falling-ramp delay of 10.26 ns at
+      ss_cold_rc_high, from the pair's drain capacitance on N1.
+   2. Input pair 2 um long: its own term falls to 0.75 mV, but its gm falls
+      by 13 %, so the load terms grow (2.57 mV), and the step takes 5.13 ns
+      at ff_hot_1v62.
+   3. MLOAD, MCROSS and MGAIN at twice the area and the same W/L: 1.95 mV,
+      with a step delay of 6.26 ns at ff_hot_1v62.
+   4. The same three at half the W/L and the same area, for less load gm:
+      a step delay of 7.04 ns at ff_hot_1v62.
+   5. Standard-VT loads, with about half the threshold mismatch: delays of
+      31 to 45 ns at ss_cold_rc_high and no trip point found at ss_cold,
+      where they leave the input pair no headroom.
+   6. A tail of 14 reference units instead of 12, with the bleed sources
+      taking the added current so that the loads keep theirs, the input
+      pair at 24 um and the hysteresis source at 3.1 um long to hold the
+      hysteresis near 1.8 mV: 2.08 mV for 5.5 uA more.
+
+   The sixth stands (commit e2289df). A tail of 16 units gave 1.93 to
+   2.06 mV for about 11 uA more, and 1.80 mV with a 30 um pair, but then a
+   step delay of 5.08 ns at ff_hot_1v62. The second run of ``make
+   mismatch-comparator``, on commit e2289df, gives the second column below.
+   Only sizes changed, so every sample draws the same normalised deviations
+   as before, and the offsets of the two runs correlate at 0.9993. The fall
+   of sigma by 13 % is therefore the change's own and not a new draw.
+
+   .. list-table:: Comparator bench at tt, 64 mismatch samples
+      :header-rows: 1
+
+      * - Figure
+        - Commit 80de632
+        - Commit e2289df
+      * - Offset, nominal run
+        - -0.125 mV
+        - -0.105 mV
+      * - Offset, mean
+        - -0.51 mV
+        - -0.45 mV
+      * - Offset, sigma
+        - 2.45 mV
+        - 2.13 mV
+      * - Offset, 3 sigma
+        - 7.36 mV
+        - 6.38 mV
+      * - Offset, mean less and plus 3 sigma
+        - -7.87 and 6.84 mV
+        - -6.83 and 5.93 mV
+      * - Offset, samples
+        - -6.27 to 5.63 mV
+        - -5.41 to 4.93 mV
+      * - Hysteresis, mean
+        - 1.98 mV
+        - 1.81 mV
+      * - Hysteresis, sigma
+        - 0.133 mV
+        - 0.130 mV
+      * - Hysteresis, 3 sigma
+        - 0.40 mV
+        - 0.39 mV
+      * - Hysteresis, samples
+        - 1.70 to 2.28 mV
+        - 1.54 to 2.10 mV
+      * - CPU, 65 runs
+        - 784 s
+        - 788 s
+
+   The 3 sigma of a 64-sample run is known to within about 15 % (95 %
+   confidence), so the 0.67 mV left below 7.5 mV is about one standard
+   error. Every comparator row still holds at the corners and crossings
+   (nominal ``signoff sim`` runs of the comparator bench, the crossings
+   from their own configuration, before on commit 80de632 and after on
+   commit e2289df):
+
+   .. list-table:: Comparator bench, before / after
+      :header-rows: 1
+
+      * - Corner
+        - Falling ramp (ns)
+        - Rising ramp (ns)
+        - 2 mV step (ns)
+        - Hysteresis (mV)
+        - Supply (uA)
+        - Power-down (nA)
+      * - tt
+        - 6.48 / 6.63
+        - 5.83 / 5.99
+        - 3.79 / 3.86
+        - 1.97 / 1.81
+        - 46.3 / 51.8
+        - 1.16 / 1.39
+      * - ss_cold
+        - 8.82 / 8.52
+        - 6.65 / 6.56
+        - 3.99 / 3.95
+        - 1.70 / 1.56
+        - 44.9 / 50.5
+        - 1.05 / 1.26
+      * - ff_hot
+        - 6.88 / 7.18
+        - 6.21 / 6.46
+        - 4.06 / 4.20
+        - 2.34 / 2.17
+        - 46.0 / 51.2
+        - 1.43 / 1.64
+      * - ss_cold_rc_high
+        - 9.56 / 9.24
+        - 7.30 / 7.25
+        - 4.56 / 4.53
+        - 1.69 / 1.55
+        - 35.0 / 39.3
+        - 1.05 / 1.26
+      * - ff_hot_rc_low
+        - 5.95 / 6.23
+        - 5.36 / 5.60
+        - 3.45 / 3.57
+        - 2.39 / 2.20
+        - 59.6 / 66.3
+        - 1.43 / 1.64
+      * - ff_hot_1v62
+        - 7.78 / 8.04
+        - 7.09 / 7.42
+        - 4.71 / 4.89
+        - 2.28 / 2.10
+        - 34.5 / 38.4
+        - 1.35 / 1.56
+      * - ss_hot
+        - 7.60 / 7.67
+        - 6.66 / 6.77
+        - 4.34 / 4.38
+        - 1.81 / 1.66
+        - 47.1 / 52.7
+        - 1.48 / 1.78
+      * - ff_cold
+        - 5.89 / 6.22
+        - 5.43 / 5.69
+        - 3.51 / 3.64
+        - 2.27 / 2.09
+        - 44.1 / 49.2
+        - 0.92 / 1.10
+
+   The limits are 10 ns for both ramps, 5 ns for the step and 1 to 3 mV of
+   hysteresis. The step delay at ff_hot_1v62 now leaves 0.11 ns, the least
+   margin of any comparator row. The comparator's supply current at tt is
+   above the 50 uA that the supply budget gives it. In the steady bench at
+   tt the macro draws 208.2 uA against 204.3 uA before (limit 300 uA), the
+   ripple is 19.53 mV against 19.91 mV, and the efficiency row, met by
+   neither, reads 26.68 % against 27.19 %.
+
+   The wider pair loads FB with its own gate capacitance alone. At the
+   operating point at tt, cgg of MIN1 grew from 97.3 fF to 115.8 fF, most
+   of it to TAIL, which follows FB. The divider bench, which carries the
+   comparator on FB, shows the effective part: its error 1 us after the
+   ramp moved by -2.9 to -3.7 mV in VOUT terms at every corner and
+   crossing, as about 11 fF more beside the divider's 16.7 pF would
+   (``signoff sim`` of the divider bench, before and after as above):
+
+   .. list-table:: Divider bench, before / after
+      :header-rows: 1
+
+      * - Corner
+        - Lag on the ramp (V)
+        - Error 1 us after the ramp (mV)
+      * - tt
+        - -0.0258 / -0.0226
+        - +1.99 / -1.26
+      * - ss_cold
+        - -0.0263 / -0.0227
+        - +10.12 / +6.53
+      * - ff_hot
+        - -0.0290 / -0.0260
+        - -4.01 / -6.91
+      * - ss_cold_rc_high
+        - -0.0296 / -0.0267
+        - -3.91 / -6.81
+      * - ff_hot_rc_low
+        - -0.0255 / -0.0217
+        - +9.90 / +6.25
+      * - ff_hot_1v62
+        - -0.0293 / -0.0263
+        - -3.75 / -6.61
+      * - ss_hot
+        - -0.0258 / -0.0221
+        - +10.01 / +6.41
+      * - ff_cold
+        - -0.0294 / -0.0265
+        - -3.93 / -6.79
+
+   Rows divider_lag and divider_tail allow 0.15 V and 20 mV. The trim
+   capacitor was left as it was.
+
+Spread of the mean output
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over mismatch, the steady bench's mean output moves with the comparator's
+offset, divided by the divider's ratio of 0.2402, and with the ratio's own
+mismatch between its 25 units, 19 above FB and 6 below. ``make
+mismatch-divider`` runs the divider bench at tt with 64 samples and reads
+the ratio FB/VOUT 40 us into the run, where what is left of the ramp's
+tail is the same in every sample. ``make mismatch-steady`` runs the steady
+bench at tt with its 8 samples. Both ran on commit 80de632, like the first
+offset run, and the steady bench again on commit e2289df.
+
+.. list-table:: Mismatch at tt
+   :header-rows: 1
+
+   * - Source
+     - Sigma
+     - In VOUT terms
+   * - Comparator offset, 64 samples, commit 80de632
+     - 2.45 mV at FB
+     - 10.21 mV
+   * - Divider ratio, 64 samples, mean 0.24022
+     - 0.000238 (0.099 %)
+     - 4.96 mV
+   * - Both, root sum of squares
+     -
+     - 11.35 mV, 3 sigma 34.0 mV
+   * - Steady bench, 8 samples, commit 80de632
+     - mean 4.9993 V, nominal 4.9989 V, samples 4.9843 to 5.0238 V
+     - 11.87 mV, 3 sigma 35.6 mV
+   * - Offset after the change with the same divider, commit e2289df
+     - 2.13 mV at FB
+     - 10.14 mV together
+   * - Steady bench, 8 samples, commit e2289df
+     - mean 4.9995 V, nominal 4.9991 V, samples 4.9857 to 5.0206 V
+     - 10.43 mV, 3 sigma 31.3 mV
+
+With 95 % confidence the true sigma lies between 0.66 and 2.04 times a
+sigma taken from 8 samples (chi-square with 7 degrees of freedom), so the
+steady bench's 11.87 mV allows 7.8 to 24.2 mV. The 11.35 mV that the two
+sources give lies well inside, 4 % below the estimate, and the spread
+needs no other cause. After the change the same 8 draws give 10.43 mV
+against 10.14 mV expected, and the ratio of the two steady runs, 0.88,
+is close to the expected 0.89.
+
+The CI run of a302717 gave 4.9860 to 5.0173 V at 3 sigma, a sigma of
+5.2 mV, near the divider's share alone. Were the true sigma 11.35 mV, 8
+samples would give 5.2 mV or less with a probability of 1.7 %, so the
+narrow spread of a302717 is the unusual one, and the doubling needs no
+change of the circuit to explain it. That run's clock generator was still
+made of kit cells, so the same seeds gave the comparator and divider other
+deviations. Its draws were not run again, so whether its comparator
+offsets were small by chance was not checked.
+
 Header
 ------
 
@@ -634,7 +902,10 @@ delay over 5 ns at 1.62 V). The table gives the worst figure of every row
 over the five crossings as the design stands, with the drawn core from its
 extraction wherever a bench holds it (runs of ``make crossings`` on commit
 d7b3cfd, and of the pump, assist and driver benches again on commit
-a302717, once the driver's split inverter was resized).
+a302717, once the driver's split inverter was resized). The comparator and
+divider rows come from ``signoff sim`` runs of their benches in the
+crossings configuration on commit e2289df, after the comparator's offset
+was resized (Comparator, offset too close to the 3.3 V range's share).
 
 .. list-table::
    :header-rows: 1
@@ -644,22 +915,22 @@ a302717, once the driver's split inverter was resized).
      - Worst over the crossings
    * - comparator_delay_fall
      - at most 10 ns
-     - 9.56 ns, ss_cold_rc_high
+     - 9.24 ns, ss_cold_rc_high
    * - comparator_delay_rise
      - at most 10 ns
-     - 7.30 ns, ss_cold_rc_high
+     - 7.42 ns, ff_hot_1v62
    * - comparator_delay_step
      - at most 5 ns
-     - 4.71 ns, ff_hot_1v62
+     - 4.89 ns, ff_hot_1v62
    * - comparator_hysteresis
      - 1 to 3 mV
-     - 1.69 mV, ss_cold_rc_high, and 2.39 mV, ff_hot_rc_low
+     - 1.55 mV, ss_cold_rc_high, and 2.20 mV, ff_hot_rc_low
    * - divider_lag
      - -0.15 to 0.15 V
-     - -0.0296 V, ss_cold_rc_high
+     - -0.0267 V, ss_cold_rc_high
    * - divider_tail
      - -20 to 20 mV
-     - +10.0 mV, ss_hot
+     - -6.81 mV, ss_cold_rc_high
    * - discharge_time
      - at most 4 us
      - 2.41 us, ff_hot_1v62
@@ -700,8 +971,8 @@ a302717, once the driver's split inverter was resized).
      - 4.85 to 5.15 V
      - 4.998 to 5.018 V, and no transient operating point in any sample
 
-The falling-ramp delay of the comparator at ss_cold_rc_high leaves 0.44 ns
-of margin, the least of the crossings. The driver's skew at ss_hot, which
+The step delay of the comparator at ff_hot_1v62 leaves 0.11 ns of margin,
+the least of the crossings. The driver's skew at ss_hot, which
 left 11.5 ps before the driver's change, now leaves 35.4 ps.
 
 Reverse charge at ss_hot

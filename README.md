@@ -128,8 +128,10 @@ the extraction of the drawn core. Per sample, in the same CI run:
 
 No sample lost its operating point. The mean output spreads about twice as
 widely as in the run of a302717 (4.9860 to 5.0173 V at tt). The samples are
-not the same draws once the netlist's devices change, and the cause of the
-wider spread was not isolated.
+not the same draws once the netlist's devices change. The comparator's
+offset and the divider's mismatch account for the wider spread, and 8
+samples give one as narrow as that of a302717 with a probability of about
+2 % (design notes, Comparator, spread of the mean output).
 
 ### Drawn core
 
@@ -333,8 +335,10 @@ The drawn core's configuration, run first, took under a minute in all:
 
 Every run stays inside half of its time-out: the wake bench has 60 minutes
 and every other run 30. `make crossings` runs the block benches at the
-corner crossings, and `make mim-coupling` the side run without the doubled
-MIM coupling, both outside CI (design notes).
+corner crossings, `make mim-coupling` the side run without the doubled
+MIM coupling, and `make mismatch-comparator`, `mismatch-divider` and
+`mismatch-steady` the mismatch spreads at tt (64, 64 and 8 samples), all
+outside CI (design notes).
 
 ## Layout of the repository
 
@@ -351,6 +355,7 @@ MIM coupling, both outside CI (design notes).
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
 | `mim/` | the side run without the doubled MIM coupling of the extraction, `make mim-coupling`, outside CI |
+| `mismatch/` | mismatch spreads of single benches at tt, `make mismatch-comparator` and its kin, outside CI |
 | `scripts/` | the scripts that write the gate-level netlist and type out tables and plots |
 | `tests/` | tests of the Python code, and the planted faults |
 | `doc/` | datasheet, model records, design review table, design notes, and the plots and pictures of the datasheet |
