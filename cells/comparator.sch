@@ -101,7 +101,7 @@ C {lab_pin.sym} 820 630 0 0 {name=l56 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 780 600 0 0 {name=l57 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 820 570 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 600 0 0 {name=l59 sig_type=std_logic lab=VDD}
-T {low-VT for headroom at 1.62 V and -40 C, 0.72 um2 sets the largest part of the offset, and more area slows N1 past the ramp delay rows} 740 660 0 0 0.15 0.15 {}
+T {low-VT for headroom at 1.62 V and -40 C, 0.72 um2 sets the largest part of the offset, and more area slows N1 past the delay rows} 740 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MLOAD2 model=pfet_01v8_lvt W=1.2 L=0.6}
 C {lab_pin.sym} 1220 630 0 0 {name=l60 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 sig_type=std_logic lab=N2}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l72 sig_type=std_logic lab=HYST}
 C {lab_pin.sym} -20 900 0 0 {name=l73 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 930 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {about 0.28 uA at tt, 2*I/gm of the pair gives 1.8 mV of hysteresis} -60 960 0 0 0.15 0.15 {}
+T {about 0.31 uA at tt, 2*I/gm of the pair gives 1.8 mV of hysteresis, shortened with the tail to hold it} -60 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MHYS1 model=nfet_01v8 W=0.42 L=0.15}
 C {lab_pin.sym} 420 870 0 0 {name=l76 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 380 900 0 0 {name=l77 sig_type=std_logic lab=ABOVE}
