@@ -426,9 +426,11 @@ Offset too close to the 3.3 V range's share
         - 784 s
         - 788 s
 
-   The 3 sigma of a 64-sample run is known to within about 15 % (95 %
-   confidence), so the 0.67 mV left below 7.5 mV is about one standard
-   error. Every comparator row still holds at the corners and crossings
+   With 95 % confidence the true 3 sigma lies within 0.85 to 1.21 times
+   one taken from 64 samples, and its standard error here is 0.57 mV, so
+   the 0.67 mV left below 7.5 mV is a little over one standard error. The
+   offset row's own 8 samples (seeds 1 to 8) now give -6.69 to 6.02 mV,
+   against -7.60 to 6.82 mV before. Every comparator row still holds at the corners and crossings
    (nominal ``signoff sim`` runs of the comparator bench, the crossings
    from their own configuration, before on commit 80de632 and after on
    commit e2289df):
@@ -506,7 +508,71 @@ Offset too close to the 3.3 V range's share
    above the 50 uA that the supply budget gives it. In the steady bench at
    tt the macro draws 208.2 uA against 204.3 uA before (limit 300 uA), the
    ripple is 19.53 mV against 19.91 mV, and the efficiency row, met by
-   neither, reads 26.68 % against 27.19 %.
+   neither, reads 26.68 % against 27.19 %. The CI run of 9aec035, whose
+   netlists are those of 80de632, gives the other figures before the
+   change, and nominal ``signoff sim`` runs on commit e2289df give them
+   after:
+
+   .. list-table:: Whole macro, before / after
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before / after
+      * - Supply current at 20 uA (steady)
+        - tt, ss_cold, ff_hot
+        - 204.3 / 208.2, 248.1 / 256.0, 185.6 / 189.6 uA
+      * - Mean output (steady)
+        - ss_cold
+        - 4.993 / 4.994 V
+      * - Ripple (steady)
+        - ff_hot
+        - 26.32 / 26.64 mV
+      * - 1 MHz output component (psrr)
+        - tt
+        - 1.191 / 1.113 mV
+      * - Power-down current (pd)
+        - tt at -40 and 105 C
+        - 0.0011 and 0.0104 / 0.0011 and 0.0103 uA
+      * - Power-down current (pd)
+        - ss_cold and ff_hot at 105 C
+        - 0.0054 / 0.115 and 0.0374 / 0.184 uA (below)
+      * - Model against the transistors (model)
+        - tt
+        - 0.095 / 0.096 %
+      * - Output within 2 % after PD release (wake)
+        - tt, ss_cold
+        - 3.071 / 3.071, 6.382 / 6.392 us
+      * - READY after PD release (wake)
+        - tt, ss_cold
+        - 3.221 / 3.221, 6.721 / 6.721 us
+      * - Highest output during wake-up (wake)
+        - tt, ss_cold
+        - 5.018 / 5.017 V, ss_cold after 5.006 V
+
+   The power-down figure at ss_cold and 105 C before the change comes from
+   a copy of the pd bench with more probes, run on commit 80de632.
+
+Power-down reading raised by a latch's operating point
+   After the change the pd bench at ff_hot and 105 C read 0.184 uA against
+   0.0374 uA before (``signoff sim`` of the pd bench on commits e2289df and
+   80de632), within its 1 uA. The comparator's own nodes were the same in
+   both runs, and its power-down current in the comparator bench rose only
+   from 1.43 to 1.64 nA. The new run's operating point left the clock
+   generator's toggle latch of P1 between its states (q1 at 1.55 V, b1 at
+   0.94 V, bn1 at 0.82 V). The macro drew 128 uA at the start, P1 flipped
+   in the first nanosecond, and the floating pump input VIN, which starts
+   at 0.89 V, averaged 0.11 V over the window, while the supply current
+   decayed from 323 nA (0.2 to 0.4 us) to 115 nA (0.9 to 1.2 us). With the
+   generator's nodes given the earlier run's operating point as a
+   ``.nodeset``, the same netlist read 0.0374 uA again. At ss_cold and
+   105 C the operating point left the toggle latch of P0 between its states
+   in the same way (q0 at 1.03 V, a0 at 0.72 V), and the pd bench read
+   0.115 uA against 0.0054 uA, with VIN averaging -0.05 V. The reading
+   therefore depends on the state in which the solver leaves an unclocked
+   latch, not on the comparator. No change was made to the clock generator
+   or to the bench. A latch with a defined state at the operating point,
+   or a ``.nodeset`` in the bench, would make the reading repeatable.
 
    The wider pair loads FB with its own gate capacitance alone. At the
    operating point at tt, cgg of MIN1 grew from 97.3 fF to 115.8 fF, most
