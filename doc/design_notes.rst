@@ -621,7 +621,9 @@ Spread of the mean output
 
 Over mismatch, the steady bench's mean output moves with the comparator's
 offset, divided by the divider's ratio of 0.2402, and with the ratio's own
-mismatch between its 25 units, 19 above FB and 6 below. ``make
+mismatch between its 25 units, 19 above FB and 6 below. The upper trip
+point, at which pumping stops, spreads as the offset does (sigma 2.45 mV
+over the same 64 samples), so the offset stands for it below. ``make
 mismatch-divider`` runs the divider bench at tt with 64 samples and reads
 the ratio FB/VOUT 40 us into the run, where what is left of the ramp's
 tail is the same in every sample. ``make mismatch-steady`` runs the steady
