@@ -529,8 +529,8 @@ Offset too close to the 3.3 V range's share
         - ff_hot
         - 26.32 / 26.64 mV
       * - 1 MHz output component (psrr)
-        - tt
-        - 1.191 / 1.113 mV
+        - tt, ss_cold, ff_hot
+        - 1.191 / 1.113, 3.915 / 4.620, 0.953 / 1.132 mV
       * - Power-down current (pd)
         - tt at -40 and 105 C
         - 0.0011 and 0.0104 / 0.0011 and 0.0103 uA
@@ -547,11 +547,14 @@ Offset too close to the 3.3 V range's share
         - tt, ss_cold
         - 3.221 / 3.221, 6.721 / 6.721 us
       * - Highest output during wake-up (wake)
-        - tt, ss_cold
-        - 5.018 / 5.017 V, ss_cold after 5.006 V
+        - tt, ff_hot
+        - 5.018 / 5.017, 5.029 / 5.028 V
 
    The power-down figure at ss_cold and 105 C before the change comes from
-   a copy of the pd bench with more probes, run on commit 80de632.
+   a copy of the pd bench with more probes, and the supply rejection at
+   ss_cold and ff_hot from ``signoff sim`` of the psrr bench, both run on
+   commit 80de632. The supply rejection grew by about a fifth at ss_cold
+   and ff_hot and stays under half of its 10 mV.
 
 Power-down reading raised by a latch's operating point
    After the change the pd bench at ff_hot and 105 C read 0.184 uA against
