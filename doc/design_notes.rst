@@ -580,7 +580,7 @@ Power-down reading raised by a latch's operating point
    The wider pair loads FB with its own gate capacitance alone. At the
    operating point at tt, cgg of MIN1 grew from 97.3 fF to 115.8 fF, most
    of it to TAIL, which follows FB. The divider bench, which carries the
-   comparator on FB, shows the effective part: its error 1 us after the
+   comparator on FB, shows how much of it FB sees. Its error 1 us after the
    ramp moved by -2.9 to -3.7 mV in VOUT terms at every corner and
    crossing, as about 11 fF more beside the divider's 16.7 pF would
    (``signoff sim`` of the divider bench, before and after as above):
