@@ -110,3 +110,6 @@ clean:
 
 # pump runs without the doubled MIM coupling, the stand-in of a tool row
 -include mim/mim.mk
+
+# mismatch samples of single benches, outside CI
+-include mismatch/mismatch.mk
