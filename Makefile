@@ -113,3 +113,6 @@ clean:
 
 # steady runs at two charge tolerances, outside CI
 -include tolerance/tolerance.mk
+
+# mismatch samples of single benches, outside CI
+-include mismatch/mismatch.mk
