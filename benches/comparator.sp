@@ -25,10 +25,11 @@ XCFB fb 0 sky130_fd_pr__cap_mim_m3_1 W=91.2 L=91.2
 VENABLE enable 0 PWL(0 {vdd} 1 {vdd})
 XBIAS enable 0 0 vlogic vlogic bias_on sky130_fd_sc_hd__buf_2
 
-* comparator and its loads
+* comparator and its loads: the clock generator's PUMP input, about 10 fF, and
+* 20 fF of wire across VOUT, as in the macro
 XDUT fb vref bias_on pump above vdd 0 comparator
 XFLOP 0 pump 0 0 vlogic vlogic flop_q sky130_fd_sc_hd__dfxtp_1
-CPUMP pump 0 10f
+CPUMP pump 0 30f
 XSYNC above 0 0 vlogic vlogic above_buffered sky130_fd_sc_hd__buf_2
 
 .control

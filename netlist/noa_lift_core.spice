@@ -22,6 +22,9 @@ CWIN VIN VSS 100f
 CWOUT VOUT VSS 200f
 CWFB FB VSS 20f
 
+* comparator output to the clock generator, across VOUT, estimated
+CWPUMP PUMP VSS 20f
+
 * phase wiring to the three drivers of each half-pump, estimated
 CWP0 P0 VSS 10f
 CWP1 P1 VSS 10f
