@@ -363,7 +363,7 @@ Stray phase edge from a closed latch
    select outputs M0 and M1 (2 fF each) do, and P0 and P1 carry 10 fF each
    in the macro netlist and in the benches that load them with drivers.
 
-PUMP rise against a closed latch
+PUMP edges against a closed latch
    One path is left by the toggle itself. When the enable rises, a closed
    latch's input turns from the hold term to the toggle term, the inverse
    of the open latch, and the open latch still holds the hold value until
@@ -384,6 +384,27 @@ PUMP rise against a closed latch
    ordered so that the change-over cannot glitch). It is not done. The
    clock_gen_sweep bench cannot show this path, because its PUMP source's
    breakpoints force short time steps at every PUMP edge.
+
+   The macro netlist then gained an estimate of 20 fF on PUMP, the wire
+   from the comparator across VOUT to the clock generator, which it had
+   lacked, and the comparator bench now loads PUMP with that wire and the
+   clock generator's input (30 fF in all). The same wake run at ss_cold
+   then gave no stray edge, a latest phase edge 0.489 ns after its CLK
+   edge and a shortest pulse of 9.117 ns, in 717 s of CPU (one
+   ``signoff sim`` run on a lightly loaded machine). That is a change of
+   the time steps, not a mend, so the path stays open and is listed in
+   ``signoff/pending`` as a row of the project's own. One way to build
+   the mend is to gate each latch's enable with its own latch clock
+   delayed past the output select and the hold inverter (for latch A,
+   the enable times CKN), so that a closed latch's input is the hold
+   term, its own level, whatever PUMP does, and the change-over at a CLK
+   edge comes after the hold level has followed the select. It adds
+   about 32 transistors. With the wire, the comparator's 2 mV step delay
+   at ff_hot_1v62 is 4.949 ns against 4.89 ns (limit 5 ns), the ramp
+   delays at the corners and crossings grew by at most 0.26 ns, the
+   longest being 9.40 ns on the falling ramp at ss_cold_rc_high (limit
+   10 ns), and the hysteresis did not move (``signoff sim`` of the
+   comparator bench, one run at each corner and crossing).
 
 Charge tolerance pair
    ``make tolerance`` (``make -j2 tolerance`` runs both at once) runs the

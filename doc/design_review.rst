@@ -326,6 +326,96 @@ R15 to R17 and R20 stay open until the range is built and its benches run.
      - Open. Row ripple_3v3 at ff_hot over mismatch, and the three-stage
        figures in the design notes.
 
+Review of the plan for the drawn blocks, with the second range revisited
+-------------------------------------------------------------------------
+
+With the lean clock generator landed, the plan for drawing the remaining
+blocks and the second range was read again against the project's
+schematics, benches and design notes. R21 and R24 belong to work that is
+not built yet, the 3.3 V range and the drawn divider, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - R21
+     - A divider that shorts switched units and their speed-up capacitor in
+       the high range opens that switch at the rise of PD with the
+       capacitor at 0 V instead of 0.83 V. The charge error decays with the
+       chain's 15 us time constant, DISCH does not clear it, and after a
+       3 us PD FB reads about 0.4 V low, so the pump heads for about 4.4 V.
+     - serious
+     - No capacitor is switched. FB comes from one of two taps of a fixed,
+       compensated chain, or from a second chain, through a selector at the
+       comparator's input.
+     - Open. The range-change bench from 5.0 V regulation into the low
+       range, with RANGE changed at the rise of PD and a 3 us PD, comes
+       with the 3.3 V range.
+   * - R22
+     - A stray-edge count that took every phase edge more than 1.5 ns after
+       a CLK edge as stray would fail on legitimate edges: RUN falling while
+       CLK is high, RUN rising late in a high phase, and a toggle delayed
+       by a PUMP change just before its CLK edge.
+     - serious
+     - Stray edges are counted structurally (``noa_lift.measure phases``):
+       a P0 edge whose enable, PUMP, was low from 1 ns before its CLK edge
+       until the edge, a P1 edge whose PUMP or BOOST was low so, and every
+       second edge of a phase in one half-period, counted only once RUN has
+       been high for a whole CLK period and while it stays high. Lateness
+       is judged apart by the clock generator's PUMP sweep.
+     - Rows steady_stray, steady_stray_mismatch, psrr_stray, wake_stray and
+       pd_entry_stray (STRAY_RUN). The measurement's tests plant a stray
+       edge and a legitimate edge 2.26 ns late. Rows clock_gen_sweep_*
+       and clock_gen_late (CLOCK_SWEEP_RUN).
+   * - R23
+     - The clock generator's stray P1 edge came from ngspice flipping latch
+       nodes that were held by weak devices, and 1 fF of estimated wiring
+       per inner net made it rarer, not impossible. Drawing the block
+       replaces those estimates. The CLK to phase delay was 0.5905 ns at
+       ss_cold against the 0.6 ns row, before any extracted wiring.
+     - serious
+     - Every latch input is a static AOI22 gate, every latch and flag holds
+       through full-strength feedback, no storage node drives a gate that
+       switches with PUMP, and no storage node carries estimated wiring.
+       The CLK to phase delay is held to 0.5 ns at ss_cold with 5 fF on CK
+       and CKN, 2 fF on the select outputs, and 10 fF on P0 and P1 in the
+       macro netlist. One path, a PUMP rise against a closed latch, is not
+       mended and stands in ``signoff/pending``.
+     - Partly open. ``make tolerance`` (design notes, charge tolerance
+       pair): TOLERANCE_FIGURES. Row clock_gen_delay at ss_cold:
+       DELAY_FIGURE (limit 0.6 ns). Rows clock_gen_sweep_* and
+       clock_gen_late at every corner and at the crossings (design notes,
+       PUMP at the CLK edge).
+   * - R24
+     - A divider drawn with equal MIM units in the strings' ratio would lose
+       the trim that cancels the units' substrate charge, and FB would read
+       127 mV low in VOUT terms after the ramp.
+     - serious
+     - The speed-up capacitors are drawn from one MIM unit in a
+       common-centroid array in the schematic's ratios, with each section's
+       trim beside the array.
+     - Open. The divider's lag and tail rows at both taps on its
+       extraction come with the drawn divider.
+   * - R25
+     - An offset row on a capacitance-only extraction sees no gradient, and
+       the offset's 3 sigma from 8 samples, 7.6 mV against 9 mV, has a
+       standard error of about a quarter of itself.
+     - moderate
+     - The input pair is sized from 64 fixed-seed samples outside CI, for
+       at most 7.5 mV at 3 sigma. The matching of the drawn comparator will
+       be read in its layout script.
+     - ``make mismatch-comparator`` (design notes, Comparator, offset too
+       close to the 3.3 V range's share): 7.36 mV at 3 sigma about a mean
+       of -0.51 mV on 80de632, then 6.38 mV about -0.45 mV on e2289df,
+       after the tail was raised to 14 units and the pair widened to
+       24 um. The ramp and step delays and the supply current were run
+       again at the corners and crossings.
+
 Repairs of the first cut
 ------------------------
 

@@ -167,20 +167,39 @@ stage's p-well pockets, with their drawn areas.
 
 ## Clock generator
 
-`cells/clock_gen.sch` is the clock generator in 147 transistors, every PMOS
-hvt and every latch static. `cells/clock_gen.py` types the schematic out,
-and a test checks that the committed schematic is its output. A NAND of CLK
-and RUN blocks the clock while RUN is low. Each phase, P0 and P1, is a
-double-edge toggle of two latches, one open while CLK is low and one while
-it is high, and an output select that passes the latch that holds. P0
+`cells/clock_gen.sch` is the clock generator in 182 transistors, every PMOS
+hvt and every storage node static. `cells/clock_gen.py` types the schematic
+out, and a test checks that the committed schematic is its output. A NAND
+of CLK and RUN blocks the clock while RUN is low. Each phase, P0 and P1, is
+a double-edge toggle of two latches, one open while CLK is low and one
+while it is high, and an output select that passes the buffered latch that
+holds. Each latch input is a static AOI22 gate, the inverse of the other
+latch when the phase is enabled and the phase's own level when it is not,
+and each latch holds through a clocked keeper of normal strength. P0
 toggles on every CLK edge at which PUMP is high. A four-latch ring counts
 the edges of P0, so BOOST rises at the eighth consecutive enabled edge and
 half-pump 1 toggles from the ninth, as in the model. PUMP or RUN low clears
-the count at once. The clock_gen bench (`benches/clock_gen.sp`) drives it
-through kit buffers into three cp_drivers per phase and checks the delay
+the count at once.
+
+The clock_gen bench (`benches/clock_gen.sp`) drives it through kit buffers
+into three cp_drivers per phase and 10 fF of wire, and checks the delay
 from CLK to the phases, the edge at which BOOST rises and falls, every
 phase edge against the enabled CLK edges, the shortest phase pulse, and the
-leakage with RUN low.
+leakage with RUN low. The clock_gen_sweep bench moves each polarity of a
+PUMP edge across both CLK edges in 50 ps steps, from about 1 ns before
+each to 1 ns after it, with RUN from the sequencer's own flip-flop, and
+judges every phase edge, the shortest pulse and the latest edge after its
+CLK edge. `make tolerance` runs the steady bench at ff_hot at the default
+charge tolerance and at 1e-16 and pairs their phase edges (design notes,
+charge tolerance pair).
+
+Every bench of the whole macro with the pump running (steady, psrr, wake,
+pd_entry) counts stray phase edges from its waveforms
+(`python3 -m noa_lift.measure phases`): a P0 edge whose PUMP was low from
+1 ns before its CLK edge until the edge, a P1 edge whose PUMP or BOOST was
+low so, and a second edge of a phase in one CLK half-period, counted once
+RUN has been high for a whole CLK period. Each count is a row of at most 0
+at every corner, and the steady bench's in every mismatch sample.
 
 ## Model
 
@@ -282,7 +301,8 @@ Run the checks that CI runs, as CI runs them:
     .ci/run
 
 `make bench BENCH=steady CORNER=ss_cold` runs one bench at one corner.
-`make check` builds everything and runs the tests and the whole sign-off.
+`make check` builds everything and runs the tests, the whole sign-off and
+`make mim-coupling`, the stand-in of the tool row on the MIM coupling.
 
 On this machine's 8 cores, `.ci/run` on a clean clone of commit 9aec035
 with an empty HOME took 801 s (13 min), inside the aim of 30 minutes. The
@@ -335,8 +355,8 @@ The drawn core's configuration, run first, took under a minute in all:
 
 Every run stays inside half of its time-out: the wake bench has 60 minutes
 and every other run 30. `make crossings` runs the block benches at the
-corner crossings, `make mim-coupling` the side run without the doubled
-MIM coupling, and `make mismatch-comparator`, `mismatch-divider` and
+corner crossings, `make tolerance` the charge tolerance pair of the steady
+bench, and `make mismatch-comparator`, `mismatch-divider` and
 `mismatch-steady` the mismatch spreads at tt (64, 64 and 8 samples), all
 outside CI (design notes).
 
@@ -354,7 +374,8 @@ outside CI (design notes).
 | `noa_lift/` | Python measurements used by the benches |
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
-| `mim/` | the side run without the doubled MIM coupling of the extraction, `make mim-coupling`, outside CI |
+| `mim/` | the runs without the doubled MIM coupling of the extraction, `make mim-coupling`, which CI runs as the stand-in of a tool row |
+| `tolerance/` | the steady bench at two charge tolerances and the pairing of their phase edges, `make tolerance`, outside CI |
 | `mismatch/` | mismatch spreads of single benches at tt, `make mismatch-comparator` and its kin, outside CI |
 | `scripts/` | the scripts that write the gate-level netlist and type out tables and plots |
 | `tests/` | tests of the Python code, and the planted faults |
