@@ -392,8 +392,16 @@ PUMP edges against a closed latch
    then gave no stray edge, a latest phase edge 0.489 ns after its CLK
    edge and a shortest pulse of 9.117 ns, in 717 s of CPU (one
    ``signoff sim`` run on a lightly loaded machine). That is a change of
-   the time steps, not a mend, so the path stays open and is listed in
-   ``signoff/pending`` as a row of the project's own. One way to build
+   the time steps, not a mend. The steady bench on the same netlist, at
+   the three corners with 8 mismatch samples at each (``signoff sim``,
+   stopped after 16 of its 27 runs had finished), gave a stray P0 edge at
+   ff_hot and in samples 1, 6 and 7 at tt, with pulses of 3.18 to 6.94 ns,
+   while the ripple stayed at 19.7 to 29.5 mV. At ff_hot PUMP fell from
+   1.98 V to 0.79 V in one 0.5 ns step while CLK was high, and P0, which
+   had toggled at the CLK edge 6 ns before, toggled back, so a PUMP fall
+   can still reach a closed latch too. Every stray-edge row that misses is
+   therefore listed in ``signoff/pending`` under one row, and the paths
+   are not mended. One way to build
    the mend is to gate each latch's enable with its own latch clock
    delayed past the output select and the hold inverter (for latch A,
    the enable times CKN), so that a closed latch's input is the hold

@@ -108,12 +108,19 @@ Rows that the project adds, for the blocks and the design review:
 | Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
 
 A row that is not met yet, or a part that is not built yet, is listed in
-`signoff/pending`, which CI prints. Every row of the 5.0 V range is met.
-The ten rows of the 3.3 V range are pending, because that range is not
-built yet, so the sign-off of the macro ends in SIGNOFF OPEN. The list also
-holds two rows of the project's own, on a reason given in the locked
-limits and on a figure in the notes on the kit, which this project cannot
-edit.
+`signoff/pending`, which CI prints. Every row of the specification in the
+5.0 V range is met. The ten rows of the 3.3 V range are pending, because
+that range is not built yet, so the sign-off of the macro ends in SIGNOFF
+OPEN. The list also holds the stray-edge rows that miss (STRAY_MISSES), because the
+clock generator can still toggle a phase in the middle of a CLK
+half-period when the simulator takes one time step across a whole PUMP
+edge (design notes, PUMP edges against a closed latch), and one row whose
+reason starts with 'tool:'. The sign-off's extraction counts each MIM
+capacitor's own capacitance a second time as wiring, and `make
+mim-coupling`, which `make check` runs after the sign-off, stands in for it:
+it runs the pump bench at ss_cold and the steady bench at ff_hot without
+that doubled part and holds them to the limits of pump_strength,
+vout_mean and ripple.
 
 ### Mismatch on the extraction
 
