@@ -114,5 +114,8 @@ clean:
 # steady runs at two charge tolerances, outside CI
 -include tolerance/tolerance.mk
 
+# the clock generator against PUMP edges with no breakpoints, outside CI
+-include stress/async.mk
+
 # mismatch samples of single benches, outside CI
 -include mismatch/mismatch.mk

@@ -20,9 +20,14 @@ rises before the enable falls. A rising enable still moves a closed latch's inpu
 latch is written, about 0.3 ns (design notes, open item).
 The enable of P0 is PUMP, the enable of P1 is PUMP and BOOST. RUN low blocks CLK at the clock gate.
 
-Every storage node is driven at all times, by its input while open and by a clocked inverter of normal strength
-while it holds. A storage node drives only its own inverter, and no node of a latch loop drives a transmission gate
-or a gate whose stack switches with PUMP.
+Each toggle latch has a keeper only for a short window after it closes, until CK delayed by one slow inverter and a
+small one has followed (0.12 to 0.15 ns after a CLK rise and 0.29 to 0.80 ns after a CLK fall, ff_hot to ss_cold),
+so that a latch caught mid-way at its closing edge is settled while the time steps after the CLK edge are short.
+For the rest of the half-period the closed latch holds its level on its own node, about 5 fF, with no loop. A loop of two fast inverters has a second, flipped
+solution in any time step much longer than its regeneration time, and ngspice can land on it when it takes a whole
+PUMP edge in one step; a node with no loop has one solution in every step, whatever the step or the charge tolerance
+(design notes, PUMP edges against a closed latch). While RUN is low, latch B, the one closed then, is held by its
+keeper through a path that RUN low turns on. A storage node drives only its own inverter.
 
 BOOST rises after the eighth consecutive enabled edge, so half-pump 1 joins from the ninth, as in the model.
 The count clock C is P0 against its level at the start of the run, RL, so it always starts low and counts P0 edges.
@@ -66,14 +71,33 @@ def inv(name, a, y, wp, wn, note_p, note_n, lp=0.15, ln=0.15):
     dev(name + "P", "p", y, a, "VDD", wp, note_p, lp)
     dev(name + "N", "n", y, a, "VSS", wn, note_n, ln)
 
-COMPLEMENT = {"CK": "CKN", "CKN": "CK", "CNT": "CLR", "C": "CN", "CN": "C"}
+COMPLEMENT = {"CK": "CKN", "CKN": "CK", "CNT": "CLR", "C": "CN", "CN": "C", "RUNN": "RUN"}
 
 def keeper(name, a, y, hold, note, wp=0.84, wn=0.42):
     dev(name + "P", "p", y, a, name + "Y", wp, note)
-    dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", wp, "opens the keeper pull-up while the latch holds")
+    when = "while RUN is low" if hold == "RUNN" else "while the latch holds"
+    dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", wp, "opens the keeper pull-up " + when)
     dev(name + "N", "n", y, a, name + "X", wn, note)
     dev(name + "H", "n", name + "X", hold, "VSS", wn,
-        "opens the keeper pull-down while the latch holds, so the open latch's input never fights it")
+        "opens the keeper pull-down " + when + ", so the open latch's input never fights it")
+
+def window_keeper(name, a, y, on_n, on_p, power_down=False):
+    # pull-down through a, on_n[0] and on_n[1] in series, pull-up through a, on_p[0] and on_p[1]
+    w_n, w_p = z("keep_n"), z("keep_p")
+    dev(name + "P", "p", y, a, name + "Y", w_p,
+        "keeper of the latch in its window, 1.68 um, three in series and twice the NMOS, it settles a latch caught mid-way")
+    dev(name + "Q", "p", name + "Y", on_p[0], name + "Y2", w_p,
+        "opens the keeper pull-up at the latch's closing edge, 1.68 um as the keeper")
+    dev(name + "V", "p", name + "Y2", on_p[1], "VDD", w_p,
+        "closes the keeper pull-up when the delayed clock follows, 1.68 um as the keeper")
+    dev(name + "N", "n", y, a, name + "X", w_n, "keeper of the latch in its window, 0.84 um, three in series")
+    dev(name + "H", "n", name + "X", on_n[0], name + "X2", w_n,
+        "opens the keeper pull-down at the latch's closing edge, so the open latch's input never fights it, 0.84 um")
+    dev(name + "W", "n", name + "X2", on_n[1], "VSS", w_n,
+        "closes the keeper pull-down when the delayed clock follows, 0.84 um")
+    if power_down:
+        dev(name + "S", "p", name + "Y", "RUN", "VDD", w_p, "holds the latch while RUN is low, 1.68 um as the keeper")
+        dev(name + "R", "n", name + "X", "RUNN", "VSS", w_n, "holds the latch while RUN is low, 0.84 um as the keeper")
 
 def tg(name, a, b, gn, gp, wn, wp, note_n, note_p):
     dev(name + "N", "n", b, gn, a, wn, note_n)
@@ -102,6 +126,14 @@ nand("MCKN", "CLK", "RUN", "CKN", z("nand_ck_p"), z("nand_ck_n"),
      "clock gate, its rise starts every phase edge at a CLK fall, 7 um for about 0.1 ns at ss_cold",
      "clock gate with CLK on the output side so that its node only charges once in power-down, 3.5 um, two in series",
      1.0, "holds the clock gate high while RUN is low, 1 um, it only holds")
+# keeper window: CKN delayed by one slow inverter, and CK delayed after it
+inv("MDL1", "CK", "CKND", 0.84, 0.42,
+    "keeper window, CKN delayed, 0.84 x 0.5 um, one slow stage rather than several fast ones, whose edges cost time steps",
+    "keeper window, 0.42 x 0.5 um", 0.5, 0.5)
+inv("MDL2", "CKND", "CKD", 0.84, 0.42, "keeper window, CK delayed, 0.84 um, it drives four keeper gates",
+    "keeper window, 0.42 um")
+inv("MRN", "RUN", "RUNN", 0.84, 0.42, "inverse of RUN, it turns on the keepers of latch B in power-down",
+    "inverse of RUN")
 inv("MCK", "CKN", "CK", z("ck_p"), z("ck_n"),
     "clock, 7 um, it drives the selects, latches and keepers of both toggles and 5 fF of wire in about 0.1 ns",
     "clock, 3 um, 2.3 times narrower than the hvt PMOS for equal edges")
@@ -135,8 +167,8 @@ for k in "01":
     tg("MLA" + k, ta, a, "CKN", "CK", z("write_n"), z("write_p"), "latch A, transparent while CLK is low, 0.6 um",
        "latch A input, 1.5 um, the hvt PMOS passes the high level")
     inv("MIA" + k, a, an, z("latch_p"), z("latch_n"), "latch A, 2 um, 2.5 times the NMOS",
-        "latch A, 0.8 um, with the keeper it settles a latch caught mid-way within about 0.1 ns at ss_cold")
-    keeper("MKA" + k, an, a, "CK", "keeper of latch A", z("keep_p"), z("keep_n"))
+        "latch A, 0.8 um, with the keeper it settles a latch caught mid-way inside the keeper's window")
+    window_keeper("MKA" + k, an, a, ("CK", "CKND"), ("CKN", "CKD"))
     inv("MDA" + k, an, a2, z("buf_p"), z("buf_n"),
         "buffer of latch A, keeps the output select's charge off the latch loop, 4 um, it raises the 25 fF of the output node through the select in about 0.15 ns",
         "buffer of latch A, 1.2 um, it lowers the output node through the select in about 0.1 ns")
@@ -145,7 +177,7 @@ for k in "01":
     tg("MLB" + k, tb, b, "CK", "CKN", z("write_n"), z("write_p"), "latch B, transparent while CLK is high, 0.6 um",
        "latch B input, 1.5 um as for latch A")
     inv("MIB" + k, b, bn, z("latch_p"), z("latch_n"), "latch B, 2 um as in latch A", "latch B, 0.8 um as in latch A")
-    keeper("MKB" + k, bn, b, "CKN", "keeper of latch B", z("keep_p"), z("keep_n"))
+    window_keeper("MKB" + k, bn, b, ("CKN", "CKD"), ("CK", "CKND"), power_down=True)
     inv("MDB" + k, bn, b2, z("buf_p"), z("buf_n"), "buffer of latch B, 4 um as in latch A",
         "buffer of latch B, 1.2 um as in latch A")
     tg("MSA" + k, a2, m, "CK", "CKN", z("sel_n"), z("sel_p"),

@@ -362,6 +362,8 @@ Stray phase edge from a closed latch
    node carries estimated wiring. Only CK and CKN (5 fF each) and the
    select outputs M0 and M1 (2 fF each) do, and P0 and P1 carry 10 fF each
    in the macro netlist and in the benches that load them with drivers.
+   The toggle latches' keepers were later limited to a window after each
+   closing edge (toggle latches with no loop while they hold).
 
 PUMP edges against a closed latch
    One path is left by the toggle itself. When the enable rises, a closed
@@ -399,10 +401,9 @@ PUMP edges against a closed latch
    while the ripple stayed at 19.7 to 29.5 mV. At ff_hot PUMP fell from
    1.98 V to 0.79 V in one 0.5 ns step while CLK was high, and P0, which
    had toggled at the CLK edge 6 ns before, toggled back, so a PUMP fall
-   can still reach a closed latch too. Every stray-edge row that misses is
-   therefore listed in ``signoff/pending`` under one row, and the paths
-   are not mended. One way to build
-   the mend is to gate each latch's enable with its own latch clock
+   can still reach a closed latch too. Every stray-edge row that missed
+   was therefore listed in ``signoff/pending`` under one row until the
+   mend in the next entry. One way considered then was to gate each latch's enable with its own latch clock
    delayed past the output select and the hold inverter (for latch A,
    the enable times CKN), so that a closed latch's input is the hold
    term, its own level, whatever PUMP does, and the change-over at a CLK
@@ -413,6 +414,77 @@ PUMP edges against a closed latch
    longest being 9.40 ns on the falling ramp at ss_cold_rc_high (limit
    10 ns), and the hysteresis did not move (``signoff sim`` of the
    comparator bench, one run at each corner and crossing).
+
+Toggle latches with no loop while they hold
+   The flip has no cause in the circuit's equations. A scratch copy of the
+   ``clock_gen_async`` deck (below) at tt gave a stray P0 edge on the
+   version above: CLK fell at 1250.18 ns and P0 toggled, and 4.2 ns later,
+   in one 0.39 ns step in which PUMP fell and latch A0 (open) was written,
+   the closed latch B0 went from 1.80 V to 0.17 V while its input TB0 held
+   at 1.80 V, its transmission gate was off and its keeper and inverter
+   had not moved in the steps before. P0 toggled back at 1254.88 ns. A
+   latch of two fast inverters has two solutions in every implicit step
+   that is much longer than its regeneration time: with trapezoidal steps
+   the node can land on its other level whenever the keeper can carry
+   2 C (VDD/2) / h in the step h, here about 14 uA for 3 fF in 0.4 ns
+   against a keeper of 1.68 and 0.84 um. Which solution Newton finds
+   depends on its iterations, not on the circuit, and the time-step
+   control does not reject the jump: in the steady run at ff_hot the
+   median step across a PUMP edge was the full 0.5 ns. Tighter tolerances
+   shorten the steps, which is why chgtol 1e-16 made flips rarer.
+
+   Four ways to keep a latch from being flipped were tried in scratch
+   runs of that deck (3 corners, PUMP periods 23.71, 41.37 and 60.53 ns,
+   steepness 50 and 10, offsets 33.3 and 37.1 ns; not kept):
+
+   5. A storage capacitor on every latch node (NMOS and PMOS gates of
+      1.5 by 1.5 um, 23 to 32 fF over the supply at ff_hot) and keepers
+      of 0.42 by 4 um (NMOS) and 0.42 by 1 um (PMOS), below 15 uA at
+      ff_hot, so that even a 2 ns step could not carry a flip. Such a
+      keeper restores a node caught mid-way at its closing edge in about
+      2.5 ns: closed latches sat up to 0.99 V from their rail, 6 of the
+      22 runs that finished gave 1 or 2 stray edges at ss_cold, and the
+      shortest pulse was 8.34 ns.
+   6. The same capacitors with keepers of 0.42 by 1 um and 0.84 by
+      0.5 um (53 and about 40 uA at ff_hot, below what a 0.5 ns step
+      needs) and stronger latch inputs (AOI22 of 3.5 and 1.5 um,
+      transmission gate of 2 and 1 um): pulses of 0.036 ns at ff_hot and
+      1.40 ns at ss_cold, both from PUMP changing 0.2 to 0.4 ns before a
+      CLK edge, and 3 more stray edges at ss_cold, in 30 runs.
+   7. Capacitors of about 10 fF on A and B only, the first keepers and
+      the stronger inputs: pulses of 3.96 and 6.43 ns at ff_hot with the
+      slow PUMP edges, and stray edges in 2 runs at ss_cold where the slow
+      PUMP edge crossed half the supply 1.2 and 1.4 ns before the CLK
+      edge and the latch still toggled, in 20 runs.
+   8. No keeper while RUN is high, so that a closed latch is a node with
+      no loop, which has one solution in every step: one 0.61 ns pulse at
+      ff_hot in 36 runs. PUMP fell 0.22 ns before a CLK fall, latch B0
+      closed at 0.93 V and stayed there, and the buffers passed it to P0
+      slowly.
+
+   Capacitance on a latch node slows its write and its recovery, so it
+   widens the window in which PUMP catches a latch mid-way, and the first
+   three traded the simulator's flip for real runts. The fourth showed
+   that a latch still needs regeneration at its closing edge. The mend
+   keeps both apart: each toggle latch has a keeper only in a window from
+   its closing edge until CK, delayed by one slow inverter (0.84 and
+   0.42 um by 0.5 um) and a small one, has followed: 0.12 to 0.15 ns after a CLK rise and 0.29 to 0.80 ns
+   after a CLK fall, from ff_hot to ss_cold, from CK at half the supply to
+   the delayed clock at half the supply (scratch runs of the async deck,
+   not kept). A latch
+   caught mid-way is settled inside the window, while the time steps
+   after a CLK breakpoint are short. For the rest of the half-period the
+   closed latch holds its level on its own node, about 5 fF, which no
+   time step or tolerance can flip. While RUN is low a second path turns
+   on latch B's keeper, so the phases hold in power-down. The block has
+   200 transistors.
+
+   ``make async`` runs the ``clock_gen_async`` bench of
+   ``stress/async.toml`` outside CI. Its PUMP is a smooth square wave from
+   a behavioural source, with no breakpoints, whose edges drift across
+   every part of the CLK period, and its largest step is 0.5 ns, as in
+   the steady bench. Its rows ask for no stray edge and a shortest pulse
+   of at least 9 ns in all 12 runs at each corner. ASYNC_RESULT
 
 Charge tolerance pair
    ``make tolerance`` (``make -j2 tolerance`` runs both at once) runs the

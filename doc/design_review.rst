@@ -379,18 +379,25 @@ not built yet, the 3.3 V range and the drawn divider, and stay open.
        replaces those estimates. The CLK to phase delay was 0.5905 ns at
        ss_cold against the 0.6 ns row, before any extracted wiring.
      - serious
-     - Every latch input is a static AOI22 gate, every latch and flag holds
-       through full-strength feedback, no storage node drives a gate that
-       switches with PUMP, and no storage node carries estimated wiring.
-       The CLK to phase delay is held to 0.5 ns at ss_cold with 5 fF on CK
-       and CKN, 2 fF on the select outputs, and 10 fF on P0 and P1 in the
-       macro netlist. One path, a PUMP rise against a closed latch, is not
-       mended and stands in ``signoff/pending``.
-     - Partly open. ``make tolerance`` (design notes, charge tolerance
-       pair): TOLERANCE_FIGURES. Row clock_gen_delay at ss_cold:
-       DELAY_FIGURE (limit 0.6 ns). Rows clock_gen_sweep_* and
+     - A latch of two fast inverters has a flipped solution in any long
+       implicit step, so neither capacitance nor full-strength feedback
+       makes it safe from a step that holds a whole PUMP edge, and storage
+       capacitance widened the window in which PUMP catches a latch
+       mid-way (design notes, toggle latches with no loop while they
+       hold, four attempts). A closed toggle latch now holds its level on
+       its own node with no loop, and its keeper is on only in a short
+       window after its closing edge, to settle a latch caught mid-way,
+       and for latch B while RUN is low. Every latch input is a static
+       AOI22 gate and no storage node carries estimated wiring. The CLK to
+       phase delay is held to 0.5 ns at ss_cold with 5 fF on CK and CKN,
+       2 fF on the select outputs, and 10 fF on P0 and P1 in the macro
+       netlist.
+     - ``make tolerance`` (design notes, charge tolerance pair):
+       TOLERANCE_FIGURES. ``make async`` (design notes, toggle latches
+       with no loop while they hold): ASYNC_FIGURES. Row clock_gen_delay at
+       ss_cold: DELAY_FIGURE (limit 0.6 ns). Rows clock_gen_sweep_* and
        clock_gen_late at every corner and at the crossings (design notes,
-       PUMP at the CLK edge).
+       PUMP at the CLK edge), and the stray-edge rows of R22.
    * - R24
      - A divider drawn with equal MIM units in the strings' ratio would lose
        the trim that cancels the units' substrate charge, and FB would read

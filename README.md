@@ -111,11 +111,7 @@ A row that is not met yet, or a part that is not built yet, is listed in
 `signoff/pending`, which CI prints. Every row of the specification in the
 5.0 V range is met. The ten rows of the 3.3 V range are pending, because
 that range is not built yet, so the sign-off of the macro ends in SIGNOFF
-OPEN. The list also holds the stray-edge rows that miss (STRAY_MISSES), because the
-clock generator can still toggle a phase in the middle of a CLK
-half-period when the simulator takes one time step across a whole PUMP
-edge (design notes, PUMP edges against a closed latch), and one row whose
-reason starts with 'tool:'. The sign-off's extraction counts each MIM
+OPEN. The list also holds one row whose reason starts with 'tool:'. The sign-off's extraction counts each MIM
 capacitor's own capacitance a second time as wiring, and `make
 mim-coupling`, which `make check` runs after the sign-off, stands in for it:
 it runs the pump bench at ss_cold and the steady bench at ff_hot without
@@ -174,15 +170,20 @@ stage's p-well pockets, with their drawn areas.
 
 ## Clock generator
 
-`cells/clock_gen.sch` is the clock generator in 182 transistors, every PMOS
-hvt and every storage node static. `cells/clock_gen.py` types the schematic
+`cells/clock_gen.sch` is the clock generator in 200 transistors, every PMOS
+hvt. `cells/clock_gen.py` types the schematic
 out, and a test checks that the committed schematic is its output. A NAND
 of CLK and RUN blocks the clock while RUN is low. Each phase, P0 and P1, is
 a double-edge toggle of two latches, one open while CLK is low and one
 while it is high, and an output select that passes the buffered latch that
 holds. Each latch input is a static AOI22 gate, the inverse of the other
 latch when the phase is enabled and the phase's own level when it is not,
-and each latch holds through a clocked keeper of normal strength. P0
+and a closed latch holds its level on its own node, with a keeper only in
+a short window after its closing edge, which settles a latch that PUMP
+caught mid-way. A latch with no loop cannot be flipped by a long time step
+of the simulator, which a latch with a keeper can (design notes, toggle
+latches with no loop while they hold). While RUN is low a keeper holds the
+latch that is closed then. P0
 toggles on every CLK edge at which PUMP is high. A four-latch ring counts
 the edges of P0, so BOOST rises at the eighth consecutive enabled edge and
 half-pump 1 toggles from the ninth, as in the model. PUMP or RUN low clears
@@ -198,7 +199,10 @@ each to 1 ns after it, with RUN from the sequencer's own flip-flop, and
 judges every phase edge, the shortest pulse and the latest edge after its
 CLK edge. `make tolerance` runs the steady bench at ff_hot at the default
 charge tolerance and at 1e-16 and pairs their phase edges (design notes,
-charge tolerance pair).
+charge tolerance pair). `make async` runs the clock generator with a PUMP
+that has no breakpoints, whose edges drift across the whole CLK period, so
+that the simulator takes PUMP edges in long steps as it does in the
+macro's benches.
 
 Every bench of the whole macro with the pump running (steady, psrr, wake,
 pd_entry) counts stray phase edges from its waveforms
@@ -376,13 +380,14 @@ outside CI (design notes).
 | `netlist/` | hand-written SPICE above the leaves: half-pump and core |
 | `rtl/` | wake_seq in SystemVerilog and its Yosys script |
 | `flow/` | configuration, constraints and run script of the stock OpenROAD flow for wake_seq |
-| `benches/` | every bench of the sign-off: the ngspice decks, the sequencer's Icarus testbenches, and the logic, flow and assist command benches |
+| `benches/` | every bench of the sign-off and the stress bench of `make async`: the ngspice decks, the sequencer's Icarus testbenches, and the logic, flow and assist command benches |
 | `model/` | the Python model of the regulated pump, its block decks and its records |
 | `noa_lift/` | Python measurements used by the benches |
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | `crossings/` | the block benches at the corner crossings, run outside CI by `make crossings` |
 | `mim/` | the runs without the doubled MIM coupling of the extraction, `make mim-coupling`, which CI runs as the stand-in of a tool row |
 | `tolerance/` | the steady bench at two charge tolerances and the pairing of their phase edges, `make tolerance`, outside CI |
+| `stress/` | the clock generator against PUMP edges with no breakpoints, `make async`, outside CI |
 | `mismatch/` | mismatch spreads of single benches at tt, `make mismatch-comparator` and its kin, outside CI |
 | `scripts/` | the scripts that write the gate-level netlist and type out tables and plots |
 | `tests/` | tests of the Python code, and the planted faults |
