@@ -477,14 +477,24 @@ Toggle latches with no loop while they hold
    closed latch holds its level on its own node, about 5 fF, which no
    time step or tolerance can flip. While RUN is low a second path turns
    on latch B's keeper, so the phases hold in power-down. The block has
-   200 transistors.
+   200 transistors. In the clean-clone CI run of ec4e2e7 the clock_gen
+   bench drew 29.5, 33.9 and 40.7 uA with both phases toggling at ss_cold,
+   tt and ff_hot (27.7, 32.9 and 37.2 uA before), and 6.4, 8.4 and
+   14.8 nA with RUN low (row at most 100 nA); the CLK to phase delay was
+   0.4826 ns at ss_cold, and every stray-edge row of the macro's benches
+   read 0 at every corner and in every mismatch sample, where the version
+   before had given stray edges at ff_hot and in 3 of 8 samples at tt.
 
    ``make async`` runs the ``clock_gen_async`` bench of
    ``stress/async.toml`` outside CI. Its PUMP is a smooth square wave from
    a behavioural source, with no breakpoints, whose edges drift across
    every part of the CLK period, and its largest step is 0.5 ns, as in
    the steady bench. Its rows ask for no stray edge and a shortest pulse
-   of at least 9 ns in all 12 runs at each corner. ASYNC_RESULT
+   of at least 9 ns in all 12 runs at each corner. On ec4e2e7 all 36 runs
+   met both: no stray edge, and the shortest pulse 9.455 ns (tt, period
+   41.37 ns, steepness 50, offset 33.3 ns), in 3,525 s of CPU and 506 s on
+   8 cores. The scratch runs of the version before it had given one stray
+   edge in 18 runs at the same settings with one offset.
 
 Charge tolerance pair
    ``make tolerance`` (``make -j2 tolerance`` runs both at once) runs the
@@ -506,7 +516,7 @@ Charge tolerance pair
    The target exits non-zero on any mismatch and on a run whose
    ``phases.txt`` is missing or ends early.
 
-   .. list-table:: ``make tolerance`` on the design as committed
+   .. list-table:: ``make tolerance`` on ec4e2e7
       :header-rows: 1
 
       * - Run
@@ -515,23 +525,26 @@ Charge tolerance pair
         - Stray, missing
         - CPU
       * - default tolerance
-        - 65
+        - 63
         - 0
         - 0, 0
-        - 99.6 s
+        - 153.8 s
       * - chgtol 1e-16
-        - 65
-        - 0
+        - 62
+        - 1
         - 0, 0
-        - 142.4 s
+        - 270.6 s
 
-   Every edge of one run had its partner in the same half-period of the
-   other, at most 5.3 ps apart. In an earlier pair on the 180-transistor
-   version the loop decided differently in 54 half-periods, which is why
-   the edges are paired by half-period. BOOST never rises in the steady
-   bench at ff_hot, so any P1 edge there would be stray, and none came.
-   Note that one pair is a sample, not a proof (PUMP rise against a closed
-   latch, above).
+   37 P0 edges had their partner in the same half-period of the other run,
+   at most 6.6 ps apart. In 51 half-periods for P0 and 1 for P1 only one
+   run toggled, and each time that run's own PUMP or BOOST differed from
+   the other's or moved within 1 ns of the CLK edge: the regulation loop
+   decided differently, which is why the edges are paired by half-period.
+   In the tight run BOOST rose once, after eight consecutive enabled
+   edges, and P1 toggled once with it. Neither run had a stray or missing
+   edge. On the version before ec4e2e7 the pair had matched 65 P0 edges
+   within 5.3 ps; one pair is a sample, and ``make async`` and the
+   stray-edge rows at every corner and sample carry the rest.
 
 Latch held half-way in the PUMP sweep
    The first sweep of a version with larger latch inputs but the first
@@ -604,7 +617,7 @@ Clock-to-phase delay
    estimated wiring above and three drivers and 10 fF on each phase, to
    leave room for the drawn block's own wiring.
 
-   .. list-table:: clock_gen and clock_gen_sweep benches, design as committed
+   .. list-table:: clock_gen and clock_gen_sweep benches, ec4e2e7
       :header-rows: 1
 
       * - Corner
@@ -618,94 +631,97 @@ Clock-to-phase delay
         - Sweep pulse
         - Latest edge
       * - tt
-        - 0.325 ns
+        - 0.300 ns
         - 8
         - 0
         - 0
-        - 9.497 ns
-        - 5.57 nA
+        - 9.465 ns
+        - 8.43 nA
         - 0, 0
-        - 9.935 ns
-        - 0.380 ns
+        - 9.930 ns
+        - 0.385 ns
       * - ss_cold
-        - 0.458 ns
+        - 0.483 ns
         - 8
         - 0
         - 0
-        - 9.531 ns
-        - 7.08 nA
+        - 9.479 ns
+        - 6.36 nA
         - 0, 0
-        - 9.797 ns
-        - 0.687 ns
+        - 9.800 ns
+        - 0.683 ns
       * - ff_hot
-        - 0.250 ns
+        - 0.277 ns
         - 8
         - 0
         - 0
-        - 9.502 ns
-        - 16.87 nA
+        - 9.476 ns
+        - 14.84 nA
         - 0, 0
-        - 9.917 ns
-        - 0.328 ns
+        - 9.911 ns
+        - 0.358 ns
       * - ss_cold_rc_high
-        - 0.458 ns
+        - 0.483 ns
         - 8
         - 0
         - 0
-        - 9.531 ns
-        - 7.08 nA
+        - 9.479 ns
+        - 6.36 nA
         - 0, 0
-        - 9.797 ns
-        - 0.687 ns
+        - 9.800 ns
+        - 0.683 ns
       * - ff_hot_rc_low
-        - 0.250 ns
+        - 0.277 ns
         - 8
         - 0
         - 0
-        - 9.502 ns
-        - 16.87 nA
+        - 9.476 ns
+        - 14.84 nA
         - 0, 0
-        - 9.917 ns
-        - 0.328 ns
+        - 9.911 ns
+        - 0.358 ns
       * - ff_hot_1v62
-        - 0.362 ns
+        - 0.356 ns
         - 8
         - 0
         - 0
-        - 9.509 ns
-        - 12.19 nA
+        - 9.476 ns
+        - 14.05 nA
         - 0, 0
-        - 9.850 ns
-        - 0.504 ns
-      * - ss_hot
+        - 9.888 ns
         - 0.463 ns
+      * - ss_hot
+        - 0.452 ns
         - 8
         - 0
         - 0
-        - 9.485 ns
-        - 9.11 nA
+        - 9.443 ns
+        - 9.49 nA
         - 0, 0
-        - 9.934 ns
-        - 0.595 ns
+        - 9.929 ns
+        - 0.512 ns
       * - ff_cold
-        - 0.234 ns
+        - 0.235 ns
         - 8
         - 0
         - 0
-        - 9.514 ns
-        - 5.66 nA
+        - 9.486 ns
+        - 6.61 nA
         - 0, 0
-        - 9.946 ns
-        - 0.284 ns
+        - 9.948 ns
+        - 0.283 ns
 
-   The figures come from one ``signoff sim`` run of each bench at each
-   corner, the crossings through ``make crossing-clock_gen_CORNER`` and
-   ``make crossing-clock_gen_sweep_CORNER``. The crossings with other
+   The corners' figures come from the clean-clone CI run of ec4e2e7, the
+   crossings' from ``make crossing-clock_gen_CORNER`` and ``make
+   crossing-clock_gen_sweep_CORNER`` on ec4e2e7. The crossings with other
    passives gave the same figures as their corners, because neither bench
-   holds a passive device. At ss_cold the clock_gen bench took 138 s of
-   CPU and the two sweep runs 363 s together, about 182 s each, on a
-   machine shared with two other jobs. The sweep at ff_cold took 501 s
-   for its two runs, the most of any corner.
+   holds a passive device. In the CI run, with up to 8 runs at once, the
+   clock_gen bench took 266 s at ss_cold and the two sweep runs 605 s
+   together; at the crossings the two sweep runs at ff_cold took 677 s of
+   CPU, the most of any corner. The version before ec4e2e7 gave delays of
+   0.325, 0.458 and 0.250 ns at tt, ss_cold and ff_hot, sweep pulses of at
+   least 9.797 ns and a latest edge of 0.687 ns, in 138 s and 363 s of CPU
+   for the two benches at ss_cold on a machine shared with two other jobs.
 
    The supply current with both phases toggling (``run_ua`` of the
    clock_gen bench) rose from 24.9, 28.9 and 33.1 uA to 27.7, 32.9 and

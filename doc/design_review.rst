@@ -369,9 +369,11 @@ not built yet, the 3.3 V range and the drawn divider, and stay open.
        been high for a whole CLK period and while it stays high. Lateness
        is judged apart by the clock generator's PUMP sweep.
      - Rows steady_stray, steady_stray_mismatch, psrr_stray, wake_stray and
-       pd_entry_stray (STRAY_RUN). The measurement's tests plant a stray
+       pd_entry_stray: 0 at every corner and in all 24 mismatch samples
+       in the clean-clone CI run of ec4e2e7. The measurement's tests plant a stray
        edge and a legitimate edge 2.26 ns late. Rows clock_gen_sweep_*
-       and clock_gen_late (CLOCK_SWEEP_RUN).
+       and clock_gen_late in the same run: shortest pulse 9.800 ns, latest
+       edge 0.683 ns after its CLK edge (ss_cold), no extra or missing edge.
    * - R23
      - The clock generator's stray P1 edge came from ngspice flipping latch
        nodes that were held by weak devices, and 1 fF of estimated wiring
@@ -393,11 +395,16 @@ not built yet, the 3.3 V range and the drawn divider, and stay open.
        2 fF on the select outputs, and 10 fF on P0 and P1 in the macro
        netlist.
      - ``make tolerance`` (design notes, charge tolerance pair):
-       TOLERANCE_FIGURES. ``make async`` (design notes, toggle latches
-       with no loop while they hold): ASYNC_FIGURES. Row clock_gen_delay at
-       ss_cold: DELAY_FIGURE (limit 0.6 ns). Rows clock_gen_sweep_* and
-       clock_gen_late at every corner and at the crossings (design notes,
-       PUMP at the CLK edge), and the stray-edge rows of R22.
+       on ec4e2e7 both runs gave no stray or missing edge, and the 37 P0
+       edges that both runs made in the same half-period lay at most
+       6.6 ps apart. ``make async`` (design notes, toggle latches with no
+       loop while they hold): 36 runs on ec4e2e7, no stray edge, shortest
+       pulse 9.455 ns. Row clock_gen_delay at ss_cold: 0.4826 ns in the
+       clean-clone CI run of ec4e2e7 (limit 0.6 ns). Rows
+       clock_gen_sweep_* and clock_gen_late met at every corner in that run
+       and at the five crossings (``make crossing-clock_gen_sweep_CORNER``
+       on ec4e2e7; design notes, clock-to-phase delay), and the stray-edge
+       rows of R22.
    * - R24
      - A divider drawn with equal MIM units in the strings' ratio would lose
        the trim that cancels the units' substrate charge, and FB would read

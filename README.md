@@ -27,7 +27,7 @@ power-down timing, layout and model.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone
-of commit 9aec035 on 2026-12-25 (reports in `build/signoff/noa_lift/` and
+of commit ec4e2e7 on 2026-12-26 (reports in `build/signoff/noa_lift/` and
 `build/signoff/drawn/`). The pump stages and their plate drivers
 (cp_stage, cp_stage_top, cp_driver) are drawn, and every bench that holds
 them simulates their Magic extraction; the other blocks are simulated from
@@ -43,29 +43,29 @@ Rows of the specification:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output within 2% of final after PD release | ≤ 8 us | 3.071 us | 6.382 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| READY high after PD release | ≤ 8 us | 3.221 us | 6.721 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Highest output during wake-up | ≤ 5.3 V | 5.018 V | 5.029 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release | ≤ 8 us | 3.071 us | 6.371 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release | ≤ 8 us | 3.221 us | 6.701 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output during wake-up | ≤ 5.3 V | 5.014 V | 5.026 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Output within 2% of final after PD release, 3.3 V range | ≤ 8 us | not measured | | | pending |
 | READY high after PD release, 3.3 V range | ≤ 8 us | not measured | | | pending |
 | Highest output during wake-up, 3.3 V range | ≤ 3.5 V | not measured | | | pending |
-| Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 5 V | 5 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 5.002 V | 5.002 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5.002 V | 5.009 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Regulated output after wake-up, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
 | Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.993 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.964 to 5.035 V (3sigma of 8 samples) | 4.954 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.91 mV | 26.32 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.91 mV | 26.32 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.978 to 5.024 V (3sigma of 8 samples) | 4.972 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.14 mV | 27.05 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.14 mV | 27.05 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
 | Mean output at 20 uA, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
 | Mean output at 20 uA, mean and 3 sigma over mismatch, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
 | Output ripple at 20 uA over 2 us, 3.3 V range | ≤ 40 mV | not measured | | | pending |
-| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.191 mV | 3.915 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.206 mV | 3.913 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD, 3.3 V range | ≤ 10 mV | not measured | | | pending |
-| Supply current at 20 uA load | ≤ 300 uA | 204.3 uA | 204.3 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply current at 20 uA load | ≤ 300 uA | 215.7 uA | 215.7 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Supply current at 20 uA load, 3.3 V range | ≤ 300 uA | not measured | | | pending |
-| Power efficiency at 20 uA load | ≥ 50 % | 27.19 % | 27.19 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| Power-down supply current, CLK running | ≤ 1 uA | 0.001085 uA (temp=-40), 0.01038 uA (temp=105) | 0.03737 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Model mean output against the transistors | ≤ 1 % | 0.09461 % | 0.105 %, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power efficiency at 20 uA load | ≥ 50 % | 25.75 % | 25.75 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Power-down supply current, CLK running | ≤ 1 uA | 0.001049 uA (temp=-40), 0.01065 uA (temp=105) | 0.0382 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output against the transistors | ≤ 1 % | 0.09542 % | 0.1094 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Model mean output against the transistors, 3.3 V range | ≤ 1 % | not measured | | | pending |
 | Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0, tt | configured | met |
 | Unknown outputs after reset | ≤ 0 | 0 | 0, tt | configured | met |
@@ -77,34 +77,43 @@ Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001085 uA (temp=-40), 0.01038 uA (temp=105) | 0.0008765 uA, ss_cold temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.992 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.992 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.993 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001049 uA (temp=-40), 0.01065 uA (temp=105) | 0.0008768 uA, ss_cold temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.997 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.997 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Discharge bench, VOUT before DISCH rises | ≥ 4.9 and ≤ 5.1 V | 4.996 V | 4.996 V, ss_cold | schematic | met |
-| Model mean output at 20 uA, from the block runs at the same corner | ≥ 4.85 and ≤ 5.15 V | 4.994 V | 4.988 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.495 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.666 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, steady bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, steady bench, every mismatch sample | ≤ 0 edges | 0 edges (sample 1), 0 edges (sample 2), 0 edges (sample 3), 0 edges (sample 4), 0 edges (sample 5), 0 edges (sample 6), 0 edges (sample 7), 0 edges (sample 8) | 0 edges, tt sample 1 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, supply rejection bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, wake bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, power-down entry bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output at 20 uA, from the block runs at the same corner | ≥ 4.85 and ≤ 5.15 V | 4.994 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.496 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.625 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Charge returned through the top stage's assist PMOS, share of the delivered charge, from device currents on the schematic of the top stage | ≤ 1 % | not run at tt | 0.5315 %, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 31.19 ps | -44.31 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 20.02 ps | 33.63 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate edge, 10% to 90% | ≤ 300 ps | 48.61 ps | 89.17 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.05407 nA | 2.391 nA, ff_hot | schematic; cp_driver, cp_stage extracted | met |
-| CLK at the clock generator to P0 or P1, the larger of both edges, three drivers on each phase | ≤ 0.6 ns | 0.3543 ns | 0.5905 ns, ss_cold | schematic; cp_driver extracted | met |
+| CLK at the clock generator to P0 or P1, the larger of both edges, three drivers on each phase | ≤ 0.6 ns | 0.2996 ns | 0.4826 ns, ss_cold | schematic; cp_driver extracted | met |
 | Consecutive enabled edges after which BOOST rises, the one furthest from 8 of four runs | ≥ 8 and ≤ 8 edges | 8 edges | 8 edges, tt | schematic; cp_driver extracted | met |
 | CLK edges that BOOST outlasts after the first skipped edge or RUN falling | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver extracted | met |
 | Phase edges missing or extra against the enabled CLK edges of the bench pattern, P0 and P1 | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver extracted | met |
-| Shortest phase pulse, P0 and P1, the first after RUN rises being 9.5 ns | ≥ 9 ns | 9.499 ns | 9.462 ns, ss_cold | schematic; cp_driver extracted | met |
-| Clock generator supply current with RUN low, PUMP high and CLK running | ≤ 100 nA | 4.989 nA | 12.56 nA, ff_hot | schematic; cp_driver extracted | met |
-| Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.482 ns | 8.818 ns, ss_cold | schematic | met |
-| Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 5.828 ns | 6.647 ns, ss_cold | schematic | met |
-| Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 3.787 ns | 4.055 ns, ff_hot | schematic | met |
-| Hysteresis at FB | ≥ 1 and ≤ 3 mV | 1.97 mV | 2.34 mV, ff_hot | schematic | met |
-| Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -7.597 to 6.819 mV (3sigma of 8 samples) | -7.597 mV, tt, 3sigma of 8 samples | schematic | met |
-| FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02583 V | -0.02901 V, ff_hot | schematic | met |
-| FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | 1.991 mV | 10.12 mV, ss_cold | schematic | met |
+| Shortest phase pulse, P0 and P1, the first after RUN rises being 9.5 ns | ≥ 9 ns | 9.465 ns | 9.465 ns, tt | schematic; cp_driver extracted | met |
+| Clock generator supply current with RUN low, PUMP high and CLK running | ≤ 100 nA | 8.428 nA | 14.84 nA, ff_hot | schematic; cp_driver extracted | met |
+| Shortest phase pulse, P0 and P1, PUMP edges swept across both CLK edges | ≥ 9 ns | 9.93 ns (part=0), 9.973 ns (part=1) | 9.8 ns, ss_cold part=0 | schematic; cp_driver extracted | met |
+| Extra phase edges, PUMP edges swept across both CLK edges | ≤ 0 edges | 0 edges (part=0), 0 edges (part=1) | 0 edges, tt part=0 | schematic; cp_driver extracted | met |
+| Missing phase edges, PUMP edges swept across both CLK edges | ≤ 0 edges | 0 edges (part=0), 0 edges (part=1) | 0 edges, tt part=0 | schematic; cp_driver extracted | met |
+| Latest phase edge after its CLK edge, PUMP edges swept across both CLK edges | ≤ 2.5 ns | 0.3847 ns (part=0), 0.3403 ns (part=1) | 0.6833 ns, ss_cold part=0 | schematic; cp_driver extracted | met |
+| Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.731 ns | 8.782 ns, ss_cold | schematic | met |
+| Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 6.053 ns | 6.63 ns, ss_cold | schematic | met |
+| Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 3.925 ns | 4.249 ns, ff_hot | schematic | met |
+| Hysteresis at FB | ≥ 1 and ≤ 3 mV | 1.81 mV | 1.55 mV, ss_cold | schematic | met |
+| Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -6.687 to 6.022 mV (3sigma of 8 samples) | -6.687 mV, tt, 3sigma of 8 samples | schematic | met |
+| FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02256 V | -0.02602 V, ff_hot | schematic | met |
+| FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | -1.261 mV | -6.911 mV, ff_hot | schematic | met |
 | DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.914 us | 2.274 us, ff_hot | schematic | met |
-| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.134 us | 2.601 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.135 us | 2.602 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
 
 A row that is not met yet, or a part that is not built yet, is listed in
@@ -315,15 +324,24 @@ Run the checks that CI runs, as CI runs them:
 `make check` builds everything and runs the tests, the whole sign-off and
 `make mim-coupling`, the stand-in of the tool row on the MIM coupling.
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit 9aec035
-with an empty HOME took 801 s (13 min), inside the aim of 30 minutes. The
-sign-off of the macro took 589 s for its benches and 196 s for its planted
-faults. Summed over runs, its benches took 4,656 s of elapsed time and its
-faults 301 s, 4,957 s in all, and the drawn core's configuration 9 s. Each
-run uses one thread, so elapsed time summed over runs stands for CPU time.
-The budget for the sign-off of both output ranges is 10,800 s, so the 3.3 V
-range has about 5,800 s left. The longest run was the wake bench at
-ss_cold, 386 s against its budget of 600 s.
+On this machine's 8 cores, `.ci/run` on a clean clone of commit ec4e2e7
+with an empty HOME took 2659 s (44 min), over the aim of 30 minutes. The
+sign-off of the macro took 2060 s for its benches and 394 s for its
+planted faults. Summed over runs, its benches took 15,702 s of elapsed time
+and its faults 395 s, 16,097 s in all, against 4,957 s at 9aec035. Each run
+uses one thread, so elapsed time summed over runs stands for CPU time on a
+loaded machine. The budget for the sign-off of both output ranges is
+10,800 s, so the 5.0 V range alone is now 1.5 times over it, and the wake
+bench at ss_cold, 1028 s, and the steady bench's runs, about 195 s each,
+are the largest items; the wake run is over its budget of 600 s. Since
+9aec035 the clock generator's storage was rebuilt twice, the PUMP sweep
+was added (six runs, 1,737 s) and a steady run grew from about 55 s to
+about 195 s; how much of that each change brought is not isolated yet.
+In scratch runs side by side on an otherwise idle machine, an
+intermediate form of ec4e2e7's keeper window (smaller keepers) made one
+steady run at ff_hot 15 % dearer than the version before it (166 s
+against 145 s). No lever has been tried yet; the budget is part of the
+3.3 V range's work.
 
 A clean clone of ce88904, before this round of work, took 1651 s, with
 about 10,100 s summed over its bench runs, on the machine of an earlier
@@ -333,28 +351,29 @@ and the wake bench at ss_cold 0.58 of their time at ce88904 (design notes,
 sign-off at twice its budget). Earlier clean-clone runs took 2003 s at
 a302717 and 4044 to 4076 s at 102a678 and ce88904 on slower machines.
 
-Each bench's elapsed time in the run of 9aec035, typed out by
+Each bench's elapsed time in the run of ec4e2e7, typed out by
 `scripts/bench_times.py`, with up to 8 runs at once. Where a corner has
 several runs (mismatch samples, temperatures), the figure is their sum.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| assist | not run | 60 s | 69 s |
-| clock_gen | 84 s | 81 s | 83 s |
-| comparator | 97 s (9 runs) | 11 s | 11 s |
-| discharge | 2 s | 2 s | 2 s |
-| divider | 15 s | 13 s | 14 s |
-| driver | 4 s | 4 s | 4 s |
-| flow | 50 s | not run | not run |
+| assist | not run | 103 s | 114 s |
+| clock_gen | 262 s | 266 s | 261 s |
+| clock_gen_sweep | 616 s (2 runs) | 605 s (2 runs) | 516 s (2 runs) |
+| comparator | 145 s (9 runs) | 16 s | 16 s |
+| discharge | 4 s | 4 s | 4 s |
+| divider | 27 s | 27 s | 27 s |
+| driver | 6 s | 6 s | 6 s |
+| flow | 78 s | not run | not run |
 | header | 0 s | 0 s | 0 s |
 | logic | 2 s | not run | not run |
-| model | 109 s | 112 s | 105 s |
-| pd | 188 s (2 runs) | 176 s (2 runs) | 175 s (2 runs) |
-| pd_entry | 83 s | 85 s | 82 s |
-| psrr | 104 s | 114 s | 93 s |
-| pump | not run | 79 s | 71 s |
-| steady | 494 s (9 runs) | 586 s (9 runs) | 430 s (9 runs) |
-| wake | 294 s | 386 s | 282 s |
+| model | 289 s | 296 s | 282 s |
+| pd | 520 s (2 runs) | 489 s (2 runs) | 498 s (2 runs) |
+| pd_entry | 249 s | 247 s | 235 s |
+| psrr | 339 s | 367 s | 325 s |
+| pump | not run | 220 s | 201 s |
+| steady | 1757 s (9 runs) | 1776 s (9 runs) | 1618 s (9 runs) |
+| wake | 988 s | 1028 s | 867 s |
 
 The drawn core's configuration, run first, took under a minute in all:
 
