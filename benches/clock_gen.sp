@@ -2,15 +2,6 @@
 
 .options klu
 
-* clock generator on a supply of its own, everything else on the bench supply
-VCG vcg 0 {vdd}
-VDD vdd 0 {vdd}
-RVDD vdd vd 1
-
-* 50 MHz clock through a kit buffer
-VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__clkbuf_4
-
 * RUN rises 0.5 ns after a CLK rise, as from the sequencer, falls in a low
 * phase and rises again
 VRUN runin 0 pwl(0 0 40.5n 0 40.6n {vdd} 495n {vdd} 495.1n 0 640.5n 0 640.6n {vdd})
@@ -21,27 +12,20 @@ XBRUN runin 0 0 vd vd run sky130_fd_sc_hd__buf_2
 VPUMP pumpin 0 pwl(0 {vdd} 195n {vdd} 195.1n 0 215n 0 215.1n {vdd} 335n {vdd} 335.1n 0 345n 0 345.1n {vdd})
 XBPUMP pumpin 0 0 vd vd pump sky130_fd_sc_hd__buf_2
 
-XDUT clk run pump p0 p1 boost vcg 0 clock_gen
+* LOW rises while RUN is low, as from the sequencer's latch in power-down,
+* so the top-stage phases follow P0 and P1 in the first three runs and are
+* held in the last
+VLOW lowin 0 pwl(0 0 500n 0 500.1n {vdd})
+XBLOW lowin 0 0 vd vd low sky130_fd_sc_hd__buf_2
 
-* three drivers on each phase, their plate outputs left open because the
-* plates do not load the phase inputs
-XD00 p0 pa00 pb00 vd 0 cp_driver
-XD01 p0 pa01 pb01 vd 0 cp_driver
-XD02 p0 pa02 pb02 vd 0 cp_driver
-XD10 p1 pa10 pb10 vd 0 cp_driver
-XD11 p1 pa11 pb11 vd 0 cp_driver
-XD12 p1 pa12 pb12 vd 0 cp_driver
-
-* estimated wiring to the three drivers of each phase
-CW0 p0 0 10f
-CW1 p1 0 10f
+.include common/clock_gen_load.spice
 
 * Integrate the clock-coupled charge tightly enough for the leakage window.
 .option reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
-save v(clk) v(p0) v(p1) v(boost) v(vcg) i(vcg)
+save v(clk) v(p0) v(p1) v(p0t) v(p1t) v(boost) v(vcg) i(vcg)
 tran 10p 760n 0 50p
 
 meas tran vsupply avg v(vcg) from=0 to=20n
@@ -62,6 +46,21 @@ let p1_edges = floor(mean(p1_step * running) * length(p1_step) + 0.5)
 
 * enabled edges of the PUMP and RUN pattern, 55 on P0 and 23 on P1
 let edge_errors = abs(p0_edges - 55) + abs(p1_edges - 23)
+
+* top-stage phases, equal to P0 and P1 until LOW rises and held once it has
+let p0t_high = v(p0t) gt half
+let p1t_high = v(p1t) gt half
+let p0t_step = abs(p0t_high[1,npoints-1] - p0t_high[0,npoints-2])
+let p1t_step = abs(p1t_high[1,npoints-1] - p1t_high[0,npoints-2])
+let following = running * (step_time lt 497n)
+let held = step_time gt 510n
+let p0_following = floor(mean(p0_step * following) * length(p0_step) + 0.5)
+let p1_following = floor(mean(p1_step * following) * length(p1_step) + 0.5)
+let p0t_following = floor(mean(p0t_step * following) * length(p0t_step) + 0.5)
+let p1t_following = floor(mean(p1t_step * following) * length(p1t_step) + 0.5)
+let p0t_held = floor(mean(p0t_step * held) * length(p0t_step) + 0.5)
+let p1t_held = floor(mean(p1t_step * held) * length(p1t_step) + 0.5)
+let top_errors = abs(p0t_following - p0_following) + abs(p1t_following - p1_following) + p0t_held + p1t_held
 
 * edge times of P0, shortest pulse of either phase
 let p0_times = vector(p0_edges)
@@ -143,6 +142,27 @@ let delays[2] = delay_p1_rise
 let delays[3] = delay_p1_fall
 let delay_ns = 1e9 * vecmax(delays)
 
+* top-stage phases against P0 and P1 at the same edges
+meas tran delay_p0t_rise trig v(clk) val=$&half rise=1 td=99n targ v(p0t) val=$&half cross=1 td=99n
+meas tran delay_p0t_fall trig v(clk) val=$&half fall=1 td=109n targ v(p0t) val=$&half cross=1 td=109n
+meas tran delay_p1t_rise trig v(clk) val=$&half rise=1 td=139n targ v(p1t) val=$&half cross=1 td=139n
+meas tran delay_p1t_fall trig v(clk) val=$&half fall=1 td=149n targ v(p1t) val=$&half cross=1 td=149n
+let skews = vector(4)
+let skews[0] = abs(delay_p0t_rise - delay_p0_rise)
+let skews[1] = abs(delay_p0t_fall - delay_p0_fall)
+let skews[2] = abs(delay_p1t_rise - delay_p1_rise)
+let skews[3] = abs(delay_p1t_fall - delay_p1_fall)
+let top_skew_ps = 1e12 * vecmax(skews)
+let top_delays = vector(4)
+let top_delays[0] = delay_p0t_rise
+let top_delays[1] = delay_p0t_fall
+let top_delays[2] = delay_p1t_rise
+let top_delays[3] = delay_p1t_fall
+let top_delay_ns = 1e9 * vecmax(top_delays)
+if top_delay_ns gt delay_ns
+  let delay_ns = top_delay_ns
+end
+
 * supply current with both phases running, and with RUN low
 meas tran idd_run avg i(vcg) from=120n to=180n
 meas tran idd_off avg i(vcg) from=520n to=640n
@@ -150,4 +170,5 @@ let run_ua = -idd_run * 1e6
 let leakage_na = -idd_off * 1e9
 
 print p0_edges p1_edges edge_errors pulse_ns boost_edge boost_drop delay_ns run_ua leakage_na
+print p0t_following p1t_following p0t_held p1t_held top_errors top_delay_ns top_skew_ps
 .endc

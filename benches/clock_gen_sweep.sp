@@ -2,15 +2,6 @@
 
 .options klu
 
-* clock generator on a supply of its own, everything else on the bench supply
-VCG vcg 0 {vdd}
-VDD vdd 0 {vdd}
-RVDD vdd vd 1
-
-* 50 MHz clock through a kit buffer
-VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__clkbuf_4
-
 * RUN from the sequencer's flop, clocked through its OR gate with READY low
 VPD pdin 0 pwl(0 {vdd} 13n {vdd} 13.1n 0)
 XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2
@@ -32,23 +23,17 @@ XRUN gated_clock vd reset_b 0 0 vd vd run sky130_fd_sc_hd__dfrtp_1
 VPUMP pumpin 0 pulse(0 {vdd} {60n - 50p + offset} 100p 100p 99.9n 110.025n)
 XBPUMP pumpin 0 0 vd vd pump sky130_fd_sc_hd__buf_2
 
-XDUT clk run pump p0 p1 boost vcg 0 clock_gen
+* the 5.0 V range, so the top-stage phases follow P0 and P1
+VLOW lowin 0 0
+XBLOW lowin 0 0 vd vd low sky130_fd_sc_hd__buf_2
 
-* three drivers on each phase and their estimated wiring
-XD00 p0 pa00 pb00 vd 0 cp_driver
-XD01 p0 pa01 pb01 vd 0 cp_driver
-XD02 p0 pa02 pb02 vd 0 cp_driver
-XD10 p1 pa10 pb10 vd 0 cp_driver
-XD11 p1 pa11 pb11 vd 0 cp_driver
-XD12 p1 pa12 pb12 vd 0 cp_driver
-CW0 p0 0 10f
-CW1 p1 0 10f
+.include common/clock_gen_load.spice
 
 .control
 set num_threads=1
-save v(clk) v(run) v(pump) v(boost) v(p0) v(p1)
+save v(clk) v(run) v(pump) v(boost) v(p0) v(p1) v(p0t) v(p1t) v(low)
 tran 0.5n $&stop
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(clk) v(run) v(pump) v(boost) v(p0) v(p1)
+wrdata phases.txt v(clk) v(run) v(pump) v(boost) v(p0) v(p1) v(p0t) v(p1t) v(low)
 .endc

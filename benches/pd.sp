@@ -20,7 +20,7 @@ RREF vref_src vref 1k
 
 * sequencer as the kit's transistors, and the core
 XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_gl
-XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
+XDUT vd 0 vout vref clk run pump_on bias_on disch above low noa_lift_core
 
 * dark photodiode and output capacitor
 CL vout 0 50p

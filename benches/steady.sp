@@ -2,28 +2,10 @@
 
 .options klu
 
+* 5.0 V range, started near regulation
+.param low_range=0 vstart=5.0 v2start={3*vdd-0.2}
+
 VDD vdd 0 {vdd}
 .include common/regulating.spice
 .include common/ready_state.spice
-
-.control
-set num_threads=1
-save v(vout) i(vdd) v(vdd) v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
-tran 0.5n 2.3u
-meas tran vout_start find v(vout) at=0.3u
-meas tran vout_mean avg v(vout) from=0.3u to=2.3u
-meas tran vout_max max v(vout) from=0.3u to=2.3u
-meas tran vout_min min v(vout) from=0.3u to=2.3u
-meas tran idd_a avg i(vdd) from=0.3u to=2.3u
-meas tran vdd_v avg v(vdd) from=0.3u to=2.3u
-let ripple_pp = (vout_max - vout_min) * 1e3
-let idd = -idd_a * 1e6
-let efficiency = 100 * vout_mean * 20e-6 / (vdd_v * -idd_a)
-print vout_start vout_mean ripple_pp idd efficiency
-wrdata vout.txt v(vout)
-
-* phase edges against CLK, RUN, PUMP and BOOST, for the stray-edge count
-set wr_singlescale
-set wr_vecnames
-wrdata phases.txt v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
-.endc
+.include common/steady_window.spice

@@ -18,7 +18,7 @@ XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2
 
 * sequencer and macro core
 XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_gl
-XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
+XDUT vd 0 vout vref clk run pump_on bias_on disch above low noa_lift_core
 
 * photodiode load, 20 uA falling to zero below 0.3 V
 CL vout 0 50p

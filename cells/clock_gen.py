@@ -3,7 +3,8 @@ import sys
 
 # sizes of the clock, select, buffer and output devices, um
 SIZES = {"nand_ck_p": 7.0, "nand_ck_n": 3.5, "ck_p": 7.0, "ck_n": 3.0, "latch_p": 2.0, "latch_n": 0.8,
-         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 8.0, "out_n": 4.0,
+         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 5.6, "out_n": 2.8,
+         "top_p": 5.6, "top_n": 1.4,
          "en_p": 2.0, "en_n": 0.8, "en1_p": 2.0, "en1_n": 1.5, "aoi_p": 2.5, "aoi_n": 1.0,
          "write_p": 1.5, "write_n": 0.6, "keep_p": 1.68, "keep_n": 0.84,
          "hold_p": 1.0, "hold_n": 0.42}
@@ -36,7 +37,10 @@ PUMP or RUN low clears the count asynchronously, so BOOST drops when PUMP falls,
 and also on a PUMP dip shorter than half a period.
 
 RUN falling while CLK is high ends that CLK pulse early, and P0 toggles there if PUMP is high, as in the kit-cell version.
-Estimated wiring on CK, CKN, M0 and M1 only. The wiring from P0 and P1 to the drivers is outside the block.
+P0T and P1T, the phases of the top stages, are NOR gates of M0 and M1 with LOW, so they equal P0 and P1 in the 5.0 V range,
+about 20 ps later at ss_cold, and are held low in the 3.3 V range. P0 and P1 drive the drivers of stages 1 and 2, P0T and
+P1T the driver of stage 3.
+Estimated wiring on CK, CKN, M0 and M1 only. The wiring from the phases to the drivers is outside the block.
 TRANSISTORS transistors, every PMOS hvt. Typed out by cells/clock_gen.py, which is the source of this schematic.} 0 -620 0 0 0.2 0.2 {}"""
 
 
@@ -108,6 +112,13 @@ def nand(name, a, b, y, wp, wn, note_p, note_n, wpb=None, note_pb=None):
     dev(name + "PB", "p", y, b, "VDD", wpb or wp, note_pb or note_p)
     dev(name + "NA", "n", y, a, name + "X", wn, note_n)
     dev(name + "NB", "n", name + "X", b, "VSS", wn, note_n)
+
+def nor(name, a, b, y, wp, wn, note_p, note_n):
+    # a is the static input, on the supply side of the PMOS stack
+    dev(name + "PA", "p", name + "Y", a, "VDD", wp, note_p)
+    dev(name + "PB", "p", y, b, name + "Y", wp, note_p)
+    dev(name + "NA", "n", y, a, "VSS", wn, note_n)
+    dev(name + "NB", "n", y, b, "VSS", wn, note_n)
 
 def aoi22(name, a1, b1, a2, b2, y, wp, wn, note_p, note_n):
     # y = not (a1 b1 + a2 b2)
@@ -189,8 +200,11 @@ for k in "01":
         "hold level, equal to the phase, so that a closed latch sees its own level at its input whatever the enable does, 1 um, twice the NMOS",
         "hold level, minimum width to keep the output node light, it has half a period to settle")
     inv("MO" + k, m, out, z("out_p"), z("out_n"),
-        "phase output, 8 um, it raises three drivers and 10 fF of wire at ss_cold in about 0.2 ns",
-        "phase output, 4 um, it lowers them in about 0.15 ns")
+        "phase output, 5.6 um, it raises the drivers of stages 1 and 2 and 7 fF of wire at ss_cold in about 0.2 ns",
+        "phase output, 2.8 um, it lowers them in about 0.15 ns")
+    nor("MT" + k, "LOW", m, out + "T", z("top_p"), z("top_n"),
+        "top-stage phase, held low while LOW is high, 5.6 um, two in series, a wider stack loads M and slows every phase",
+        "top-stage phase, 1.4 um, it lowers one driver as the phase output lowers two")
 
 # enabled-edge count
 group("count")
@@ -240,8 +254,8 @@ out = []
 out.append("v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}")
 count = sum(len(items) for _title, items in groups)
 out.append(HEAD.replace("TRANSISTORS", str(count)))
-pins = [("ipin", "CLK"), ("ipin", "RUN"), ("ipin", "PUMP"), ("opin", "P0"), ("opin", "P1"),
-        ("opin", "BOOST"), ("iopin", "VDD"), ("iopin", "VSS")]
+pins = [("ipin", "CLK"), ("ipin", "RUN"), ("ipin", "PUMP"), ("ipin", "LOW"), ("opin", "P0"), ("opin", "P1"),
+        ("opin", "P0T"), ("opin", "P1T"), ("opin", "BOOST"), ("iopin", "VDD"), ("iopin", "VSS")]
 for i, (sym, lab) in enumerate(pins):
     out.append("C {%s.sym} -200 %d 0 0 {name=p%d lab=%s}" % (sym, 40 * i, i + 1, lab))
 label = 0

@@ -1,16 +1,19 @@
 * half_pump
 
-.subckt half_pump VIN VOUT P VDD VSS
+.subckt half_pump VIN VOUT P PT LOW VDD VSS
 
 * stages
 X1 VIN V1 A1 B1 PA1 PB1 VSS cp_stage
 X2 V1 V2 A2 B2 PA2 PB2 VSS cp_stage
 X3 V2 VOUT A3 B3 A2 B2 PA3 PB3 VSS cp_stage_top
 
-* plate drivers
+* plate drivers, the top stage's on its own phase, held in the 3.3 V range
 XD1 P PA1 PB1 VDD VSS cp_driver
 XD2 P PA2 PB2 VDD VSS cp_driver
-XD3 P PA3 PB3 VDD VSS cp_driver
+XD3 PT PA3 PB3 VDD VSS cp_driver
+
+* stage 2 straight to VOUT in the 3.3 V range
+XB V2 VOUT LOW VDD VSS cp_bypass
 
 * junctions of the drawn stages' wells
 * The extraction gives each of these junctions as a plain capacitance, so the

@@ -97,10 +97,15 @@ def window_mean(time, value, start, stop):
 
 
 PHASE_SIGNALS = ("clk", "run", "pump", "boost", "p0", "p1")
+TOP_SIGNALS = ("p0t", "p1t", "low")
 
 
 def read_phases(path):
-    """Time and the clock generator's six logic waveforms from a wrdata file with one time column and a name row."""
+    """Time and the clock generator's logic waveforms from a wrdata file with one time column and a name row.
+
+    The file holds CLK, RUN, PUMP, BOOST, P0 and P1, and may also hold the
+    top-stage phases P0T and P1T with LOW, all three or none.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -110,8 +115,9 @@ def read_phases(path):
 
     # name each column by its last hierarchical part, v(xdut.p0) as p0
     names = [word.strip().lower().removeprefix("v(").removesuffix(")").split(".")[-1] for word in lines[0].split()]
-    if names[0] != "time" or sorted(names[1:]) != sorted(PHASE_SIGNALS):
-        raise MeasureError(f"{path}: the name row {lines[0].strip()!r} is not time and {', '.join(PHASE_SIGNALS)}")
+    if names[0] != "time" or sorted(names[1:]) not in (sorted(PHASE_SIGNALS), sorted(PHASE_SIGNALS + TOP_SIGNALS)):
+        raise MeasureError(f"{path}: the name row {lines[0].strip()!r} is not time and {', '.join(PHASE_SIGNALS)}"
+                           f", with or without {', '.join(TOP_SIGNALS)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
@@ -156,6 +162,9 @@ def phase_edges(time, signals, threshold, setup=1e-9, hold=1e-9):
     phase edge (PUMP for P0, PUMP or BOOST for P1), and every edge of a phase
     after its first is stray. An edge is missing where the enable was high from
     setup before the CLK edge to hold after it and the phase did not move.
+    Where the top-stage phases are given, P0T and P1T are judged as P0 and P1
+    with LOW low as a further enable, so any edge of theirs while LOW is high
+    is stray.
     Lateness is the latest phase edge after the CLK edge that opened its
     half-period. Pulses are taken between successive edges of a phase while
     RUN is high.
@@ -184,6 +193,10 @@ def phase_edges(time, signals, threshold, setup=1e-9, hold=1e-9):
     counted = len(halves)
 
     enables = {"p0": [signals["pump"]], "p1": [signals["pump"], signals["boost"]]}
+    if "p0t" in signals:
+        high_range = 2 * threshold - signals["low"]
+        enables["p0t"] = enables["p0"] + [high_range]
+        enables["p1t"] = enables["p1"] + [high_range]
     stray = missing = 0
     late = -np.inf
     pulse = np.inf

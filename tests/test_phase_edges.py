@@ -31,7 +31,8 @@ class Pattern:
         self.pump = [(0, 1)]
         self.boost = [(0, 0)]
         self.delay = delay
-        self.extra = {"p0": [], "p1": [], "drop_p0": []}
+        self.extra = {"p0": [], "p1": [], "drop_p0": [], "p0t": [], "drop_p0t": []}
+        self.low = None
 
     def high(self, events, moment):
         state = 0
@@ -55,6 +56,17 @@ class Pattern:
         for phase in ("p0", "p1"):
             moments = sorted(toggles[phase] + self.extra[phase])
             phases[phase] = level(self.time, [(moment, index % 2 == 0) for index, moment in enumerate(moments)])
+
+        # top-stage phases follow P0 and P1 while LOW is low
+        if self.low is not None:
+            for phase in ("p0", "p1"):
+                followed = [moment for moment in toggles[phase]
+                            if not self.high(self.low, moment - self.delay)
+                            and not any(abs(moment - self.delay - dropped) < 1e-12
+                                        for dropped in self.extra.get("drop_" + phase + "t", []))]
+                moments = sorted(followed + self.extra.get(phase + "t", []))
+                phases[phase + "t"] = level(self.time, [(moment, index % 2 == 0) for index, moment in enumerate(moments)])
+            phases["low"] = level(self.time, self.low)
         return {"clk": clk, "run": level(self.time, self.run), "pump": level(self.time, self.pump),
                 "boost": level(self.time, self.boost), **phases}
 
@@ -160,6 +172,32 @@ def test_edges_of_run_rise_and_fall_are_not_counted():
     assert found["stray"] == 0 and found["missing"] == 0
 
 
+def test_top_phases_follow_and_hold_without_stray_edges():
+    # LOW rises while RUN is low, so the top-stage phases stop with the run
+    pattern = Pattern(run_fall=200.5e-9)
+    pattern.boost = [(0, 0), (120.2e-9, 1)]
+    pattern.low = [(0, 0), (210e-9, 1)]
+    found = pattern.measure()
+    assert found["stray"] == 0 and found["missing"] == 0
+
+
+def test_top_phase_edge_while_low_is_high_is_stray():
+    pattern = Pattern()
+    pattern.low = [(0, 1)]
+    quiet = pattern.measure()
+    assert quiet["stray"] == 0 and quiet["missing"] == 0
+    pattern.extra["p0t"] = [150.4e-9]
+    assert pattern.measure()["stray"] == 1
+
+
+def test_missing_top_phase_edge_is_counted():
+    pattern = Pattern()
+    pattern.low = [(0, 0)]
+    pattern.extra["drop_p0t"] = [150e-9, 250e-9]
+    found = pattern.measure()
+    assert found["missing"] == 2 and found["stray"] == 0
+
+
 def test_garbled_phase_files_fail(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_phases(tmp_path / "absent.txt")
@@ -171,6 +209,11 @@ def test_garbled_phase_files_fail(tmp_path):
     short_row.write_text(" time v(clk) v(run) v(pump) v(boost) v(p0) v(p1)\n0 0 0 0 0 0 0\n1 0 0 0 0 0\n2 0 0 0 0 0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_phases(short_row)
+    no_low = tmp_path / "no_low.txt"
+    no_low.write_text(" time v(clk) v(run) v(pump) v(boost) v(p0) v(p1) v(p0t) v(p1t)\n"
+                      + "".join(f"{k} 0 0 0 0 0 0 0 0\n" for k in range(3)))
+    with pytest.raises(measure.MeasureError):
+        measure.read_phases(no_low)
     text = tmp_path / "text.txt"
     text.write_text(" time v(clk) v(run) v(pump) v(boost) v(p0) v(p1)\n0 0 0 0 0 0 0\n1 0 0 x 0 0 0\n2 0 0 0 0 0 0\n")
     with pytest.raises(measure.MeasureError):

@@ -3,6 +3,7 @@
 * hold the control pins
 VON pins_on 0 {vdd}
 VOFF pins_off 0 0
+VRANGE range_in 0 {low_range * vdd}
 .include control_pins.spice
 
 * photodiode load, 20 uA falling to zero below 0.3 V

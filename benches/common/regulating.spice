@@ -5,16 +5,16 @@
 .include sources.spice
 
 * macro core, ABOVE loaded by the sequencer's input
-XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
+XDUT vd 0 vout vref clk run pump_on bias_on disch above low noa_lift_core
 XABOVE above 0 0 vd vd above_seq sky130_fd_sc_hd__buf_2
 
 * output capacitor
 CL vout 0 50p
 
-* start near regulation
-.ic v(vout)=5.0 v(xdut.fb)=1.2 v(xdut.vin)={vdd}
-+ v(xdut.xp0.v1)={2*vdd-0.1} v(xdut.xp0.v2)={3*vdd-0.2}
-+ v(xdut.xp1.v1)={2*vdd-0.1} v(xdut.xp1.v2)={3*vdd-0.2}
+* start near regulation, at vstart with stage 2 at v2start
+.ic v(vout)={vstart} v(xdut.fb)=1.2 v(xdut.vin)={vdd}
++ v(xdut.xp0.v1)={2*vdd-0.1} v(xdut.xp0.v2)={v2start}
++ v(xdut.xp1.v1)={2*vdd-0.1} v(xdut.xp1.v2)={v2start}
 
 * start the divider taps on the chain's own ratio
 * Without them a mismatch sample at ff, 1.98 V and -40 C found a singular
