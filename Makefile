@@ -10,7 +10,7 @@ CONFIG := signoff/noa_lift.toml
 CORE_CONFIG := signoff/drawn.toml
 CORNER ?= tt
 
-CELLS := cp_header cp_stage cp_stage_top cp_driver clock_gen comparator divider discharge
+CELLS := cp_header cp_stage cp_stage_top cp_driver clock_gen comparator divider discharge cp_bypass
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 RTL := $(BUILD)/rtl/wake_seq_gl.spice
 DRAWN := cp_stage cp_stage_top cp_driver
