@@ -1174,6 +1174,119 @@ Discharge switch leakage
    ff_hot). At 1 um it leaks 0.26 nA there, and the discharge still takes
    only 1.71 us at ss_cold (CI run of f78f0b0).
 
+Top-stage bypass
+----------------
+
+In the 3.3 V range each half-pump runs two stages, and cp_bypass joins the
+stage-2 output V2 to VOUT through one pfet_g5v0d10v5. Its gate comes from a
+level shifter that holds it at the switch's well in the 5.0 V range and
+pulls it to VSS from VDD in the 3.3 V range. The figures of this section
+come from the cp_bypass bench on commit e1fa6f0, unless another run is
+named.
+
+V2 above VOUT in the 5.0 V range
+   The plan put the switch's well at VOUT. To check it, a copy of the
+   steady deck that also saved V2 of both half-pumps was run at ff_hot and
+   ss_cold on commit d22b3f5. The table gives V2 less VOUT over the
+   bench's 2 us window.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Half-pump 0 (runs)
+        - Half-pump 1 (BOOST)
+      * - ss_cold
+        - -1.46 to -0.89 V
+        - -1.39 to -0.86 V
+      * - ff_hot
+        - -1.35 to -0.56 V
+        - +0.17 to +0.20 V
+
+   A running half-pump keeps V2 well below VOUT, because the top stage
+   draws from it on every edge. At ff_hot half-pump 1 stays idle, and its
+   V2 fell within 0.1 us from the deck's 5.74 V to 0.19 V above VOUT and
+   stayed there. It is held by the assist PMOS of the top stage, whose
+   source at V2 sits in an n-well at VOUT, so that junction conducts
+   whenever V2 rises above VOUT. A switch with its well at VOUT and its gate
+   at VOUT would see the same forward bias, and 0.2 V of source to gate
+   voltage across 60 um. Its well is therefore taken to the higher of V2
+   and VOUT (VH), by two cross-gated PMOS (MWA, MWB), and the level shifter
+   runs from VH. A third PMOS (MWC), gated by the switch's own gate, ties
+   VH to VOUT while the switch is on, where V2 and VOUT lie closer than a
+   threshold and neither MWA nor MWB conducts.
+
+Level shifter over 5.5 V at the 5.94 V test point
+   With V2 at 5.94 V, VH is 5.94 V, and a level shifter that swings from
+   VSS to VH puts 5.94 V across the gate of each PMOS of its latch. In a
+   first cut, two diode-connected PMOS in the pull-down of the inverse node
+   GN were to stop it two thresholds above VSS. Without a current to hold
+   them they did not, and at ff_hot GN fell to 0.21 V, so MPG and MPGN saw
+   5.73 V (work tree). GN now falls through a PMOS whose gate is at VDD
+   (MGNF), which stops conducting once GN is near VDD, so GN stays near VDD
+   without a current of its own. The gate node G still swings from VSS to
+   VH, and a cascode NMOS at VDD (MNGC) keeps the well voltage off MNG.
+   The largest gate voltage of any device is now 4.32 V at ss_cold, across
+   MNGC with VDD at 1.62 V.
+
+Switch too narrow
+   A first switch of 20 um gave 414 ohm at ff_hot, 369 ohm at tt and
+   321 ohm at ss_cold (work tree). The channel is slowest at 105 C, where
+   the two-stage half-pump is also strongest (about 27 kohm, two thirds of
+   the three-stage 40 kohm), so ff_hot sets the width. At 60 um the switch
+   adds 0.5 % to the half-pump there.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+        - Limit
+      * - ``ron_ohm``, 100 uA into 3.3 V
+        - 120.4 ohm
+        - 104.0 ohm
+        - 136.7 ohm
+        - 250 ohm
+      * - ``leak_na``, 5.0 V range
+        - 0.018 nA
+        - 0.015 nA
+        - 0.42 nA
+        - 10 nA
+      * - ``vgs_max_v``
+        - 4.14 V
+        - 4.32 V
+        - 4.01 V
+        - 5.5 V
+
+   The off current is the larger of the currents at the V2 and VOUT pins,
+   with V2 at 5.94 V over VOUT at 5.0 V and with V2 at 4.2 V under VOUT at
+   5.3 V. At ff_hot most of it flows to the substrate, and only 65 pA
+   reaches VOUT.
+
+Start-up
+   The bench also raises V2 from 0 V through 40 kohm, with VOUT loaded by
+   50 pF and the 20 uA sink. In the 3.3 V range the source stops at the
+   voltage that holds VOUT at 3.3 V. In the 5.0 V range the top stage is
+   modelled as a current from V2 into VOUT that holds VOUT near 5.0 V, so
+   that VOUT leads V2 as in the pump.
+
+   In the 3.3 V range G is pulled to VSS from VDD at any VH, so the switch
+   conducts as soon as V2 is a threshold above VSS. Below that, V2 stays
+   near 0.9 V at ff_hot while VOUT rises through the channel in weak
+   inversion. When
+   VOUT passes 1 V, the switch drops 61 mV at ff_hot and 198 mV at ss_cold,
+   and the drop falls to 2 to 3 mV at the end. No junction carries VOUT.
+
+   In the 5.0 V range GN starts at VSS, so MPG pulls G up with VH from the
+   first few hundred millivolts and the latch never settles the wrong way.
+   While VOUT is less than a threshold above V2, neither MWA nor MWB
+   conducts, and VH and G lag VOUT by at most 0.37 V at ff_hot and 0.66 V
+   at ss_cold. A net 0.12 to 0.35 pC then flows back from VOUT into V2,
+   at most 0.4 uA either way, against the 250 pC that fill 50 pF to
+   5.0 V.
+
 Layout
 ------
 
