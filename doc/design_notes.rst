@@ -1185,7 +1185,8 @@ come from the cp_bypass bench on commit e1fa6f0, unless another run is
 named.
 
 V2 above VOUT in the 5.0 V range
-   The plan put the switch's well at VOUT. To check it, a copy of the
+   The noa-lift architecture (Second output range, 3.3 V) puts the
+   switch's well at VOUT. To check that, a copy of the
    steady deck that also saved V2 of both half-pumps was run at ff_hot and
    ss_cold on commit d22b3f5. The table gives V2 less VOUT over the
    bench's 2 us window.
