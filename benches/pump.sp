@@ -2,55 +2,7 @@
 
 .options klu
 
-.include ../netlist/half_pump.spice
+* 5.0 V range, three stages
+.param low_range=0 vtarget=5.0 vstart=5.4 v2start=5.0
 
-* supply and clock
-VDD vdd 0 {vdd}
-RVDD vdd vd 1
-VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__buf_4
-VON on 0 {vdd}
-XBON on 0 0 vd vd on_b sky130_fd_sc_hd__buf_2
-
-* both half-pumps from the clock generator, 25 uA load
-XH vd vin on_b 0 cp_header
-XCG clk on_b on_b p0 p1 boost vd 0 clock_gen
-XP0 vin vout p0 vd 0 half_pump
-XP1 vin vout p1 vd 0 half_pump
-CL vout 0 5p
-IL vout 0 25u
-
-* estimated wiring to the three drivers of each phase
-CW0 p0 0 10f
-CW1 p1 0 10f
-
-* half-pump 0 alone into 5.0 V
-XH2 vd vin2 on_b 0 cp_header
-XBP clk 0 0 vd vd q sky130_fd_sc_hd__buf_2
-XQ vin2 vout2 q vd 0 half_pump
-VOUT2 vout2 0 5.0
-
-* charge flowing back out of VOUT, as a voltage to integrate
-BREV reverse 0 v = max(-i(VOUT2), 0)
-
-.ic v(vout)=5.4 v(xp0.v1)=3.4 v(xp0.v2)=5.0 v(xp1.v1)=3.4 v(xp1.v2)=5.0 v(xq.v1)=3.4 v(xq.v2)=5.0
-
-* Integrate by the gear method, because at 0.5 ns the trapezoidal rule rings on
-* the plate edges and overstates the reverse share up to twelvefold. Gear at
-* 0.2 ns is within 4% of the trapezoidal rule at 20 ps.
-.options method=gear
-
-.control
-set num_threads=1
-save v(vout) i(vout2) v(reverse) v(vin2) v(xq.a1)
-tran 0.2n 1.6u
-meas tran vout_25u avg v(vout) from=1.2u to=1.6u
-meas tran iout_a avg i(vout2) from=1.2u to=1.6u
-meas tran reverse_c integ v(reverse) from=1.2u to=1.6u
-let packet_pc = iout_a * 10n * 1e12
-let reverse_pct = 100 * reverse_c / (iout_a * 400n)
-meas tran a1_min min v(xq.a1) from=1.2u to=1.6u
-meas tran vin_mean avg v(vin2) from=1.2u to=1.6u
-let undershoot_mv = (vin_mean - a1_min) * 1e3
-print vout_25u packet_pc reverse_pct undershoot_mv
-.endc
+.include common/pump_open_loop.spice
