@@ -9,7 +9,9 @@ module wake_seq (
     output logic PUMP_ON,
     output logic BIAS_ON,
     output logic DISCH,
-    output logic READY
+    output logic READY,
+    input  logic RANGE,
+    output logic LOW
 );
 
     logic       reset;
@@ -48,5 +50,12 @@ module wake_seq (
 
     assign BIAS_ON = release_sync[1];
     assign DISCH   = ~release_sync[1];
+
+    // Let PD open the range latch, so that LOW takes no clocked sample after
+    // release and a short PD pulse in the same range switches nothing. RANGE
+    // must be steady around the fall of PD.
+    always_latch
+        if (PD)
+            LOW <= RANGE;
 
 endmodule
