@@ -9,6 +9,14 @@ module wake_seq_tb;
     parameter real SETTLE = 0.0;
     parameter real GUARD = 0.1;
 
+    // RANGE must be steady from RANGE_SETUP before to RANGE_HOLD after the
+    // fall of PD, the datasheet's rule. A runt first edge comes RUNT_MIN to
+    // RUNT_MAX after the fall.
+    parameter real RANGE_SETUP = 5.0;
+    parameter real RANGE_HOLD = 5.0;
+    parameter real RUNT_MIN = 0.05;
+    parameter real RUNT_MAX = 0.9;
+
     // CLK rises, counted from the PD fall, at which the outputs step
     localparam int BIAS_EDGE = 2;
     localparam int PUMP_EDGE = 10;
@@ -36,6 +44,8 @@ module wake_seq_tb;
     localparam int ABOVE_HIGH = 1;
     localparam int ABOVE_RANDOM = 2;
     localparam int PD_RISE = 3;
+    localparam int RANGE_TOGGLE = 4;
+    localparam int RANGE_AT_HOLD = 5;
 
     // longest wake-up, in clock periods
     localparam int PERIOD_LIMIT = 80;
@@ -43,7 +53,8 @@ module wake_seq_tb;
     logic CLK = 1'b0;
     logic PD = 1'b0;
     logic ABOVE = 1'b0;
-    wire  RUN, PUMP_ON, BIAS_ON, DISCH, READY;
+    logic RANGE = 1'b0;
+    wire  RUN, PUMP_ON, BIAS_ON, DISCH, READY, LOW;
 
     wake_seq dut (
         .CLK(CLK),
@@ -53,7 +64,9 @@ module wake_seq_tb;
         .PUMP_ON(PUMP_ON),
         .BIAS_ON(BIAS_ON),
         .DISCH(DISCH),
-        .READY(READY)
+        .READY(READY),
+        .RANGE(RANGE),
+        .LOW(LOW)
     );
 
     integer seed = 1;
@@ -68,6 +81,12 @@ module wake_seq_tb;
     int long_pd = 0;
     int ready_count = 0;
     int ignored_above = 0;
+    int runt_releases = 0;
+    int range_while_down = 0;
+    int range_while_up = 0;
+    int range_at_setup = 0;
+    int range_at_hold = 0;
+    int low_changes = 0;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
@@ -95,11 +114,18 @@ module wake_seq_tb;
             above_history = model_edges > RUN_EDGE ? {above_history, ABOVE} : '0;
         end
 
-    function automatic logic [4:0] model_outputs();
+    // LOW follows RANGE while PD is high and holds from the fall of PD.
+    logic model_low;
+
+    always @(PD or RANGE)
+        if (PD === 1'b1)
+            model_low = RANGE;
+
+    function automatic logic [5:0] model_outputs();
         logic bias_on;
         bias_on = model_edges >= BIAS_EDGE;
         model_outputs = {model_edges >= RUN_EDGE, model_edges >= PUMP_EDGE, bias_on, !bias_on,
-                         model_ready};
+                         model_ready, model_low};
     endfunction
 
     // Checks and failures
@@ -119,12 +145,13 @@ module wake_seq_tb;
             fail($sformatf("%s, %s is %b, expected %b", where, name, actual, wanted));
     endtask
 
-    task automatic check_outputs(input logic [4:0] wanted, input string where);
-        check_bit("RUN", RUN, wanted[4], where);
-        check_bit("PUMP_ON", PUMP_ON, wanted[3], where);
-        check_bit("BIAS_ON", BIAS_ON, wanted[2], where);
-        check_bit("DISCH", DISCH, wanted[1], where);
-        check_bit("READY", READY, wanted[0], where);
+    task automatic check_outputs(input logic [5:0] wanted, input string where);
+        check_bit("RUN", RUN, wanted[5], where);
+        check_bit("PUMP_ON", PUMP_ON, wanted[4], where);
+        check_bit("BIAS_ON", BIAS_ON, wanted[3], where);
+        check_bit("DISCH", DISCH, wanted[2], where);
+        check_bit("READY", READY, wanted[1], where);
+        check_bit("LOW", LOW, wanted[0], where);
     endtask
 
     // Gated clock watch
@@ -160,6 +187,32 @@ module wake_seq_tb;
         clock_moves = 0;
     endtask
 
+    // Range latch watch
+    // LOW must not move while PD is low. At the fall of PD it must already
+    // hold RANGE, which the stimulus keeps steady for RANGE_HOLD after it.
+    realtime pd_fall_time = 0.0;
+    logic    range_at_fall;
+    int      low_moves = 0;
+
+    always @(LOW) begin
+        low_changes++;
+        if (PD === 1'b0)
+            low_moves++;
+    end
+
+    task automatic check_low_held(input string where);
+        checks++;
+        if (low_moves != 0)
+            fail($sformatf("%s, LOW changed %0d times with PD low", where, low_moves));
+        low_moves = 0;
+    endtask
+
+    always @(negedge PD) begin
+        range_at_fall = RANGE;
+        #(ASYNC_LIMIT);
+        check_bit("LOW", LOW, range_at_fall, "after PD fall");
+    end
+
     // check points
     always @(negedge CLK) begin
         check_outputs(model_outputs(), "mid-cycle");
@@ -168,8 +221,9 @@ module wake_seq_tb;
     end
 
     always @(posedge PD) begin
+        check_low_held("at PD rise");
         #(ASYNC_LIMIT);
-        check_outputs(5'b00010, "after PD rise");
+        check_outputs({5'b00010, model_low}, "after PD rise");
     end
 
     always @(negedge PD)
@@ -205,6 +259,10 @@ module wake_seq_tb;
         @(posedge CLK);
         offset = 0.0;
     endtask
+
+    function automatic realtime last_rise();
+        last_rise = $realtime - offset;
+    endfunction
 
     task automatic wait_offset(input real target);
         if (target > offset)
@@ -328,36 +386,113 @@ module wake_seq_tb;
         endcase
     endtask
 
-    // Hold PD high for a pulse shorter or longer than one clock period, then release
+    // RANGE changes with PD high
+    // Each one is scheduled at a time that already keeps the setup rule and
+    // stays clear of the checks after the PD rise and at mid-cycle, so it can
+    // run on its own while the stimulus goes on.
+    task automatic toggle_range_at(input realtime at);
+        fork
+            begin
+                #(at - $realtime);
+                RANGE = ~RANGE;
+            end
+        join_none
+    endtask
+
+    // Move a time out of the guard around a mid-cycle check, to the earlier side
+    function automatic realtime clear_of_check(input realtime at);
+        real phase;
+        phase = at - last_rise();
+        while (phase >= PERIOD)
+            phase = phase - PERIOD;
+        if (phase > PERIOD / 2 - GUARD && phase < PERIOD / 2 + GUARD)
+            at = at - (phase - (PERIOD / 2 - GUARD)) - 0.001;
+        clear_of_check = at;
+    endfunction
+
+    // Plan up to two RANGE changes between the PD rise now and the PD fall,
+    // one at the edge of the setup time
+    task automatic plan_range_while_up(input realtime fall);
+        realtime earliest, latest, at;
+        earliest = $realtime + ASYNC_LIMIT + GUARD;
+        latest = fall - RANGE_SETUP;
+        if (latest < earliest)
+            return;
+        if (pick(0, 1)) begin
+            at = clear_of_check(latest - pick(0, 500) / 1000.0);
+            if (at >= earliest) begin
+                toggle_range_at(at);
+                range_at_setup++;
+                range_while_up++;
+            end
+        end
+        if (pick(0, 2) == 0) begin
+            at = earliest + pick(0, int'((latest - earliest) * 1000.0)) / 1000.0;
+            at = clear_of_check(at);
+            if (at >= earliest) begin
+                toggle_range_at(at);
+                range_while_up++;
+            end
+        end
+    endtask
+
+    // Hold PD high for a pulse shorter or longer than one clock period, then
+    // release it, in one release of four just before a CLK rise, which gives
+    // the sequencer a runt first edge
     task automatic release_pd(input logic short_pulse, input logic above_at_release);
-        real rise_offset;
-        int  periods;
+        real  rise_offset;
+        real  fall_offset;
+        int   periods;
+        logic runt;
         rise_offset = offset;
+        runt = pick(0, 3) == 0;
+
+        // plan the fall, periods CLK rises from now
         if (short_pulse) begin
             short_pd++;
-            if (rise_offset <= PERIOD - MARGIN - 3.0 && (rise_offset < MARGIN + 3.0 || pick(0, 1)))
-                wait_offset(pick_offset(rise_offset + 3.0, PERIOD - MARGIN));
-            else begin
-                next_rise();
-                wait_offset(pick_offset(MARGIN, rise_offset - 3.0));
+            if (runt) begin
+                fall_offset = PERIOD - pick(int'(RUNT_MIN * 1000.0), int'(RUNT_MAX * 1000.0)) / 1000.0;
+                periods = rise_offset + 3.0 <= fall_offset ? 0 : 1;
+            end else if (rise_offset <= PERIOD - MARGIN - 3.0
+                         && (rise_offset < MARGIN + 3.0 || pick(0, 1))) begin
+                periods = 0;
+                fall_offset = pick_offset(rise_offset + 3.0, PERIOD - MARGIN);
+            end else begin
+                periods = 1;
+                fall_offset = pick_offset(MARGIN, rise_offset - 3.0);
             end
         end else begin
             long_pd++;
             periods = pick(2, 8);
-            next_rise();
-            wait_offset(pick_offset(MARGIN, PERIOD - MARGIN));
-            ABOVE = pick(0, 1);
-            repeat (periods - 1)
-                next_rise();
-            wait_offset(pick_offset(MARGIN, PERIOD - MARGIN));
+            if (runt)
+                fall_offset = PERIOD - pick(int'(RUNT_MIN * 1000.0), int'(RUNT_MAX * 1000.0)) / 1000.0;
+            else
+                fall_offset = pick_offset(MARGIN, PERIOD - MARGIN);
         end
+        if (runt)
+            runt_releases++;
+        plan_range_while_up(last_rise() + periods * PERIOD + fall_offset);
+
+        // wait for it
+        if (periods > 0) begin
+            if (!short_pulse) begin
+                next_rise();
+                wait_offset(pick_offset(MARGIN, PERIOD - MARGIN));
+                ABOVE = pick(0, 1);
+                repeat (periods - 2)
+                    next_rise();
+            end
+            next_rise();
+        end
+        wait_offset(fall_offset);
         ABOVE = above_at_release;
         PD = 1'b0;
+        pd_fall_time = $realtime;
     endtask
 
     // Run one wake-up, period by period, until PD rises again
-    real  event_offset [0:7];
-    int   event_kind [0:7];
+    real  event_offset [0:9];
+    int   event_kind [0:9];
     int   events;
 
     // An event planned before the PD fall is applied at the fall.
@@ -373,9 +508,14 @@ module wake_seq_tb;
         logic ready_seen;
         real  swap_offset;
         int   swap_kind;
+        real  range_earliest;
+        realtime range_due;
         done = 1'b0;
         ready_seen = 1'b0;
         period = 0;
+
+        // one wake-up in three changes RANGE at the end of the hold time
+        range_due = pick(0, 2) == 0 ? pd_fall_time + RANGE_HOLD + pick(0, 500) / 1000.0 : -1.0;
         while (!done) begin
             // read the model only after its update at the rise
             if (period > 0) begin
@@ -415,6 +555,16 @@ module wake_seq_tb;
                 add_event(pick_offset(offset + 1.0 > MARGIN ? offset + 1.0 : MARGIN,
                                       PERIOD - MARGIN), PD_RISE);
 
+            // RANGE changes with PD low, none within the hold time
+            range_earliest = pd_fall_time + RANGE_HOLD - last_rise();
+            if (range_due >= 0.0 && range_due - last_rise() < PERIOD) begin
+                add_event(range_due - last_rise(), RANGE_AT_HOLD);
+                range_due = -1.0;
+            end
+            if (range_earliest <= PERIOD - MARGIN && pick(0, 3) == 0)
+                add_event(pick_offset(range_earliest > MARGIN ? range_earliest : MARGIN,
+                                      PERIOD - MARGIN), RANGE_TOGGLE);
+
             // sort them by offset
             for (int i = 1; i < events; i++)
                 for (int j = i; j > 0 && event_offset[j] < event_offset[j - 1]; j--) begin
@@ -433,6 +583,12 @@ module wake_seq_tb;
                     ABOVE_LOW: ABOVE = 1'b0;
                     ABOVE_HIGH: ABOVE = 1'b1;
                     ABOVE_RANDOM: ABOVE = pick(0, 1);
+                    RANGE_TOGGLE, RANGE_AT_HOLD: begin
+                        RANGE = ~RANGE;
+                        range_while_down++;
+                        if (event_kind[i] == RANGE_AT_HOLD)
+                            range_at_hold++;
+                    end
                     PD_RISE: begin
                         if (above_before_run && !model_ready && model_edges > RUN_EDGE)
                             ignored_above++;
@@ -474,19 +630,32 @@ module wake_seq_tb;
                          failures);
         end
 
-        // last wake-up to READY with the clock stopped
+        // last wake-up to READY with the clock stopped, RANGE changing after READY
         release_pd(1'b0, 1'b1);
-        repeat (RUN_EDGE + 8)
+        repeat (RUN_EDGE + 4)
             next_rise();
+        repeat (4) begin
+            next_rise();
+            wait_offset(pick_offset(MARGIN, PERIOD - MARGIN));
+            RANGE = ~RANGE;
+            range_while_down++;
+        end
+        next_rise();
         wait_offset(PERIOD * 3 / 4);
-        check_outputs(5'b11101, "final READY");
+        check_outputs({5'b11101, model_low}, "final READY");
         check_clock("final READY");
+        check_low_held("final READY");
 
         $display("coverage: %0d release, %0d bias, %0d pump, %0d waiting, %0d after READY",
                  step_count[RELEASE], step_count[BIAS], step_count[PUMP], step_count[WAITING],
                  step_count[AFTER_READY]);
         $display("coverage: %0d short and %0d long PD pulses, %0d READY, %0d early ABOVE ignored",
                  short_pd, long_pd, ready_count, ignored_above);
+        $display("coverage: %0d runt first edges, %0d LOW changes", runt_releases, low_changes);
+        $display("coverage: %0d RANGE changes with PD high, %0d of them at the setup time",
+                 range_while_up, range_at_setup);
+        $display("coverage: %0d RANGE changes with PD low, %0d of them at the hold time",
+                 range_while_down, range_at_hold);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -18,15 +18,18 @@ SPEC.loader.exec_module(logic_bench)
 BENCH_OUTPUT = """wake_seq_tb: seed 1, 200 wake-ups
 wake-up 200 of 200: 13996 checks, 3 failed
 coverage: 40 release, 40 bias, 40 pump, 40 waiting, 40 after READY
+coverage: 46 runt first edges, 179 LOW changes
+coverage: 119 RANGE changes with PD high, 76 of them at the setup time
+coverage: 561 RANGE changes with PD low, 75 of them at the hold time
 checks = 14141
 failures = 3
 benches/wake_seq_tb.sv:490: $finish called at 49125000 (1ps)
 """
 
 RESET_OUTPUT = """wake_seq_reset_tb: every flip-flop starts unknown
-dut_unknown after PD: RUN PUMP_ON BIAS_ON DISCH READY 0x010, 1 unknown
-20 output bits checked
-reset_unknowns = 1
+dut_unknown after PD: RUN PUMP_ON BIAS_ON DISCH READY LOW 0x010x, 2 unknown
+24 output bits checked
+reset_unknowns = 2
 """
 
 
@@ -35,7 +38,7 @@ def test_bench_output_gives_its_counts():
 
 
 def test_reset_output_gives_its_counts():
-    assert logic_bench.parse_reset(RESET_OUTPUT) == {"unknowns": 1, "bits": 20}
+    assert logic_bench.parse_reset(RESET_OUTPUT) == {"unknowns": 2, "bits": 24}
 
 
 def test_missing_failures_line_fails():
@@ -63,12 +66,12 @@ def test_bench_without_checks_fails():
 
 def test_missing_reset_line_fails():
     with pytest.raises(logic_bench.BenchError, match="reset_unknowns"):
-        logic_bench.parse_reset(RESET_OUTPUT.replace("reset_unknowns = 1\n", ""))
+        logic_bench.parse_reset(RESET_OUTPUT.replace("reset_unknowns = 2\n", ""))
 
 
 def test_reset_without_bits_checked_fails():
     with pytest.raises(logic_bench.BenchError, match="no output bits"):
-        logic_bench.parse_reset(RESET_OUTPUT.replace("20 output bits checked\n", ""))
+        logic_bench.parse_reset(RESET_OUTPUT.replace("24 output bits checked\n", ""))
 
 
 def test_missing_simulator_exits_non_zero(tmp_path):
@@ -82,8 +85,8 @@ def test_missing_simulator_exits_non_zero(tmp_path):
 def test_figures_sum_the_rtl_and_the_gates():
     bench_rtl = {"checks": 14468, "failures": 0}
     bench_gates = {"checks": 14481, "failures": 7}
-    reset_rtl = {"unknowns": 0, "bits": 20}
-    reset_gates = {"unknowns": 2, "bits": 20}
+    reset_rtl = {"unknowns": 0, "bits": 24}
+    reset_gates = {"unknowns": 2, "bits": 24}
     assert logic_bench.summarise(bench_rtl, bench_gates, reset_rtl, reset_gates) == {
         "checks": 28949, "failures": 7, "reset_unknowns": 2}
 
@@ -133,7 +136,7 @@ def run_with_fake_icarus(tmp_path, outputs, fail=""):
 GOOD_OUTPUTS = {
     "bench_rtl": BENCH_OUTPUT.replace("failures = 3", "failures = 0"),
     "bench_gates": BENCH_OUTPUT.replace("checks = 14141", "checks = 14150"),
-    "reset_rtl": RESET_OUTPUT.replace("reset_unknowns = 1", "reset_unknowns = 0"),
+    "reset_rtl": RESET_OUTPUT.replace("reset_unknowns = 2", "reset_unknowns = 0"),
     "reset_gates": RESET_OUTPUT,
 }
 
@@ -143,7 +146,7 @@ def test_bench_prints_the_sums_of_both_runs(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "checks = 28291\n" in result.stdout
     assert "failures = 3\n" in result.stdout
-    assert "reset_unknowns = 1\n" in result.stdout
+    assert "reset_unknowns = 2\n" in result.stdout
 
 
 @pytest.mark.parametrize("kind", ["rtl", "gates"])
