@@ -72,6 +72,25 @@ def test_worse_slack_is_picked_in_either_order(first, second):
     assert flow_bench.worst_slack([first, second]) == pytest.approx(-0.05)
 
 
+LATCH_PATH = """Startpoint: RANGE (input port clocked by clk)
+Endpoint: LOW$_DLATCH_P_ (positive level-sensitive latch)
+Path Group: path delay
+Path Type: max
+Corner: slow
+
+-----------------------------------------------------------------------------
+                                  5.54   data required time
+                                 -4.40   data arrival time
+-----------------------------------------------------------------------------
+                                  1.14   slack (MET)
+"""
+
+
+def test_range_latch_path_is_read():
+    report = finish_report("1.14", [LATCH_PATH, path("clk", "slow", 13.35)], [path("clk", "fast", 0.15)])
+    assert flow_bench.setup_slack(report) == pytest.approx(1.14)
+
+
 def test_summary_line_worse_than_paths_wins():
     report = finish_report("-1.50", [path("clk", "slow", 2.0)], [path("clk", "fast", 0.1)])
     assert flow_bench.setup_slack(report) == pytest.approx(-1.5)
