@@ -19,7 +19,9 @@ VREF vref_src 0 {vref}
 RREF vref_src vref 1k
 
 * sequencer as the kit's transistors, and the core
-XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_gl
+VRANGE rangein 0 0
+XBRANGE rangein 0 0 vd vd range sky130_fd_sc_hd__buf_2
+XSEQ clk pd above run pump_on bias_on disch ready range low vd 0 wake_seq_gl
 XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
 
 * dark photodiode and output capacitor

@@ -17,7 +17,9 @@ VPD pdin 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0)
 XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2
 
 * sequencer and macro core
-XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_gl
+VRANGE rangein 0 0
+XBRANGE rangein 0 0 vd vd range sky130_fd_sc_hd__buf_2
+XSEQ clk pd above run pump_on bias_on disch ready range low vd 0 wake_seq_gl
 XDUT vd 0 vout vref clk run pump_on bias_on disch above noa_lift_core
 
 * photodiode load, 20 uA falling to zero below 0.3 V
