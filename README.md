@@ -246,25 +246,58 @@ model_agreement, at most 1 %).
 ## Sequencer
 
 `rtl/wake_seq.sv` holds eight flip-flops on one clock, which PD and READY
-hold high through an OR gate. A 3-bit shift register counts the eight bias
-cycles by stepping through all eight of its states, and from RUN on its two
-lower stages are the ABOVE synchroniser. Every output comes from a flip-flop,
-DISCH through one inverter. `make rtl` maps it onto 19 kit cells with 288
-transistors (`build/rtl/wake_seq_gl.spice`), which the wake and pd benches
-simulate.
+hold high through an OR gate, and one latch. A 3-bit shift register counts
+the eight bias cycles by stepping through all eight of its states, and from
+RUN on its two lower stages are the ABOVE synchroniser. Every output but LOW
+comes from a flip-flop, DISCH through one inverter. LOW comes from the range
+latch, which PD opens. It follows RANGE while PD is high and holds from the
+fall of PD until PD rises again, so a short PD pulse in the same range
+switches nothing, and a change of RANGE while the macro runs takes effect
+only after the next power-down. No clocked sample of RANGE is taken after
+release. `make rtl` maps the sequencer onto 20 kit cells with 306
+transistors, the latch being a sky130_fd_sc_hd__dlxtp_1
+(`build/rtl/wake_seq_gl.spice`). The wake and pd benches simulate that
+netlist with RANGE held low by a kit buffer.
+
+| Pin of wake_seq_gl, in order | Direction | Function |
+|---|---|---|
+| CLK | input | 50 MHz clock |
+| PD | input | power-down, active high, asynchronous |
+| ABOVE | input | VOUT above the upper trip point, from the comparator |
+| RUN, PUMP_ON, BIAS_ON, DISCH, READY | output | wake-up order, as in the datasheet's section Wake-up and power-down |
+| RANGE | input | output range, low for 5.0 V, high for 3.3 V |
+| LOW | output | RANGE as latched at the last fall of PD, or RANGE itself while PD is high |
+| VDD, VSS | supply | 1.8 V and ground |
+
+You must keep two rules when you drive RANGE:
+
+| Rule | Limit |
+|---|---|
+| PD high when RANGE changes, so that DISCH has emptied VOUT before the wake-up in the new range | at least 3 us |
+| RANGE steady around the fall of PD | from 5 ns before to 5 ns after |
+
+The flow's constraints hold PD to the latch's gate and RANGE to its data
+input within 2 ns each inside the block, the data check including the
+latch's setup time, so the second rule covers their skew with room to spare.
 
 `benches/wake_seq_tb.sv` is a self-checking Icarus testbench around a
-reference model of the wake-up order. It drives PD and ABOVE with seeded
-random timing, with a PD pulse during each step of the wake-up, and checks
-every output on every clock cycle, the asynchronous return to power-down,
-and that the sequencer's clock stays still under PD and once READY is high.
-`benches/wake_seq_reset_tb.sv` starts every flip-flop unknown, applies PD
-and counts unknown outputs. `benches/logic_bench.py` runs both as the logic
-bench, on the RTL and on the gate-level netlist that `rtl/synth.tcl` maps
-from it, with the kit's cell models at unit delay. Its failures and unknown
-outputs are the sums over both netlists. On the gates, where every flip-flop
-switches 1 ns after its clock or reset, the self-checking bench checks the
-return to power-down 2 ns after PD rises instead of 1 ns.
+reference model of the wake-up order and the range latch. It drives PD,
+ABOVE and RANGE with seeded random timing, with a PD pulse during each step
+of the wake-up, and checks every output on every clock cycle, the
+asynchronous return to power-down, and that the sequencer's clock stays
+still under PD and once READY is high. RANGE changes with PD high, with PD
+low and while READY is high, also within 0.5 ns outside either end of the
+5 ns window around the fall of PD. One release in four comes 0.05 to 0.9 ns before a CLK
+rise, which gives the sequencer a runt first edge. The bench checks LOW
+against RANGE after every fall of PD and counts every change of LOW while PD
+is low. `benches/wake_seq_reset_tb.sv` starts every flip-flop and the latch
+unknown, applies PD with RANGE driven and counts unknown outputs.
+`benches/logic_bench.py` runs both as the logic bench, on the RTL and on the
+gate-level netlist that `rtl/synth.tcl` maps from it, with the kit's cell
+models at unit delay. Its failures and unknown outputs are the sums over
+both netlists. On the gates, where every flip-flop and the latch switch 1 ns
+after their clock, gate or reset, the self-checking bench checks the return
+to power-down 2 ns after PD rises instead of 1 ns.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
 sky130hd) on wake_seq to a routed block, with the slow (ss, -40 C, 1.60 V)
