@@ -15,9 +15,10 @@ RESET_BENCH = ROOT / "benches" / "wake_seq_reset_tb.sv"
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=")
 
 # The kit's models at UNIT_DELAY=#1 give every flip-flop and latch 1 ns from
-# clock or reset to output. On the gates the bench therefore checks the
-# asynchronous reset 2 ns after PD rises, lets the gated clock settle for
-# 2 ns, and keeps PD rises 1.5 ns clear of the mid-cycle check.
+# clock, gate or reset to output. On the gates the bench therefore checks the
+# asynchronous reset and LOW 2 ns after PD rises or falls, lets the gated
+# clock settle for 2 ns, and keeps PD rises and RANGE changes 1.5 ns clear
+# of the mid-cycle check.
 GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 GATE_TIMING = {"ASYNC_LIMIT": "2.0", "SETTLE": "2.0", "GUARD": "1.5"}
 
