@@ -315,6 +315,14 @@ of its 40 output bits unknown (20 on the RTL and 20 on the gates), and the
 flow routed wake_seq with no routing or antenna violation, a worst setup
 slack of 4.99 ns and a worst hold slack of 0.15 ns.
 
+With the range latch, the logic bench on commit c1ff408 made 35,428 checks,
+17,550 on the RTL and 17,878 on the gates, with no failure, and the reset
+test found none of its 48 output bits unknown. The flow bench on commit
+14c8119 routed wake_seq with no routing or antenna violation, a worst setup
+slack of 1.14 ns, on the path from RANGE to the latch's data input at the
+slow corner, and a worst hold slack of 0.15 ns. PD reached the latch's gate
+with 1.49 ns of slack on its bound.
+
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project,
