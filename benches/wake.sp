@@ -5,41 +5,7 @@
 * many time points, which cost more than the sequencer's transistors.
 .options klu
 
-.include ../netlist/noa_lift_core.spice
-.include ../build/rtl/wake_seq_gl.spice
+* 5.0 V range
+.param range_high=0
 
-* supply, reference and clock
-VDD vdd 0 {vdd}
-.include common/sources.spice
-
-* power-down released at 0.2 us
-VPD pdin 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0)
-XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2
-
-* sequencer and macro core
-XSEQ clk pd above run pump_on bias_on disch ready vd 0 wake_seq_gl
-XDUT vd 0 vout vref clk run pump_on bias_on disch above low noa_lift_core
-
-* photodiode load, 20 uA falling to zero below 0.3 V
-CL vout 0 50p
-BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
-
-.ic v(vout)=0 v(xdut.fb)=0
-
-.control
-set num_threads=1
-save v(vout) v(ready) v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
-tran 2n 9.2u
-meas tran t_ready_s when v(ready)=0.9 rise=1
-meas tran vout_peak max v(vout) from=0.2u to=9.2u
-meas tran vout_final avg v(vout) from=8.2u to=9.2u
-let t_ready = (t_ready_s - 0.2u) * 1e6
-print t_ready vout_peak vout_final
-wrdata vout.txt v(vout)
-wrdata ready.txt v(ready)
-
-* phase edges against CLK, RUN, PUMP and BOOST, for the stray-edge count
-set wr_singlescale
-set wr_vecnames
-wrdata phases.txt v(clk) v(run) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1)
-.endc
+.include common/wake_macro.spice
