@@ -3,8 +3,8 @@ import sys
 
 # sizes of the clock, select, buffer and output devices, um
 SIZES = {"nand_ck_p": 7.0, "nand_ck_n": 3.5, "ck_p": 7.0, "ck_n": 3.0, "latch_p": 2.0, "latch_n": 0.8,
-         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 5.6, "out_n": 2.8,
-         "top_p": 5.6, "top_n": 1.4,
+         "buf_p": 4.0, "buf_n": 1.2, "sel_n": 1.5, "sel_p": 3.0, "out_p": 5.3, "out_n": 2.65,
+         "top_p": 2.7, "top_n": 1.35,
          "en_p": 2.0, "en_n": 0.8, "en1_p": 2.0, "en1_n": 1.5, "aoi_p": 2.5, "aoi_n": 1.0,
          "write_p": 1.5, "write_n": 0.6, "keep_p": 1.68, "keep_n": 0.84,
          "hold_p": 1.0, "hold_n": 0.42}
@@ -37,9 +37,9 @@ PUMP or RUN low clears the count asynchronously, so BOOST drops when PUMP falls,
 and also on a PUMP dip shorter than half a period.
 
 RUN falling while CLK is high ends that CLK pulse early, and P0 toggles there if PUMP is high, as in the kit-cell version.
-P0T and P1T, the phases of the top stages, are NOR gates of M0 and M1 with LOW, so they equal P0 and P1 in the 5.0 V range,
-about 20 ps later at ss_cold, and are held low in the 3.3 V range. P0 and P1 drive the drivers of stages 1 and 2, P0T and
-P1T the driver of stage 3.
+P0T and P1T, the phases of the top stages, are NAND gates of M0 and M1 with LOWN, so they equal P0 and P1 in the 5.0 V
+range and are held high in the 3.3 V range. P0 and P1 drive the drivers of stages 1 and 2, P0T and P1T the driver of
+stage 3, and the two outputs of each phase together are the output stage of three drivers.
 Estimated wiring on CK, CKN, M0 and M1 only. The wiring from the phases to the drivers is outside the block.
 TRANSISTORS transistors, every PMOS hvt. Typed out by cells/clock_gen.py, which is the source of this schematic.} 0 -620 0 0 0.2 0.2 {}"""
 
@@ -107,18 +107,11 @@ def tg(name, a, b, gn, gp, wn, wp, note_n, note_p):
     dev(name + "N", "n", b, gn, a, wn, note_n)
     dev(name + "P", "p", b, gp, a, wp, note_p)
 
-def nand(name, a, b, y, wp, wn, note_p, note_n, wpb=None, note_pb=None):
+def nand(name, a, b, y, wp, wn, note_p, note_n, wpb=None, note_pb=None, wnb=None, note_nb=None):
     dev(name + "PA", "p", y, a, "VDD", wp, note_p)
     dev(name + "PB", "p", y, b, "VDD", wpb or wp, note_pb or note_p)
     dev(name + "NA", "n", y, a, name + "X", wn, note_n)
-    dev(name + "NB", "n", name + "X", b, "VSS", wn, note_n)
-
-def nor(name, a, b, y, wp, wn, note_p, note_n):
-    # a is the static input, on the supply side of the PMOS stack
-    dev(name + "PA", "p", name + "Y", a, "VDD", wp, note_p)
-    dev(name + "PB", "p", y, b, name + "Y", wp, note_p)
-    dev(name + "NA", "n", y, a, "VSS", wn, note_n)
-    dev(name + "NB", "n", y, b, "VSS", wn, note_n)
+    dev(name + "NB", "n", name + "X", b, "VSS", wnb or wn, note_nb or note_n)
 
 def aoi22(name, a1, b1, a2, b2, y, wp, wn, note_p, note_n):
     # y = not (a1 b1 + a2 b2)
@@ -143,6 +136,7 @@ inv("MDL1", "CK", "CKND", 0.84, 0.42,
     "keeper window, 0.42 x 0.5 um", 0.5, 0.5)
 inv("MDL2", "CKND", "CKD", 0.84, 0.42, "keeper window, CK delayed, 0.84 um, it drives four keeper gates",
     "keeper window, 0.42 um")
+inv("MLN", "LOW", "LOWN", 0.84, 0.42, "inverse of LOW for the top-stage phases", "inverse of LOW")
 inv("MRN", "RUN", "RUNN", 0.84, 0.42, "inverse of RUN, it turns on the keepers of latch B in power-down",
     "inverse of RUN")
 inv("MCK", "CKN", "CK", z("ck_p"), z("ck_n"),
@@ -200,11 +194,13 @@ for k in "01":
         "hold level, equal to the phase, so that a closed latch sees its own level at its input whatever the enable does, 1 um, twice the NMOS",
         "hold level, minimum width to keep the output node light, it has half a period to settle")
     inv("MO" + k, m, out, z("out_p"), z("out_n"),
-        "phase output, 5.6 um, it raises the drivers of stages 1 and 2 and 7 fF of wire at ss_cold in about 0.2 ns",
-        "phase output, 2.8 um, it lowers them in about 0.15 ns")
-    nor("MT" + k, "LOW", m, out + "T", z("top_p"), z("top_n"),
-        "top-stage phase, held low while LOW is high, 5.6 um, two in series, a wider stack loads M and slows every phase",
-        "top-stage phase, 1.4 um, it lowers one driver as the phase output lowers two")
+        "phase output, 5.3 um, two thirds of the output stage, it raises the drivers of stages 1 and 2 and 7 fF of wire at ss_cold in about 0.2 ns",
+        "phase output, 2.65 um, it lowers them in about 0.15 ns")
+    nand("MT" + k, m, "LOWN", out + "T", z("top_p"), z("top_n"),
+         "top-stage phase, 2.7 um, the third of the output stage that the top stage's driver needs",
+         "top-stage phase, 1.35 um on M, so that M carries the gate of the full output stage",
+         0.42, "holds the top-stage phase high in the 3.3 V range, minimum width, it only holds",
+         4.0, "top-stage phase, 4 um on LOWN, wide so that the stack falls as fast as the output stage's NMOS")
 
 # enabled-edge count
 group("count")

@@ -5,7 +5,7 @@ import sys
 from dataclasses import asdict
 
 from .blocks import ModelError
-from .characterise import characterise, fit, from_environment
+from .characterise import RANGES, characterise, fit, from_environment
 from .loop import steady, supply_coupling, wake
 
 
@@ -37,18 +37,21 @@ def main():
     try:
         run_dir, header, netlist = from_environment()
         results = characterise(run_dir, header, netlist)
-        macro = fit(results)
-        (run_dir / "parameters.json").write_text(json.dumps(asdict(macro), indent=2) + "\n")
+        macros = {span.suffix: fit(results, span) for span in RANGES}
+        for span in RANGES:
+            name = f"parameters{span.suffix}.json"
+            (run_dir / name).write_text(json.dumps(asdict(macros[span.suffix]), indent=2) + "\n")
         print("model: running the event loop", flush=True)
-        model = figures(macro)
+        models = {suffix: figures(macro) for suffix, macro in macros.items()}
     except (ModelError, ValueError) as error:
         sys.exit(f"model: {error}")
 
-    transistors = results["steady"]["vout_mean"]
-    print(f"vout_transistors = {transistors:.6g}")
-    for name, value in model.items():
-        print(f"{name} = {value:.6g}")
-    print(f"error = {100 * abs(model['vout_model'] - transistors) / transistors:.6g}")
+    for suffix, model in models.items():
+        transistors = results["steady" + suffix]["vout_mean"]
+        print(f"vout_transistors{suffix} = {transistors:.6g}")
+        for name, value in model.items():
+            print(f"{name}{suffix} = {value:.6g}")
+        print(f"error{suffix} = {100 * abs(model['vout_model'] - transistors) / transistors:.6g}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class HalfPump:
-    """Three cross-connected doublers seen from VOUT as a Thevenin source.
+    """Cross-connected doublers seen from VOUT as a Thevenin source.
 
     Each stage adds the plate swing times its top-plate gain, the share of the
     swing that reaches the stage node past its parasitic capacitance. The
@@ -30,11 +30,12 @@ class HalfPump:
     swing_ratio: float       # plate swing over VDD
     resistance: float        # ohm, with every edge enabled
     edge_supply: float       # C drawn from VDD by the drivers and bottom plates per edge
-    supply_per_charge: float # charge drawn from VDD per charge delivered, ideally STAGES + 1
+    supply_per_charge: float # charge drawn from VDD per charge delivered, ideally stages + 1
+    stages: int = STAGES     # three in the 5.0 V range, two in the 3.3 V range
 
     def open_circuit(self, vdd):
         """Open-circuit voltage, VDD plus what the stages add."""
-        return vdd + STAGES * self.stage_gain * self.swing_ratio * vdd
+        return vdd + self.stages * self.stage_gain * self.swing_ratio * vdd
 
     def packet(self, vdd, vout, interval):
         """Charge that one edge delivers into VOUT."""
@@ -46,7 +47,7 @@ class HalfPump:
 
     @classmethod
     def from_open_loop(cls, vdd, swing, vout_low, iout_low, vout_high, iout_high,
-                       idd_low, idd_high, edge_interval):
+                       idd_low, idd_high, edge_interval, stages=STAGES):
         """Fit from one half-pump held at two output voltages with every edge enabled."""
         if not vout_high > vout_low:
             raise ModelError("the two open-loop runs need two different output voltages")
@@ -62,11 +63,12 @@ class HalfPump:
         open_circuit = vout_low + iout_low * resistance
         supply_per_charge = (idd_low - idd_high) / (iout_low - iout_high)
         edge_supply = (idd_low - supply_per_charge * iout_low) * edge_interval
-        return cls(stage_gain=(open_circuit - vdd) / (STAGES * swing),
+        return cls(stage_gain=(open_circuit - vdd) / (stages * swing),
                    swing_ratio=swing / vdd,
                    resistance=resistance,
                    edge_supply=edge_supply,
-                   supply_per_charge=supply_per_charge)
+                   supply_per_charge=supply_per_charge,
+                   stages=stages)
 
 
 @dataclass(frozen=True)

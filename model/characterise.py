@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +14,26 @@ from .blocks import Comparator, Divider, HalfPump, ModelError
 from .loop import CLOCK_PERIOD, Macro
 
 DECKS = Path(__file__).parent / "decks"
-STEADY_DECK = Path(__file__).parent.parent / "benches" / "steady.sp"
+BENCHES = Path(__file__).parent.parent / "benches"
 
-PUMP_VOUT_LOW = 4.8
-PUMP_VOUT_HIGH = 5.2
+
+@dataclass(frozen=True)
+class Range:
+    """One output range: its decks' parameters and the suffix of its figures."""
+
+    suffix: str
+    low_range: int        # level of LOW, 0 for 5.0 V and 1 for 3.3 V
+    stages: int
+    target: float         # V, end of the divider's ramp and start of the steady runs
+    pump_low: float       # V, the two open-loop outputs of the pump runs
+    pump_high: float
+    steady_deck: Path
+
+
+RANGES = (
+    Range("", 0, 3, 5.0, 4.8, 5.2, BENCHES / "steady.sp"),
+    Range("_3v3", 1, 2, 3.3, 3.1, 3.5, BENCHES / "steady_3v3.sp"),
+)
 STEP_SMALL = 2e-3
 STEP_LARGE = 10e-3
 
@@ -56,8 +73,8 @@ def parse_figures(log, names, label):
     return values
 
 
-def run_deck(name, body, run_dir, header, netlist, parameters=""):
-    """Simulate one block deck with the run's header and netlist."""
+def run_deck(name, body, run_dir, header, netlist, parameters="", kind=None):
+    """Simulate one block deck with the run's header and netlist; kind names its figures."""
     deck = run_dir / f"{name}.sp"
     deck.write_text(f"* model block run: {name}\n.include {header}\n{parameters}"
                     f".include {netlist}\n.include {body}\n.end\n")
@@ -71,25 +88,27 @@ def run_deck(name, body, run_dir, header, netlist, parameters=""):
     if result.returncode or errors:
         raise ModelError(f"{name}: ngspice failed (exit {result.returncode}"
                          f"{', ' + errors[0] if errors else ''}), see {name}.log")
-    return parse_figures(log, FIGURES[name], name)
+    return parse_figures(log, FIGURES[kind or name], name)
 
 
-def fit(results):
-    """Model of the macro from the block results."""
-    for block in ("pump", "comparator", "divider"):
-        if block not in results:
-            raise ModelError(f"no result of the {block} run")
-        missing = [name for name in FIGURES[block] if name not in results[block]]
+def fit(results, span=RANGES[0]):
+    """Model of the macro in one range from the block results."""
+    blocks = {block: block + span.suffix for block in ("pump", "comparator", "divider")}
+    blocks["comparator"] = "comparator"
+    for block, key in blocks.items():
+        if key not in results:
+            raise ModelError(f"no result of the {key} run")
+        missing = [name for name in FIGURES[block] if name not in results[key]]
         if missing:
-            raise ModelError(f"{block}: no figure {', '.join(missing)}")
+            raise ModelError(f"{key}: no figure {', '.join(missing)}")
 
-    pump_run = results["pump"]
+    pump_run = results[blocks["pump"]]
     pump = HalfPump.from_open_loop(
         vdd=pump_run["vdd_level"], swing=pump_run["swing"],
-        vout_low=PUMP_VOUT_LOW, iout_low=pump_run["iout_low"],
-        vout_high=PUMP_VOUT_HIGH, iout_high=pump_run["iout_high"],
+        vout_low=span.pump_low, iout_low=pump_run["iout_low"],
+        vout_high=span.pump_high, iout_high=pump_run["iout_high"],
         idd_low=pump_run["idd_low"], idd_high=pump_run["idd_high"],
-        edge_interval=CLOCK_PERIOD / 2)
+        edge_interval=CLOCK_PERIOD / 2, stages=span.stages)
 
     comparator_run = results["comparator"]
     delay_small = (comparator_run["delay_up_2"] + comparator_run["delay_down_2"]) / 2
@@ -100,35 +119,39 @@ def fit(results):
         supply_step=comparator_run["supply_step"], small=STEP_SMALL, delay_small=delay_small,
         large=STEP_LARGE, delay_large=delay_large)
 
-    divider_run = results["divider"]
+    divider_run = results[blocks["divider"]]
     if "vout" not in divider_run or "fb" not in divider_run:
-        raise ModelError("divider: no VOUT and FB waveforms")
+        raise ModelError(f"{blocks['divider']}: no VOUT and FB waveforms")
     time, vout = divider_run["vout"]
     fb_time, fb = divider_run["fb"]
     if len(fb_time) != len(time) or np.any(fb_time != time):
-        raise ModelError("divider: the VOUT and FB waveforms have different time points")
+        raise ModelError(f"{blocks['divider']}: the VOUT and FB waveforms have different time points")
     divider = Divider.from_runs(**{name: divider_run[name] for name in FIGURES["divider"]},
                                 time=time, vout=vout, fb=fb)
     return Macro(pump=pump, comparator=comparator, divider=divider,
-                 vdd=pump_run["vdd_level"])
+                 vdd=pump_run["vdd_level"], start=span.target)
 
 
-def characterise(run_dir, header, netlist, with_steady=True):
-    """Block results at the run's corner, and the transistors' steady output."""
+def characterise(run_dir, header, netlist, with_steady=True, spans=RANGES):
+    """Block results at the run's corner in each range, and the transistors' steady output."""
     run_dir = Path(run_dir)
-    results = {
-        "comparator": run_deck("comparator", DECKS / "comparator.sp", run_dir, header, netlist),
-        "divider": run_deck("divider", DECKS / "divider.sp", run_dir, header, netlist),
-        "pump": run_deck("pump", DECKS / "pump.sp", run_dir, header, netlist,
-                         f".param vout_low={PUMP_VOUT_LOW} vout_high={PUMP_VOUT_HIGH}\n"),
-    }
-    try:
-        for name in ("vout", "fb"):
-            results["divider"][name] = read_wrdata(run_dir / f"divider_{name}.txt")
-    except MeasureError as error:
-        raise ModelError(f"divider: {error}") from None
-    if with_steady:
-        results["steady"] = run_deck("steady", STEADY_DECK, run_dir, header, netlist)
+    results = {"comparator": run_deck("comparator", DECKS / "comparator.sp", run_dir, header, netlist)}
+    for span in spans:
+        setting = f".param low_range={span.low_range} target={span.target}\n"
+        divider = "divider" + span.suffix
+        results[divider] = run_deck(divider, DECKS / "divider.sp", run_dir, header, netlist,
+                                    setting, kind="divider")
+        try:
+            for name in ("vout", "fb"):
+                results[divider][name] = read_wrdata(run_dir / f"divider_{name}.txt")
+        except MeasureError as error:
+            raise ModelError(f"{divider}: {error}") from None
+        results["pump" + span.suffix] = run_deck(
+            "pump" + span.suffix, DECKS / "pump.sp", run_dir, header, netlist,
+            setting + f".param vout_low={span.pump_low} vout_high={span.pump_high}\n", kind="pump")
+        if with_steady:
+            results["steady" + span.suffix] = run_deck("steady" + span.suffix, span.steady_deck,
+                                                       run_dir, header, netlist, kind="steady")
     return results
 
 

@@ -26,6 +26,7 @@ class Macro:
     comparator: Comparator
     divider: Divider
     vdd: float
+    start: float = 5.0       # V, where the steady runs start, near regulation in its range
 
     @property
     def capacitance(self):
@@ -115,8 +116,8 @@ def simulate(macro, duration, vout_start, *, load_current=LOAD_CURRENT, supply=N
 
 
 def steady(macro, *, load_current=LOAD_CURRENT, settle=0.3e-6, window=2e-6, step=0.1e-9):
-    """Mean, ripple and pump supply current over the window, from VOUT at 5.0 V."""
-    run = simulate(macro, settle + window, 5.0, load_current=load_current, step=step)
+    """Mean, ripple and pump supply current over the window, from VOUT near regulation."""
+    run = simulate(macro, settle + window, macro.start, load_current=load_current, step=step)
     inside = run.time >= settle
     vout = run.vout[inside]
     return {
@@ -161,5 +162,5 @@ def supply_coupling(macro, frequency=1e6, amplitude_pp=0.1, *, settle=0.5e-6, pe
         return macro.vdd + amplitude_pp / 2 * math.sin(2 * math.pi * frequency * now)
 
     duration = settle + periods / frequency
-    run = simulate(macro, duration + 2 * step, 5.0, supply=supply, step=step)
+    run = simulate(macro, duration + 2 * step, macro.start, supply=supply, step=step)
     return fourier_pp(run.time, run.vout, frequency, settle, periods)

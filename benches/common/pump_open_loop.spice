@@ -13,8 +13,6 @@ XBON on 0 0 vd vd on_b sky130_fd_sc_hd__buf_2
 * range, low_range 0 for 5.0 V and 1 for 3.3 V
 VLOW lowin 0 {low_range * vdd}
 XBLOW lowin 0 0 vd vd low sky130_fd_sc_hd__buf_2
-VHIGH highin 0 {(1 - low_range) * vdd}
-XBHIGH highin 0 0 vd vd high sky130_fd_sc_hd__buf_2
 
 * both half-pumps from the clock generator, 25 uA load
 XH vd vin on_b 0 cp_header
@@ -30,10 +28,10 @@ CW1 p1 0 7f
 CW0T p0t 0 5f
 CW1T p1t 0 5f
 
-* half-pump 0 alone into vtarget, its top stage held low in the 3.3 V range
+* half-pump 0 alone into vtarget, its top stage held high in the 3.3 V range
 XH2 vd vin2 on_b 0 cp_header
 XBP clk 0 0 vd vd q sky130_fd_sc_hd__buf_2
-XBPT clk high 0 0 vd vd qt sky130_fd_sc_hd__and2_2
+XBPT clk low 0 0 vd vd qt sky130_fd_sc_hd__or2_2
 XQ vin2 vout2 q qt low vd 0 half_pump
 VOUT2 vout2 0 {vtarget}
 

@@ -1,5 +1,10 @@
 * noa_lift_core regulating at 20 uA, supply node vdd
 
+* Charge and current tolerances ten times the defaults, which took 43 % off a
+* steady run at ss_cold and moved its mean by 0.01 mV and its ripple by
+* 0.28 mV (design notes, sign-off cost).
+.options chgtol=1e-13 abstol=1e-11
+
 .include ../../netlist/noa_lift_core.spice
 
 .include sources.spice
@@ -19,10 +24,10 @@ CL vout 0 50p
 * start the divider taps on the chain's own ratio
 * Without them a mismatch sample at ff, 1.98 V and -40 C found a singular
 * matrix inside a res_xhigh_po unit and fell back to a transient operating point.
-.ic v(xdut.xdiv.up1)=1.4 v(xdut.xdiv.up2)=1.6 v(xdut.xdiv.up3)=1.8 v(xdut.xdiv.up4)=2
-+ v(xdut.xdiv.up5)=2.2 v(xdut.xdiv.up6)=2.4 v(xdut.xdiv.up7)=2.6 v(xdut.xdiv.up8)=2.8
-+ v(xdut.xdiv.up9)=3 v(xdut.xdiv.up10)=3.2 v(xdut.xdiv.up11)=3.4 v(xdut.xdiv.up12)=3.6
-+ v(xdut.xdiv.up13)=3.8 v(xdut.xdiv.up14)=4 v(xdut.xdiv.up15)=4.2 v(xdut.xdiv.up16)=4.4
-+ v(xdut.xdiv.up17)=4.6 v(xdut.xdiv.up18)=4.8
-+ v(xdut.xdiv.lo1)=0.2 v(xdut.xdiv.lo2)=0.4 v(xdut.xdiv.lo3)=0.6 v(xdut.xdiv.lo4)=0.8
-+ v(xdut.xdiv.lo5)=1
+.ic v(xdut.xdiv.tap6)={6*vstart/25}
++ v(xdut.xdiv.up1)={7*vstart/25} v(xdut.xdiv.up2)={8*vstart/25} v(xdut.xdiv.up3)={9*vstart/25} v(xdut.xdiv.up4)={10*vstart/25}
++ v(xdut.xdiv.up5)={11*vstart/25} v(xdut.xdiv.up6)={12*vstart/25} v(xdut.xdiv.up7)={13*vstart/25} v(xdut.xdiv.up8)={14*vstart/25}
++ v(xdut.xdiv.up9)={15*vstart/25} v(xdut.xdiv.up10)={16*vstart/25} v(xdut.xdiv.up11)={17*vstart/25} v(xdut.xdiv.up12)={18*vstart/25}
++ v(xdut.xdiv.up13)={19*vstart/25} v(xdut.xdiv.up14)={20*vstart/25} v(xdut.xdiv.up15)={21*vstart/25} v(xdut.xdiv.up16)={22*vstart/25}
++ v(xdut.xdiv.up17)={23*vstart/25} v(xdut.xdiv.up18)={24*vstart/25} v(xdut.xdiv.lo1)={1*vstart/25} v(xdut.xdiv.lo2)={2*vstart/25}
++ v(xdut.xdiv.lo3)={3*vstart/25} v(xdut.xdiv.lo4)={4*vstart/25} v(xdut.xdiv.lo5)={5*vstart/25}

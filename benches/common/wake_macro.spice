@@ -1,5 +1,10 @@
 * macro from power-down release to regulation, sequencer acting
 
+* Charge and current tolerances ten times the defaults, which took 43 % off a
+* steady run at ss_cold and moved its mean by 0.01 mV and its ripple by
+* 0.28 mV (design notes, sign-off cost).
+.options chgtol=1e-13 abstol=1e-11
+
 .include ../../netlist/noa_lift_core.spice
 .include ../../build/rtl/wake_seq_gl.spice
 
