@@ -1,37 +1,10 @@
-* divider wake-up ramp
+* divider wake-up ramp, 5.0 V range
 
 .options klu
 
-.param tstart=0.2u tramp={5.0/7.0*1u}
-
-* wake-up ramp on VOUT, 7 V/us to 5.0 V
-VRAMP ramp 0 PWL(0 0 {tstart} 0 {tstart+tramp} 5.0)
-RRAMP ramp vout 100
-CLOAD vout 0 50p
-
-* divider, with an ammeter for its static current
-VIDIV vout vdiv 0
-XDIV vdiv fb 0 divider
-
-* comparator on FB, biased as in regulation
-VSUP sup 0 {vdd}
-RSUP sup vdd 1
-VREF vref_src 0 {vref}
-RREF vref_src vref 1k
-VBIAS bias 0 {vdd}
-XBBIAS bias 0 0 vdd vdd bias_on sky130_fd_sc_hd__buf_2
-XCMP fb vref bias_on pump above vdd 0 comparator
-CPUMP pump 0 10f
-
-* FB route, estimate
-CFB fb 0 5f
-
-* start the resistor chain at 0 V, its behavioural bodies find no operating point of their own
-.ic v(vout)=0 v(vdiv)=0 v(fb)=0
-+ v(xdiv.up1)=0 v(xdiv.up2)=0 v(xdiv.up3)=0 v(xdiv.up4)=0 v(xdiv.up5)=0 v(xdiv.up6)=0
-+ v(xdiv.up7)=0 v(xdiv.up8)=0 v(xdiv.up9)=0 v(xdiv.up10)=0 v(xdiv.up11)=0 v(xdiv.up12)=0
-+ v(xdiv.up13)=0 v(xdiv.up14)=0 v(xdiv.up15)=0 v(xdiv.up16)=0 v(xdiv.up17)=0 v(xdiv.up18)=0
-+ v(xdiv.lo1)=0 v(xdiv.lo2)=0 v(xdiv.lo3)=0 v(xdiv.lo4)=0 v(xdiv.lo5)=0
+* LOW low selects tap6, FB = 0.24 x VOUT
+.param vfinal=5.0 low_level=0
+.include common/divider_ramp.spice
 
 .control
 set num_threads=1
