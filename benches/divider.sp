@@ -3,7 +3,7 @@
 .options klu
 
 * LOW low selects tap6, FB = 0.24 x VOUT
-.param vfinal=5.0 low_level=0
+.param vfinal=5.0 range_low=0 slope=7
 .include common/divider_ramp.spice
 
 .control

@@ -3,7 +3,7 @@
 .options klu
 
 * LOW high selects up3, FB = 0.36 x VOUT
-.param vfinal=3.3 low_level={vdd}
+.param vfinal=3.3 range_low=1 slope=7
 .include common/divider_ramp.spice
 
 .control

@@ -267,18 +267,18 @@ C {lab_pin.sym} 820 3030 0 0 {name=l160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 3000 0 0 {name=l161 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 820 3000 0 0 {name=l162 sig_type=std_logic lab=VSS}
 T {holds FB at VSS while VOUT is below about 1 V, minimum size, off in regulation} 740 3060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3000 0 0 {name=MHP model=pfet_g5v0d10v5 W=0.42 L=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3000 0 0 {name=MHP model=pfet_g5v0d10v5 W=0.42 L=4}
 C {lab_pin.sym} 1220 2970 0 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 3030 0 0 {name=l164 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1180 3000 0 0 {name=l165 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1220 3000 0 0 {name=l166 sig_type=std_logic lab=VDD}
-T {off once VOUT is one threshold above VDD, so it draws no current in regulation} 1140 3060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3000 0 0 {name=MHN model=nfet_g5v0d10v5 W=0.42 L=1}
+T {weak, so the hold lets go as soon as MHN conducts, and off in regulation with its gate above VDD} 1140 3060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3000 0 0 {name=MHN model=nfet_g5v0d10v5 W=2 L=0.5}
 C {lab_pin.sym} 1620 2970 0 0 {name=l167 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1620 3030 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 3000 0 0 {name=l169 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1620 3000 0 0 {name=l170 sig_type=std_logic lab=VSS}
-T {releases the hold near VOUT = 1 V, before either switch conducts} 1540 3060 0 0 0.15 0.15 {}
+T {lets go at about one threshold of VOUT, before a switch with its source on a tap can conduct, in every corner} 1540 3060 0 0 0.15 0.15 {}
 T {level shifter on VOUT} 0 3180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3300 0 0 {name=MP6 model=pfet_g5v0d10v5 W=0.42 L=1}
 C {lab_pin.sym} 20 3270 0 0 {name=l171 sig_type=std_logic lab=VOUT}

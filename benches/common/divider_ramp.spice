@@ -1,7 +1,7 @@
 * divider on a wake-up ramp, comparator on FB
 
-* wake-up ramp on VOUT, 7 V/us to vfinal
-.param tstart=0.2u tramp={vfinal/7.0*1u}
+* wake-up ramp on VOUT, slope in V/us, to vfinal
+.param tstart=0.2u tramp={vfinal/slope*1u}
 VRAMP ramp 0 PWL(0 0 {tstart} 0 {tstart+tramp} {vfinal})
 RRAMP ramp vout 100
 CLOAD vout 0 50p
@@ -13,7 +13,7 @@ XDIV vdiv fb low vdd 0 divider
 * supply, and LOW from a kit buffer
 VSUP sup 0 {vdd}
 RSUP sup vdd 1
-VLOW low_src 0 {low_level}
+VLOW low_src 0 {range_low*vdd}
 XBLOW low_src 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * comparator on FB, biased as in regulation
