@@ -1174,6 +1174,201 @@ Discharge switch leakage
    ff_hot). At 1 um it leaks 0.26 nA there, and the discharge still takes
    only 1.71 us at ss_cold (CI run of f78f0b0).
 
+FB hold fought the tap switch at ff_hot
+   The first start-up hold drove the gate of MHOLD from an inverter of two
+   equal 0.42 by 1 um devices, which let go of FB near VOUT = 0.85 V at
+   ff_hot. The level shifter and the tap switch already conducted from
+   about 0.75 V there, so MHOLD drew charge from tap6 through MS6 for a
+   moment. Tap6 then read 27 mV low (110 mV in VOUT terms), and the error
+   decayed only with the chain's time constant of about 7 us. At 4.85 V the
+   start-up bench read FB at 1.137 V instead of 1.165 V (divider_start
+   bench at ff_hot, work tree before commit 69e3316). MHN is now 2 by
+   0.5 um and MHP 0.42 by 4 um, so the hold lets go at about one threshold
+   of VOUT. A switch whose source sits on its tap needs more, because of
+   its body effect, so it conducts later in every corner. The same bench
+   now reads 1.165 V.
+
+Second output range
+~~~~~~~~~~~~~~~~~~~
+
+The divider keeps its fixed chain of 25 res_xhigh_po units and gives FB from
+one of two taps: tap6, with 6 units below it, for 5.0 V, and up3, with 9
+below it, for 3.333 V. The tap is chosen by LOW (low for 5.0 V, high for
+3.3 V) through a selector inside the cell, and no capacitor is ever
+switched. The cell's pins are VOUT, FB, LOW, VDD and VSS, in that order.
+
+A second chain of 11 units with its tap at 4 would give 3.300 V exactly. The
+table compares the two. The area counts drawn resistor bodies and MIM
+plates only.
+
+.. list-table:: Second tap against a second chain
+   :header-rows: 1
+
+   * - Choice
+     - Output
+     - Ratio error
+     - Divider current at 5.0 V / 3.3 V
+     - Added area
+   * - Tap 9 of the fixed chain (built)
+     - 3.333 V
+     - +33 mV (1.0 %)
+     - 1.0 uA / 0.66 uA
+     - 1,820 um2 of MIM
+   * - Second chain, 11 units, tap at 4
+     - 3.300 V
+     - none
+     - 3.3 uA / 2.2 uA
+     - 2,100 um2 of resistor and about 4,400 um2 of MIM
+
+Tap 9 was chosen. Its 33 mV fit the ratio share of the 3.3 V range's
+accuracy budget, and it adds no current. The second chain would have to
+stay connected in both ranges, because a switch in its path would switch
+its speed-up capacitors, so it would draw 2.3 uA more from VOUT at 5.0 V.
+Both ratios also come from the same matched row of units.
+
+Speed-up capacitors
+^^^^^^^^^^^^^^^^^^^
+
+Each section of the chain carries its own capacitor, in whole units of
+20 by 20 um (0.81 pF at tt), with its bottom plate on the lower node except
+in the top section. Whole units in the ratio 3 to 16 to 8 would give every
+section the same R times C. The middle and bottom sections carry fewer, plus
+a trim, because the units' substrate charge and the comparator's input pull
+the taps low after a ramp. CBT was trimmed at tt on the 5.0 V bench and CMT
+on the 3.3 V bench, each with the comparator on its own tap. The estimated
+bottom-plate load of the middle section (CWM, 145 fF on tap6) is part of
+that trim, so the trims must be set again from the extraction of the drawn
+divider.
+
+.. list-table:: Sections of the chain
+   :header-rows: 1
+
+   * - Section
+     - Units
+     - Capacitor
+     - R times C, 200 kohm units, tt
+   * - VOUT to up3
+     - 16
+     - CT1 to CT3, 2.44 pF
+     - 7.8 us
+   * - up3 to tap6
+     - 3
+     - CM1 to CM14 and CMT (14.7 um), 11.8 pF
+     - 7.1 us
+   * - tap6 to VSS
+     - 6
+     - CB1 to CB7 and CBT (5.4 um), 5.75 pF
+     - 6.9 us
+
+The MIM area grew from 8,021 um2 (eight 31.5 um units and a 9.1 um trim,
+16.2 pF at tt) to 9,845 um2 (24 units of 20 um and the two trims, 20.0 pF at
+tt). Units of 28 um, at the old chain's R times C, would take
+21,700 um2.
+
+Selector
+^^^^^^^^
+
+MS6 and MS9 are nfet_g5v0d10v5 pass devices, 4 by 0.5 um, from the taps to
+FB. Their gates come from a level shifter supplied from VOUT (MP6 and MP9
+cross-coupled, MN6 and MN9 pulled down by LOW and its inverse), so the
+selected gate sits at VOUT and the other at VSS. No 1.8 V device touches a
+tap. The largest voltages are 5.3 V between gate and source of MP6, MP9
+and MHN and between gate and drain of MHP, against the 5.5 V rating, and
+every drain junction is reverse biased. The selected switch has the least drive
+at ss_cold in the 3.3 V range, where its gate is at 3.2 V and its source at
+1.2 V. Alone it then has 897 ohm, and 485 ohm with its gate at 4.85 V
+(operating points of the device alone at ss_cold, work tree of commit
+71f51e7), and the comparator's input capacitance behind it delays FB by 0.11 ns. The
+table gives the delay and the other figures of the divider benches at the
+three corners (``signoff sim`` runs on commit 71f51e7).
+
+.. list-table:: Divider benches, commit 71f51e7
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 5.0 V: lag on the ramp, error 1 us / 5 us after it
+     - -0.027 V, 0.97 / 3.22 mV
+     - -0.021 V, 2.93 / 4.70 mV
+     - -0.039 V, 1.22 / 2.88 mV
+   * - 5.0 V: ratio, current, selector delay
+     - 0.24025, 1.02 uA, 0.073 ns
+     - 0.24024, 1.20 uA, 0.065 ns
+     - 0.24024, 0.90 uA, 0.083 ns
+   * - 3.3 V: lag on the ramp, error 1 us / 5 us after it
+     - -0.026 V, 0.63 / 1.10 mV
+     - -0.020 V, 2.31 / 2.07 mV
+     - -0.035 V, -0.02 / 0.53 mV
+   * - 3.3 V: ratio, current, selector delay
+     - 0.36020, 0.66 uA, 0.123 ns
+     - 0.36020, 0.78 uA, 0.106 ns
+     - 0.36018, 0.58 uA, 0.141 ns
+   * - LOW edge to the new switch gate at VOUT = 5.3 V, to 3.3 V / to 5.0 V
+     - 0.27 / 0.23 ns
+     - 1.93 / 1.81 ns
+     - 1.21 / 0.81 ns
+   * - VDD current with VOUT at 0 V
+     - 0.006 nA
+     - 0.003 nA
+     - 0.42 nA
+
+The selector bench changes LOW while VOUT is at 5.3 V, as it may be early in
+a power-down. The divider adds at most 0.42 nA to the power-down current.
+
+Start-up
+^^^^^^^^
+
+A level shifter supplied from VOUT holds no state below about one threshold,
+so FB is held at VSS by MHOLD while VOUT is low. MHOLD's gate comes from MHP
+and MHN, which compare VOUT with VDD. MHP's gate is above VDD in both ranges,
+so the hold draws no current in regulation. It lets go at about one
+threshold of VOUT, and FB then floats low for a moment until the selected
+switch conducts and FB follows its tap. The start-up bench ramps VOUT from
+0 V at 1 V/us, near the pump's own rise, in each range.
+
+.. list-table:: Start-up bench, commit 71f51e7
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 5.0 V: VOUT where FB reaches 0.2 V
+     - 0.99 V
+     - 1.17 V
+     - 0.84 V
+   * - 5.0 V: highest FB before VOUT reaches 4.85 V
+     - 1.165 V
+     - 1.165 V
+     - 1.165 V
+   * - 3.3 V: VOUT where FB reaches 0.2 V
+     - 0.98 V
+     - 1.16 V
+     - 0.77 V
+   * - 3.3 V: highest FB before VOUT reaches 3.201 V
+     - 1.153 V
+     - 1.153 V
+     - 1.154 V
+
+FB stays below 1.2 V until VOUT is inside its range, and follows its tap
+once VOUT is above 0.8 to 1.2 V, depending on the corner. Rows divider_start and divider_start_3v3
+hold it there.
+
+Initial values
+^^^^^^^^^^^^^^
+
+A deck that starts near regulation must start every unit node of the chain,
+since the res_xhigh_po bodies find no operating point of their own. Nodes lo1
+to lo5, tap6 and up1 to up18 sit at k/25 of VOUT, where k counts the units
+below the node (lo1 is 1, tap6 is 6, up1 is 7, up3 is 9, up18 is 24). At
+5.0 V that is 0.2 V a unit, with tap6 and FB at 1.2 V. At 3.3 V it is
+0.132 V a unit, with tap6 at 0.792 V and up3 and FB at 1.188 V. The switch
+gates can start at their states as well: gate6 at VOUT and gate9 at 0 V in
+the 5.0 V range, the reverse in the 3.3 V range, and hold at 0 V in both.
+
+
 Layout
 ------
 
