@@ -96,7 +96,7 @@ RECORD_CORNERS := tt ss_cold ff_hot
 RUN_NAME ?= the sign-off run in $(RUN)
 
 records:
-	$(PYTHON) -m model.records $(foreach corner,$(RECORD_CORNERS),$(corner)=$(RUN)/spec/model/$(corner)/parameters.json) --run "$(RUN_NAME)" --out doc/model_records.rst
+	$(PYTHON) -m model.records $(foreach corner,$(RECORD_CORNERS),$(corner)=$(RUN)/spec/model/$(corner)/parameters.json $(corner)_3v3=$(RUN)/spec/model/$(corner)/parameters_3v3.json) --run "$(RUN_NAME)" --out doc/model_records.rst
 
 # datasheet plots from the same run
 datasheet:

@@ -23,10 +23,10 @@ XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__buf_4
 VON on 0 {{vdd}}
 XBON on 0 0 vd vd on_b sky130_fd_sc_hd__buf_2
 
-* one half-pump into 5.0 V
+* one half-pump into 5.0 V, in the 5.0 V range with LOW at VSS
 XH vd vin on_b 0 cp_header
 XBP clk 0 0 vd vd q sky130_fd_sc_hd__buf_2
-XQ vin vout q vd 0 half_pump
+XQ vin vout q q 0 vd 0 half_pump
 VOUT vout 0 5.0
 
 .ic v(xq.v1)=3.4 v(xq.v2)=5.0

@@ -10,9 +10,9 @@ RSUP sup vdd 1
 VSTEP step 0 PWL(0 0 0.2u 0 0.2001u {vdd})
 XBUF step 0 0 vdd vdd disch sky130_fd_sc_hd__buf_2
 
-* VOUT at 5.0 V with its load and the divider
+* VOUT at 5.0 V with its load and the divider on its 5.0 V tap
 CLOAD vout 0 50p
-XDIV vout fb 0 divider
+XDIV vout fb 0 vdd 0 divider
 XDIS vout disch 0 discharge
 
 * comparator input and FB route, estimate
@@ -25,7 +25,7 @@ VILEAK hold vleak 0
 XLEAK vleak off 0 discharge
 
 * start VOUT and the divider chain charged, its behavioural bodies find no operating point of their own
-.ic v(vout)=5.0 v(fb)=1.2
+.ic v(vout)=5.0 v(fb)=1.2 v(xdiv.tap6)=1.2
 + v(xdiv.up1)=1.4 v(xdiv.up2)=1.6 v(xdiv.up3)=1.8 v(xdiv.up4)=2 v(xdiv.up5)=2.2
 + v(xdiv.up6)=2.4 v(xdiv.up7)=2.6 v(xdiv.up8)=2.8 v(xdiv.up9)=3 v(xdiv.up10)=3.2
 + v(xdiv.up11)=3.4 v(xdiv.up12)=3.6 v(xdiv.up13)=3.8 v(xdiv.up14)=4 v(xdiv.up15)=4.2

@@ -749,19 +749,42 @@ Figures moved by the new storage
    stood before the merge of 9cdc4cd.
 
 Top-stage phases for the low range
-   P0T and P1T are still to be added. Each will take its half-pump's
-   top-stage driver from P0 or P1, so today's output stage will shrink to
-   two drivers' worth, and each will be a NAND of M0 (or M1) and LOWN,
-   which holds the top stage's driver input high in the low range. The M0
-   side of that NAND (2.7 um PMOS, 1.35 um NMOS) is the missing third of
-   today's output stage, and its LOWN NMOS is 4 um, so M0 carries the same
-   gate as today and the clock path gains no load. In a scratch run of the
-   delay at ss_cold on the 180-transistor version with P0T and P1T so
-   added, each on one driver and 3.5 fF, and P0 and P1 on two drivers and
-   7 fF, P0 read 0.482 ns and P0T 0.485 ns, against 0.477 ns for P0 in the
-   same deck without them. Two other ways tried there eat the margin: a
-   NOR of M0 and LOW (P0T 0.511 ns), and a select pair of its own for P0T
-   (0.548 ns).
+   Each half-pump's top-stage driver now takes P0T or P1T, a NAND gate of
+   M0 or M1 with LOWN, so the top stage follows P0 and P1 in the 5.0 V
+   range and its plates are held in the 3.3 V range. P0 and P1 drive the
+   drivers of stages 1 and 2 from two thirds of the old output stage
+   (5.3 and 2.65 um), and the NAND's M side (2.7 um PMOS, 1.35 um NMOS
+   over a 4 um LOWN NMOS) is the remaining third, so M0 and M1 carry the
+   gate load of the old output stage. Three forms were run in the
+   clock_gen bench at ss_cold on the work tree, with P0 and P1 on two
+   drivers and 7 fF and P0T and P1T on one driver and 5 fF:
+
+   .. list-table:: CLK to phase delay at ss_cold
+      :header-rows: 1
+
+      * - Top-stage phase
+        - P0 and P1
+        - P0T and P1T
+      * - NOR of M and LOW, 5.6 um PMOS stack
+        - 0.492 ns
+        - 0.514 ns
+      * - NOR of M and LOW, 7 um PMOS stack
+        - 0.504 ns
+        - 0.530 ns
+      * - transmission gate from P0 and P1, output stage of three drivers
+        - 0.491 ns
+        - 0.614 ns
+      * - NAND of M and LOWN, as built
+        - 0.491 ns
+        - 0.490 ns
+
+   A wider NOR stack loads M and slows every phase, and the transmission
+   gate adds its resistance into the top stage's driver. As built, with
+   210 transistors, the clock_gen bench gives the largest delay of any
+   phase as 0.319, 0.491 and 0.300 ns at tt, ss_cold and ff_hot, every
+   top-stage edge equal to P0 and P1 while LOW is low and none while it is
+   high, and run current 34.3, 29.9 and 40.6 uA (``signoff sim`` of the
+   clock_gen bench on the work tree after commit c904a6f).
 
 Comparator
 ----------
@@ -2146,3 +2169,78 @@ Measures under a control-section transient
 Leaf netlists without a subcircuit card
    xschem wrote a leaf without its ``.subckt`` card unless ``top_is_subckt``
    was set. The Makefile sets it and checks the card.
+
+Charge and current tolerances of the macro's transients
+   The whole-macro transients (steady, psrr, wake, range changes, device
+   voltages and power-down entry) run with chgtol at 1e-13 and abstol at
+   1e-11, ten times ngspice's defaults. Each setting was tried alone on the
+   same steady deck at ss_cold, one ngspice run on one thread each, on the
+   work tree that first held the top-stage phases and the bypass (the
+   machine shared by up to seven other runs):
+
+   .. list-table:: Steady bench at ss_cold
+      :header-rows: 1
+
+      * - Deck
+        - Elapsed
+        - Accepted points
+        - Mean output
+        - Ripple
+        - Supply current
+      * - defaults
+        - 111 s
+        - 10 309
+        - 4.99435 V
+        - 18.887 mV
+        - 257.85 uA
+      * - 1 ns largest step
+        - 102 s
+        - 8 644
+        - 4.99488 V
+        - 18.718 mV
+        - 257.68 uA
+      * - 2 ns largest step
+        - 109 s
+        - 8 129
+        - 4.99386 V
+        - 18.907 mV
+        - 260.04 uA
+      * - gear integration
+        - 120 s
+        -
+        -
+        -
+        -
+      * - trtol 20
+        - 85 s
+        - 7 896
+        - 4.99414 V
+        - 18.441 mV
+        - 263.14 uA
+      * - reltol 2e-3
+        - 73 s
+        - 8 824
+        - 4.99404 V
+        - 19.643 mV
+        - 257.65 uA
+      * - chgtol 1e-13, abstol 1e-11
+        - 63 s
+        - 6 973
+        - 4.99433 V
+        - 19.168 mV
+        - 261.21 uA
+      * - chgtol 1e-12, abstol 1e-10
+        - 56 s
+        - 6 648
+        - 4.99370 V
+        - 20.325 mV
+        - 262.53 uA
+
+   The gear run's figures were not read. chgtol 1e-13 with abstol 1e-11 is
+   the only setting that took more than a third off while the mean stayed
+   within 1 mV and the ripple within 1 mV. At ff_hot the same pair of runs
+   gave 5.00122 and 5.00130 V, 26.631 and 26.354 mV and 200.9 and 205.7 uA,
+   in 84 s and 59 s, with no stray phase edge in any of them. The supply
+   current moves by 1.3 % at ss_cold and 2.4 % at ff_hot with the tolerance,
+   against 215 uA at tt and its limit of 300 uA. The pd bench keeps its own
+   tight tolerances, because its figure is a leakage of nanoamperes.

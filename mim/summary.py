@@ -6,12 +6,17 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = {"pump": ["vout_25u"], "steady": ["vout_mean", "ripple_pp"]}
+FIGURES = {"pump": ["vout_25u"], "steady": ["vout_mean", "ripple_pp"],
+           "pump_3v3": ["vout_25u"], "steady_3v3": ["vout_mean", "ripple_pp"]}
 UNITS = {"vout_25u": "V", "vout_mean": "V", "ripple_pp": "mV"}
+RUN_NAME = re.compile(r"^(stripped|extracted)_(\w+)_(tt|ss_cold|ff_hot)$")
 NETLISTS = {"stripped": "extraction less the bare MIM coupling", "extracted": "sign-off extraction"}
 
-# limits of the rows that these figures stand in for: pump_strength, vout_mean and ripple
-LIMITS = {"vout_25u": (5.15, None), "vout_mean": (4.85, 5.15), "ripple_pp": (None, 40.0)}
+# limits of the rows that these figures stand in for: pump_strength, vout_mean and
+# ripple, and the same rows of the 3.3 V range
+LIMITS = {("pump", "vout_25u"): (5.15, None), ("steady", "vout_mean"): (4.85, 5.15),
+          ("steady", "ripple_pp"): (None, 40.0), ("pump_3v3", "vout_25u"): (3.4, None),
+          ("steady_3v3", "vout_mean"): (3.201, 3.399), ("steady_3v3", "ripple_pp"): (None, 40.0)}
 
 
 def verdict(name, value):
@@ -46,7 +51,11 @@ def main():
     # read each run's printed figures
     rows, failed = [], 0
     for run in args.runs:
-        netlist, bench, corner = run.split("_", 2)
+        match = RUN_NAME.match(run)
+        if not match:
+            print(f"mim coupling: run {run!r} is not NETLIST_BENCH_CORNER", file=sys.stderr)
+            return 1
+        netlist, bench, corner = match.groups()
         log = args.folder / f"{run}.log"
         print(f"reading {log}", flush=True)
         code_file = args.folder / f"{run}.rc"
@@ -54,9 +63,10 @@ def main():
         found = printed_figures(log, bench, corner) if log.exists() else {}
         for name in FIGURES[bench]:
             value = found.get(name)
-            judged = verdict(name, value)
+            judged = verdict((bench, name), value)
             rows.append([f"{bench}.{name}", corner, NETLISTS[netlist],
-                         "missing" if value is None else f"{value:.5g}", UNITS[name], limit_text(name), judged, code])
+                         "missing" if value is None else f"{value:.5g}", UNITS[name], limit_text((bench, name)),
+                         judged, code])
             failed += judged != "met" or code != "0"
 
     # one table of figures, each held to its row's limits

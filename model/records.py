@@ -4,6 +4,7 @@ import argparse
 import json
 import sys
 import textwrap
+from dataclasses import replace
 from pathlib import Path
 
 from .blocks import Comparator, Divider, HalfPump, ModelError
@@ -12,7 +13,8 @@ from .loop import Macro, steady, supply_coupling
 LOADS_UA = (0, 5, 10, 15, 20, 25, 30, 35, 40)
 SUPPLIES_V = (1.62, 1.71, 1.80, 1.89, 1.98)
 FREQUENCIES_HZ = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
-OUTPUT_LOW, OUTPUT_HIGH = 4.85, 5.15
+# limits of the mean output in each range, by where its steady runs start
+OUTPUT_LIMITS = {5.0: (4.85, 5.15), 3.3: (3.201, 3.399)}
 
 
 def load_macro(path):
@@ -21,18 +23,19 @@ def load_macro(path):
     try:
         data = json.loads(path.read_text())
         return Macro(pump=HalfPump(**data["pump"]), comparator=Comparator(**data["comparator"]),
-                     divider=Divider(**data["divider"]), vdd=data["vdd"])
+                     divider=Divider(**data["divider"]), vdd=data["vdd"], start=data.get("start", 5.0))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: not a parameter file of the model bench ({error})") from None
 
 
 def with_supply(macro, vdd):
     """The same blocks at another supply."""
-    return Macro(pump=macro.pump, comparator=macro.comparator, divider=macro.divider, vdd=vdd)
+    return replace(macro, vdd=vdd)
 
 
-def status(vout):
-    return "met" if OUTPUT_LOW <= vout <= OUTPUT_HIGH else "missed"
+def status(vout, macro):
+    low, high = OUTPUT_LIMITS[macro.start]
+    return "met" if low <= vout <= high else "missed"
 
 
 def sweep(macro):
@@ -42,12 +45,12 @@ def sweep(macro):
         print(f"records: load {load_ua} uA", flush=True)
         result = steady(macro, load_current=load_ua * 1e-6)
         rows["load"].append((load_ua, result["vout_mean"], result["ripple_pp"] * 1e3,
-                             status(result["vout_mean"])))
+                             status(result["vout_mean"], macro)))
     for vdd in SUPPLIES_V:
         print(f"records: VDD {vdd} V", flush=True)
         result = steady(with_supply(macro, vdd))
         rows["supply"].append((vdd, result["vout_mean"], result["ripple_pp"] * 1e3,
-                               status(result["vout_mean"])))
+                               status(result["vout_mean"], macro)))
     for frequency in FREQUENCIES_HZ:
         print(f"records: supply sine at {frequency:g} Hz", flush=True)
         step = 0.1e-9 if frequency >= 1e5 else 0.25e-9
@@ -72,7 +75,8 @@ def write(records, out, run):
     intro = (f"Written by ``make records`` (``model/records.py``) from the model bench's "
              f"parameters of {run}. Every figure here is a model figure. The block runs were "
              "made at each corner's own supply, so the supply record carries the model's "
-             "equations for VDD beyond them. A point outside 4.85 to 5.15 V is marked missed.")
+             "equations for VDD beyond them. A point outside 4.85 to 5.15 V in the 5.0 V range, "
+             "or outside 3.201 to 3.399 V in the 3.3 V range, is marked missed.")
     text = ["Model records", "=============", "", textwrap.fill(intro, 76), ""]
     for corner, rows in records.items():
         text += [corner, "-" * len(corner), ""]

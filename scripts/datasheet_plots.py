@@ -35,21 +35,25 @@ def save(fig, path):
 
 
 def wake_plot(run_dir, out, run):
-    fig, axis = figure("Wake-up from PD release, extraction of the pump core", run)
-    ready_axis = axis.twinx()
-    for corner in CORNERS:
-        folder = run_dir / "spec" / "wake" / corner
-        time, vout = read_wrdata(folder / "vout.txt")
-        ready_time, ready = read_wrdata(folder / "ready.txt")
-        axis.plot((time - PD_FALL) * 1e6, vout, color=COLOURS[corner], lw=1, label=corner)
-        ready_axis.plot((ready_time - PD_FALL) * 1e6, ready, color=COLOURS[corner], lw=0.8,
-                        ls="--")
-    axis.set_xlim(-0.2, 9.0)
-    axis.set_xlabel("time from PD release (us)")
-    axis.set_ylabel("VOUT (V)")
-    ready_axis.set_ylabel("READY, dashed (V)")
-    ready_axis.set_ylim(-0.1, 8)
-    axis.legend(loc="lower right", fontsize=8)
+    fig, axes = plt.subplots(2, 1, figsize=(6.0, 5.6), dpi=100, sharex=True)
+    fig.text(0.99, 0.01, run, fontsize=6, ha="right", va="bottom", color="grey")
+    for axis, bench, title in ((axes[0], "wake", "5.0 V range"), (axes[1], "wake_3v3", "3.3 V range")):
+        axis.set_title(f"Wake-up from PD release, {title}, extraction of the pump core", fontsize=10)
+        axis.grid(True, alpha=0.3)
+        ready_axis = axis.twinx()
+        for corner in CORNERS:
+            folder = run_dir / "spec" / bench / corner
+            time, vout = read_wrdata(folder / "vout.txt")
+            ready_time, ready = read_wrdata(folder / "ready.txt")
+            axis.plot((time - PD_FALL) * 1e6, vout, color=COLOURS[corner], lw=1, label=corner)
+            ready_axis.plot((ready_time - PD_FALL) * 1e6, ready, color=COLOURS[corner], lw=0.8,
+                            ls="--")
+        axis.set_ylabel("VOUT (V)")
+        ready_axis.set_ylabel("READY, dashed (V)")
+        ready_axis.set_ylim(-0.1, 8)
+        axis.legend(loc="lower right", fontsize=8)
+    axes[1].set_xlim(-0.2, 9.0)
+    axes[1].set_xlabel("time from PD release (us)")
     save(fig, out / "wake.png")
 
 
@@ -64,21 +68,25 @@ def ripple_plot(run_dir, out, run):
 
 
 def model_plots(run_dir, out, run):
-    macros = {corner: load_macro(run_dir / "spec" / "model" / corner / "parameters.json")
-              for corner in CORNERS}
-    fig, axis = figure("Model: mean output against load current", run)
-    for corner, macro in macros.items():
+    # 5.0 V range solid, 3.3 V range dashed
+    ranges = {"": "-", "_3v3": "--"}
+    macros = {(corner, suffix): load_macro(run_dir / "spec" / "model" / corner / f"parameters{suffix}.json")
+              for corner in CORNERS for suffix in ranges}
+    fig, axis = figure("Model: mean output against load current, 3.3 V range dashed", run)
+    for (corner, suffix), macro in macros.items():
         means = [steady(macro, load_current=load * 1e-6)["vout_mean"] for load in LOADS_UA]
-        axis.plot(LOADS_UA, means, "o-", color=COLOURS[corner], ms=3, lw=1, label=corner)
+        axis.plot(LOADS_UA, means, "o" + ranges[suffix], color=COLOURS[corner], ms=3, lw=1,
+                  label=corner if not suffix else None)
     axis.set_xlabel("load current (uA)")
     axis.set_ylabel("mean VOUT (V)")
     axis.legend(fontsize=8)
     save(fig, out / "model_load.png")
 
-    fig, axis = figure("Model: mean output against supply, 20 uA", run)
-    for corner, macro in macros.items():
+    fig, axis = figure("Model: mean output against supply, 20 uA, 3.3 V range dashed", run)
+    for (corner, suffix), macro in macros.items():
         means = [steady(with_supply(macro, vdd))["vout_mean"] for vdd in SUPPLIES_V]
-        axis.plot(SUPPLIES_V, means, "o-", color=COLOURS[corner], ms=3, lw=1, label=corner)
+        axis.plot(SUPPLIES_V, means, "o" + ranges[suffix], color=COLOURS[corner], ms=3, lw=1,
+                  label=corner if not suffix else None)
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("mean VOUT (V)")
     axis.legend(fontsize=8)

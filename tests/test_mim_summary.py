@@ -42,3 +42,26 @@ def test_missing_figure_or_failed_run_fails(tmp_path):
     assert summary(tmp_path).returncode == 1
     (tmp_path / "stripped_pump_ss_cold.rc").unlink()
     assert summary(tmp_path).returncode == 1
+
+
+def test_runs_of_the_low_range_are_held_to_its_limits(tmp_path):
+    runs = ["stripped_pump_3v3_ss_cold", "stripped_steady_3v3_ff_hot"]
+    (tmp_path / "stripped_pump_3v3_ss_cold.log").write_text("pump_3v3 ss_cold: vout_25u=4.2\n")
+    (tmp_path / "stripped_steady_3v3_ff_hot.log").write_text("steady_3v3 ff_hot: vout_mean=3.336, ripple_pp=25.9\n")
+    for run in runs:
+        (tmp_path / f"{run}.rc").write_text("0\n")
+    done = subprocess.run([sys.executable, str(ROOT / "mim" / "summary.py"), str(tmp_path), *runs],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "3 of 3 figures met" in done.stdout, done.stdout
+
+    # a 5.0 V output in the low range misses its row
+    (tmp_path / "stripped_steady_3v3_ff_hot.log").write_text("steady_3v3 ff_hot: vout_mean=5.0, ripple_pp=25.9\n")
+    done = subprocess.run([sys.executable, str(ROOT / "mim" / "summary.py"), str(tmp_path), *runs],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "missed" in done.stdout
+
+
+def test_garbled_run_name_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "mim" / "summary.py"), str(tmp_path), "stripped_pump"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1

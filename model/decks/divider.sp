@@ -2,14 +2,14 @@
 
 .options klu
 
-* wake-up ramp on VOUT, 7 V/us to 5.0 V, held, then a 50 mV step at 100 us
+* wake-up ramp on VOUT, 7 V/us to target, held, then a 1 % step at 100 us
 * The hold is several times the slowest time constant of the chain beside its
 * capacitors, about 15 us, so that the ratio is the static one even when the
 * capacitors do not match the taps.
-VRAMP ramp 0 PWL(0 0 0.2u 0 {0.2u + 5.0/7.0*1u} 5.0 100u 5.0 100.001u 5.05)
+VRAMP ramp 0 PWL(0 0 0.2u 0 {0.2u + target/7.0*1u} {target} 100u {target} 100.001u {1.01*target})
 RRAMP ramp vout 100
 VIDIV vout vdiv 0
-XDIV vdiv fb 0 divider
+XDIV vdiv fb low vdd 0 divider
 
 * FB loaded by the comparator's input, as in the divider bench
 VSUP sup 0 {vdd}
@@ -17,12 +17,16 @@ RSUP sup vdd 1
 VREF vref_src 0 {vref}
 RREF vref_src vref 1k
 XBBIAS sup 0 0 vdd vdd bias_on sky130_fd_sc_hd__buf_2
+
+* range, low_range 0 for 5.0 V and 1 for 3.3 V
+VLOW lowin 0 {low_range * vdd}
+XBLOW lowin 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 XCMP fb vref bias_on pump above vdd 0 comparator
 CPUMP pump 0 10f
 CFB fb 0 5f
 
 * start the chain at 0 V, its behavioural bodies find no operating point of their own
-.ic v(vout)=0 v(vdiv)=0 v(fb)=0
+.ic v(vout)=0 v(vdiv)=0 v(fb)=0 v(xdiv.tap6)=0
 + v(xdiv.up1)=0 v(xdiv.up2)=0 v(xdiv.up3)=0 v(xdiv.up4)=0 v(xdiv.up5)=0 v(xdiv.up6)=0
 + v(xdiv.up7)=0 v(xdiv.up8)=0 v(xdiv.up9)=0 v(xdiv.up10)=0 v(xdiv.up11)=0 v(xdiv.up12)=0
 + v(xdiv.up13)=0 v(xdiv.up14)=0 v(xdiv.up15)=0 v(xdiv.up16)=0 v(xdiv.up17)=0 v(xdiv.up18)=0
