@@ -53,6 +53,8 @@ groups = []   # (title, [devices]) ; device = (name, kind, d, g, s, w, l, note)
 def group(title):
     groups.append((title, []))
 
+WEAK = ", 1 um long, so that it can never supply its node's charge within a time step and no step can flip the loop"
+
 # size reasons for notes that give only the device's job
 SIZE_REASONS = {
     ("n", 0.42): "minimum width, it switches a few gates only",
@@ -77,13 +79,20 @@ def inv(name, a, y, wp, wn, note_p, note_n, lp=0.15, ln=0.15):
 
 COMPLEMENT = {"CK": "CKN", "CKN": "CK", "CNT": "CLR", "C": "CN", "CN": "C", "RUNN": "RUN"}
 
-def keeper(name, a, y, hold, note, wp=0.84, wn=0.42):
-    dev(name + "P", "p", y, a, name + "Y", wp, note)
+def keeper(name, a, y, hold, note, wp=0.84, wn=0.42, l=0.15):
+    dev(name + "P", "p", y, a, name + "Y", wp, note, l)
     when = "while RUN is low" if hold == "RUNN" else "while the latch holds"
     dev(name + "Q", "p", name + "Y", COMPLEMENT[hold], "VDD", wp, "opens the keeper pull-up " + when)
-    dev(name + "N", "n", y, a, name + "X", wn, note)
+    dev(name + "N", "n", y, a, name + "X", wn, note, l)
     dev(name + "H", "n", name + "X", hold, "VSS", wn,
         "opens the keeper pull-down " + when + ", so the open latch's input never fights it")
+
+def storage(name, node, what):
+    # gate capacitance to both rails, so that it holds in either state
+    dev(name + "N", "n", "VSS", node, "VSS", 2.0,
+        "holds " + what + " against a long time step, 2 x 1.2 um of gate, about 20 fF while high", 1.2)
+    dev(name + "P", "p", "VDD", node, "VDD", 2.0,
+        "holds " + what + " against a long time step, 2 x 1.2 um of gate, about 20 fF while low", 1.2)
 
 def window_keeper(name, a, y, on_n, on_p, power_down=False):
     # pull-down through a, on_n[0] and on_n[1] in series, pull-up through a, on_p[0] and on_p[1]
@@ -207,7 +216,8 @@ group("count")
 tg("MR", "P0", "RL", "CLR", "CNT", 0.42, 0.84, "follows P0 while the count is cleared",
    "follows P0 while the count is cleared")
 inv("MIR", "RL", "R", 0.84, 0.42, "level of P0 at the start of the run, inverted", "level of P0 at the start")
-keeper("MKR", "R", "RL", "CNT", "keeper of the start level")
+keeper("MKR", "R", "RL", "CNT", "keeper of the start level, 0.84 and 0.42 um" + WEAK, l=1.0)
+storage("MCR", "RL", "the start level")
 aoi22("MCP", "R", "M0", "RL", "P0", "C", 1.68, 0.84,
       "count clock C is P0 against its level at the start, so it always starts low", "count clock")
 inv("MCN", "C", "CN", 0.84, 0.42, "count clock, inverse", "count clock, inverse")
@@ -217,7 +227,8 @@ for k, src, gn, gp in ring:
     tg("MLS" + k, src, "S" + k, gn, gp, 0.42, 0.84,
        "ring latch, transparent while C is " + phase, "ring latch input")
     inv("MIS" + k, "S" + k, "SN" + k, 0.84, 0.42, "ring latch", "ring latch")
-    keeper("MKS" + k, "SN" + k, "S" + k, gp, "keeper of the ring latch")
+    keeper("MKS" + k, "SN" + k, "S" + k, gp, "keeper of the ring latch, 0.84 and 0.42 um" + WEAK, l=1.0)
+    storage("MCS" + k, "S" + k, "the ring latch")
     if k in "13":
         dev("MRS" + k, "n", "S" + k, "CLR", "VSS", 0.84,
             "clears the ring while the enable is low, C is low then so this latch is opaque, 0.84 um so that it overrides the keeper")
@@ -225,25 +236,27 @@ inv("MIP4", "SN4", "S4P", 0.84, 0.42, "closes the ring with its one non-invertin
 
 # half-count flag, H = (SN4 + H) CNT
 dev("MHPS", "p", "HY", "SN4", "VDD", 1.68, "half-count flag, S4 first falls at the fourth edge")
-dev("MHPH", "p", "HN", "H", "HY", 1.68, "holds the half-count flag")
+dev("MHPH", "p", "HN", "H", "HY", 1.68, "holds the half-count flag, 1.68 um" + WEAK, l=1.0)
 dev("MHPC", "p", "HN", "CNT", "VDD", 0.84, "clears the half-count flag while PUMP or RUN is low")
 dev("MHNS", "n", "HN", "SN4", "HX", 0.84, "sets the half-count flag")
-dev("MHNH", "n", "HN", "H", "HX", 0.84, "holds the half-count flag")
+dev("MHNH", "n", "HN", "H", "HX", 0.84, "holds the half-count flag, 0.84 um" + WEAK, l=1.0)
 dev("MHNC", "n", "HX", "CNT", "VSS", 0.84, "clears the half-count flag")
 inv("MIH", "HN", "H", 0.84, 0.42, "half-count flag", "half-count flag")
+storage("MCH", "HN", "the half-count flag")
 
 # BOOST flag, BOOST = (H S4 + BOOST) CNT
 # The set term takes S4 itself, which falls before H can rise at the fourth edge,
 # so the two never overlap there.
 dev("MBPH", "p", "BY", "H", "VDD", 1.68, "BOOST flag, set at the eighth edge when S4 rises again with H high")
 dev("MBPS", "p", "BY", "S4", "VDD", 1.68, "BOOST flag")
-dev("MBPB", "p", "BN", "BOOST", "BY", 1.68, "holds BOOST")
+dev("MBPB", "p", "BN", "BOOST", "BY", 1.68, "holds BOOST, 1.68 um" + WEAK, l=1.0)
 dev("MBPC", "p", "BN", "CNT", "VDD", 0.84, "clears BOOST while PUMP or RUN is low")
 dev("MBNH", "n", "BN", "H", "BX", 0.84, "sets BOOST")
 dev("MBNS", "n", "BX", "S4", "BZ", 0.84, "sets BOOST")
-dev("MBNB", "n", "BN", "BOOST", "BZ", 0.84, "holds BOOST")
+dev("MBNB", "n", "BN", "BOOST", "BZ", 0.84, "holds BOOST, 0.84 um" + WEAK, l=1.0)
 dev("MBNC", "n", "BZ", "CNT", "VSS", 0.84, "clears BOOST")
 inv("MIBO", "BN", "BOOST", 1.0, 0.5, "BOOST output", "BOOST output")
+storage("MCB", "BN", "the BOOST flag")
 
 # write the schematic
 out = []

@@ -748,6 +748,29 @@ Figures moved by the new storage
    Every figure of this section came from runs with the comparator as it
    stood before the merge of 9cdc4cd.
 
+Count ring flipped in one time step
+   The first run of the range_down bench at ff_hot, on the work tree that
+   first held the top-stage phases, counted one stray P1 edge at
+   4.8505 us. The count ring and its two flags still held their levels
+   with static keepers, loops of 0.84 and 0.42 um at 0.15 um. PUMP rose
+   at 4843.4 ns, 3.3 ns after a CLK edge, and ngspice took about 1.4 ns
+   steps there, because the deck's largest step is 2 ns. In one step with
+   C low, so with every ring latch closed, S1 and S3 went from 0 to
+   1.87 V, S2 and S4 from 1.98 to 0.1 V, H rose and BOOST rose: the ring
+   landed on its flipped solution, as the toggle latches had (above).
+   BOOST fell again 4 ns later, but P1's latch had been written in the
+   meantime and P1 toggled at the next CLK edge with BOOST low.
+
+   The ring latches, the start level RL and the half-count and BOOST
+   flags now hold through keepers and hold devices 1 um long, and each
+   of these seven nodes carries an NMOS and a PMOS gate of 2 by 1.2 um to
+   its rails, about 20 fF each. The keepers are switched off while a ring
+   latch is written, so their length does not slow a write, and the ring
+   has half a period of C for each. With the capacitors, a keeper would
+   have to carry about 2 C (VDD/2) / h, 36 uA for a 2 ns step, to flip its
+   node, against about 20 uA that a 1 um keeper can give at ff_hot. The
+   block has 224 transistors.
+
 Top-stage phases for the low range
    Each half-pump's top-stage driver now takes P0T or P1T, a NAND gate of
    M0 or M1 with LOWN, so the top stage follows P0 and P1 in the 5.0 V
