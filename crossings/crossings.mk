@@ -3,7 +3,7 @@
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_DIR := $(BUILD)/crossings
 CROSSING_CORNERS := ss_cold_rc_high ff_hot_rc_low ff_hot_1v62 ss_hot ff_cold
-CROSSING_BENCHES := pump assist driver clock_gen clock_gen_sweep comparator divider discharge header
+CROSSING_BENCHES := pump pump_3v3 assist driver clock_gen clock_gen_sweep comparator divider divider_3v3 discharge header cp_bypass
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)_$(corner))) steady_ff_cold
 
 .PHONY: crossings $(CROSSING_RUNS:%=crossing-%)
