@@ -14,14 +14,21 @@ in a fixed order and raises READY at the first regulation event.
 
 ::
 
-    VDD ──┬─► cp_header ─┬─► half-pump 0: cp_stage ─► cp_stage ─► cp_stage_top ─┬─► VOUT
-          │      ▲       └─► half-pump 1: cp_stage ─► cp_stage ─► cp_stage_top ─┤   50 pF, 20 uA
-          │   PUMP_ON          three cp_driver per half-pump, on P0 or P1       │
-          │                                                                     ├─ divider ─► FB
-    CLK ──┴─► clock_gen ──► P0 (every enabled edge), P1 (with BOOST)            └─ discharge ◄─ DISCH
-                ▲ PUMP, RUN                                      comparator(FB, VREF) ─► PUMP, ABOVE
-    PD ──► wake_seq ──► RUN, PUMP_ON, BIAS_ON, DISCH, READY
+    VDD ──┬─► cp_header ─┬─► half-pump 0: cp_stage ─► cp_stage ─┬─► cp_stage_top ─┬─► VOUT
+          │      ▲       │                              V2 ──────┴─► cp_bypass ───┤   50 pF, 20 uA
+          │   PUMP_ON    └─► half-pump 1: the same                                │
+          │                  cp_driver on P0 (stages 1, 2) and P0T (stage 3)      ├─ divider ─► FB
+    CLK ──┴─► clock_gen ──► P0, P0T (every enabled edge), P1, P1T (with BOOST)    └─ discharge ◄─ DISCH
+                ▲ PUMP, RUN, LOW                                 comparator(FB, VREF) ─► PUMP, ABOVE
+    PD, RANGE ──► wake_seq ──► RUN, PUMP_ON, BIAS_ON, DISCH, READY, LOW
                 ▲ ABOVE
+
+RANGE selects the output range, 5.0 V or 3.3 V. In the 3.3 V range the
+divider passes its ninth tap of 25 to the comparator instead of its sixth,
+each half-pump's top stage stands still, and a bypass switch joins the
+second stage straight to VOUT, so each half-pump runs two stages. The
+output then regulates at 3.333 V, 1 % above 3.3 V, from the same fixed
+resistor chain.
 
 Every figure on this page comes from the ``signoff run`` of ``.ci/run`` on a
 clean clone of commit 9aec035 on 2026-12-25, unless another run is named.
@@ -54,8 +61,8 @@ Pins
      - ground and substrate
    * - VOUT
      - output
-     - 5.0 V
-     - regulated output, for 20 uA and 50 pF
+     - 5.0 V or 3.333 V
+     - regulated output, for 20 uA and 50 pF, in the range that RANGE selects
    * - VREF
      - input
      - 1.2 V
@@ -72,6 +79,11 @@ Pins
      - output
      - CMOS
      - high from the first regulation event until PD rises
+   * - RANGE
+     - input
+     - CMOS
+     - output range, low for 5.0 V and high for 3.3 V, taken while PD is
+       high and held from the fall of PD
 
 Operating conditions
 --------------------
@@ -224,6 +236,30 @@ ABOVE is ignored until RUN is high, so READY can only follow a trip that the
 comparator makes while the pump runs. When PD rises, every output returns to
 its power-down level at once, without a clock edge, and VOUT falls below
 0.1 V within 4 us.
+
+Changing the range
+~~~~~~~~~~~~~~~~~~
+
+The macro takes RANGE while PD is high and holds it from the fall of PD
+until PD rises again, so a change of RANGE while the macro runs takes
+effect after the next power-down, and a short PD pulse with RANGE
+unchanged switches nothing. You must keep two rules:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Rule
+     - Limit
+   * - PD high when RANGE changes, so that VOUT has been discharged and
+       READY in the new range means VOUT is inside it
+     - at least 3 us
+   * - RANGE steady around the fall of PD
+     - from 5 ns before to 5 ns after
+
+After a shorter PD from the 5.0 V range into the 3.3 V range, VOUT falls to
+3.3 V only at the load's rate, about 0.4 V/us, and READY may come before
+it is there.
 
 PD must be held high while VDD rises and until VDD is within its range. The
 sequencer has no power-on reset of its own, so its flip-flops start in

@@ -153,6 +153,18 @@ def _lowest(time, value, start, stop):
     return -_highest(time, -value, start, stop)
 
 
+def high_intervals(time, value, threshold):
+    """(start, stop) of each interval in which value is above threshold, open at either end of the run."""
+    times, directions = crossings(time, value, threshold)
+    starts = list(times[directions > 0])
+    stops = list(times[directions < 0])
+    if value[0] > threshold:
+        starts.insert(0, time[0])
+    if value[-1] > threshold:
+        stops.append(time[-1])
+    return list(zip(starts, stops))
+
+
 def phase_edges(time, signals, threshold, setup=1e-9, hold=1e-9):
     """Phase edges of the clock generator judged against CLK, RUN, PUMP and BOOST.
 
@@ -175,15 +187,7 @@ def phase_edges(time, signals, threshold, setup=1e-9, hold=1e-9):
         raise MeasureError("fewer than three CLK rises")
     period = float(np.median(np.diff(rises)))
 
-    # RUN high intervals, open at either end of the run
-    run_times, run_directions = crossings(time, signals["run"], threshold)
-    starts = list(run_times[run_directions > 0])
-    stops = list(run_times[run_directions < 0])
-    if signals["run"][0] > threshold:
-        starts.insert(0, time[0])
-    if signals["run"][-1] > threshold:
-        stops.append(time[-1])
-    intervals = list(zip(starts, stops))
+    intervals = high_intervals(time, signals["run"], threshold)
 
     # counted half-periods, each from one CLK edge to the next
     halves = []

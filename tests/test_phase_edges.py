@@ -238,3 +238,14 @@ def test_command_prints_counts(tmp_path, capsys):
     assert printed["phase_stray"] == "0" and printed["phase_missing"] == "0"
     assert float(printed["phase_late_ns"]) == pytest.approx(0.4, abs=0.01)
     assert measure.main(["phases", str(tmp_path / "none.txt"), "--vdd", "1.8", "--prefix", "phase"]) == 1
+
+
+def test_high_intervals_open_at_either_end():
+    time = np.arange(0, 100e-9, STEP)
+    starts_high = level(time, [(30e-9, 0), (60e-9, 1)], start=1)
+    intervals = measure.high_intervals(time, starts_high, VDD / 2)
+    assert len(intervals) == 2
+    assert intervals[0][0] == time[0] and intervals[1][1] == time[-1]
+    assert intervals[0][1] == pytest.approx(30.025e-9, abs=5e-12)
+    assert intervals[1][0] == pytest.approx(60.025e-9, abs=5e-12)
+    assert measure.high_intervals(time, np.zeros_like(time), VDD / 2) == []

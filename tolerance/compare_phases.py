@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from noa_lift.measure import MeasureError, crossings, phase_edges, read_phases
+from noa_lift.measure import MeasureError, crossings, high_intervals, phase_edges, read_phases
 
 ENABLES = {"p0": ["pump"], "p1": ["pump", "boost"]}
 
@@ -30,15 +30,8 @@ def counted_edges(time, signals, threshold):
     """CLK edges that open a half-period in which RUN has been high for a whole period."""
     clock, _ = crossings(time, signals["clk"], threshold)
     period = 2 * float(np.median(np.diff(clock)))
-    run_times, run_directions = crossings(time, signals["run"], threshold)
-    starts = list(run_times[run_directions > 0])
-    stops = list(run_times[run_directions < 0])
-    if signals["run"][0] > threshold:
-        starts.insert(0, time[0])
-    if signals["run"][-1] > threshold:
-        stops.append(time[-1])
     keep = np.zeros(len(clock), bool)
-    for start, stop in zip(starts, stops):
+    for start, stop in high_intervals(time, signals["run"], threshold):
         keep |= (clock >= start + period) & (clock <= stop)
     return clock, keep
 

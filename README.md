@@ -10,19 +10,57 @@ skips clock edges while the output is high enough. A SystemVerilog sequencer
 takes the macro out of power-down in a fixed order and raises READY.
 
 ```
- VDD ──┬─► cp_header ─┬─► half-pump 0: cp_stage ─► cp_stage ─► cp_stage_top ─┬─► VOUT
-       │      ▲       └─► half-pump 1: cp_stage ─► cp_stage ─► cp_stage_top ─┤   50 pF, 20 uA
-       │   PUMP_ON          three cp_driver per half-pump, on P0 or P1       │
-       │                                                                     ├─ divider ─► FB
- CLK ──┴─► clock_gen ──► P0 (every enabled edge), P1 (with BOOST)            └─ discharge ◄─ DISCH
-             ▲ PUMP, RUN                                      comparator(FB, VREF) ─► PUMP, ABOVE
- PD ──► wake_seq ──► RUN, PUMP_ON, BIAS_ON, DISCH, READY
+ VDD ──┬─► cp_header ─┬─► half-pump 0: cp_stage ─► cp_stage ─┬─► cp_stage_top ─┬─► VOUT
+       │      ▲       │                              V2 ──────┴─► cp_bypass ───┤   50 pF, 20 uA
+       │   PUMP_ON    └─► half-pump 1: the same                                │
+       │                  cp_driver on P0 (stages 1, 2) and P0T (stage 3)      ├─ divider ─► FB
+ CLK ──┴─► clock_gen ──► P0, P0T (every enabled edge), P1, P1T (with BOOST)    └─ discharge ◄─ DISCH
+             ▲ PUMP, RUN, LOW                                 comparator(FB, VREF) ─► PUMP, ABOVE
+ PD, RANGE ──► wake_seq ──► RUN, PUMP_ON, BIAS_ON, DISCH, READY, LOW
              ▲ ABOVE
 ```
 
 The datasheet, `doc/datasheet.rst`, is the user guide of the macro: its
 pins, operating conditions, electrical characteristics, wake-up and
 power-down timing, layout and model.
+
+## Output ranges
+
+RANGE selects the output: low for 5.0 V and high for 3.3 V. The sequencer's
+LOW follows RANGE while PD is high and holds from the fall of PD, so a
+change of RANGE takes effect at the next power-down. In the 3.3 V range
+three things change, and nothing else does:
+
+| Block | 5.0 V range, LOW low | 3.3 V range, LOW high |
+|---|---|---|
+| divider | FB from tap 6 of 25, 0.24 of VOUT | FB from tap 9 of 25, 0.36 of VOUT, so VOUT regulates at 3.333 V |
+| clock_gen | P0T and P1T equal P0 and P1 | P0T and P1T held high, so each top stage's driver stands still |
+| cp_bypass | off, its gate at the higher of V2 and VOUT | on, V2 joined to VOUT, so each half-pump runs two stages |
+
+The divider's chain is fixed and none of its capacitors is switched. Each
+section between taps has its own speed-up capacitor and trim at the same
+R times C, and a selector of two nfet_g5v0d10v5 switches, whose gates
+come from a level shifter on VOUT, passes the selected tap to FB. A hold
+device keeps FB at VSS while VOUT is below about one threshold, where the
+level shifter holds no state. cp_bypass is a 60 um pfet_g5v0d10v5 from V2 to
+VOUT whose well and level shifter sit at the higher of V2 and VOUT, because
+an idle half-pump's V2 stands about 0.2 V above VOUT at ff_hot in the
+5.0 V range (design notes, top-stage bypass).
+
+The 3.3 V range has its own benches, steady_3v3, psrr_3v3 and wake_3v3,
+which share the 5.0 V benches' sources, loads and control pins through
+`benches/common/` and start at 3.3 V with stage 2 and every divider tap on
+the low range's values. Three short decks change the range through
+power-down, each at ff_hot, where an overshoot from a charge or state left
+by the other range would be largest: range_down (5.0 V regulation, a 3 us
+PD with RANGE raised at its rise, then the 3.3 V wake-up), range_up (the
+reverse) and pd_pulse_3v3 (a 20 ns PD pulse in 3.3 V regulation). Each is
+held to the wake limits of the range it wakes into. The pd_3v3 bench holds
+power-down with RANGE high at ff_hot, the device_voltage bench prints the
+largest voltages across the pump capacitors, the top stage and the bypass
+at no load at ff_hot in each range, and pump_3v3 prints both half-pumps'
+open-loop output at 25 uA at ss_cold and one half-pump's charge per
+half-period into 3.3 V at ff_hot.
 
 ## Results
 
@@ -179,7 +217,7 @@ stage's p-well pockets, with their drawn areas.
 
 ## Clock generator
 
-`cells/clock_gen.sch` is the clock generator in 200 transistors, every PMOS
+`cells/clock_gen.sch` is the clock generator in 224 transistors, every PMOS
 hvt. `cells/clock_gen.py` types the schematic
 out, and a test checks that the committed schematic is its output. A NAND
 of CLK and RUN blocks the clock while RUN is low. Each phase, P0 and P1, is
@@ -196,11 +234,18 @@ latch that is closed then. P0
 toggles on every CLK edge at which PUMP is high. A four-latch ring counts
 the edges of P0, so BOOST rises at the eighth consecutive enabled edge and
 half-pump 1 toggles from the ninth, as in the model. PUMP or RUN low clears
-the count at once.
+the count at once. The ring and its flags hold through keepers 1 um long
+and about 40 fF of gate on each storage node, so that a keeper cannot carry
+the charge that a flip needs within a long time step (design notes, count
+ring flipped in one time step). P0T and P1T, the phases of the top stages,
+are NAND gates of the phase nodes with LOWN: equal to P0 and P1 in the
+5.0 V range and held high in the 3.3 V range.
 
 The clock_gen bench (`benches/clock_gen.sp`) drives it through kit buffers
-into three cp_drivers per phase and 10 fF of wire, and checks the delay
-from CLK to the phases, the edge at which BOOST rises and falls, every
+into two cp_drivers and 7 fF of wire on P0 and P1 and one cp_driver and
+5 fF on P0T and P1T, and checks the delay from CLK to every phase, the
+top-stage phases against P0 and P1 while LOW is low and held once LOW has
+risen, the edge at which BOOST rises and falls, every
 phase edge against the enabled CLK edges, the shortest phase pulse, and the
 leakage with RUN low. The clock_gen_sweep bench moves each polarity of a
 PUMP edge across both CLK edges in 50 ps steps, from about 1 ns before
@@ -214,24 +259,27 @@ that the simulator takes PUMP edges in long steps as it does in the
 macro's benches.
 
 Every bench of the whole macro with the pump running (steady, psrr, wake,
-pd_entry) counts stray phase edges from its waveforms
-(`python3 -m noa_lift.measure phases`): a P0 edge whose PUMP was low from
-1 ns before its CLK edge until the edge, a P1 edge whose PUMP or BOOST was
-low so, and a second edge of a phase in one CLK half-period, counted once
-RUN has been high for a whole CLK period. Each count is a row of at most 0
+pd_entry, their 3.3 V twins and the range-change decks) counts stray phase
+edges from its waveforms (`python3 -m noa_lift.measure phases`): a P0 edge
+whose PUMP was low from 1 ns before its CLK edge until the edge, a P1 edge
+whose PUMP or BOOST was low so, the same for P0T and P1T with LOW high
+counted as a low enable, and a second edge of a phase in one CLK
+half-period, counted once RUN has been high for a whole CLK period. Each count is a row of at most 0
 at every corner, and the steady bench's in every mismatch sample.
 
 ## Model
 
 `model/` models the regulated pump in Python (the datasheet, section Model,
 gives its equations). The model bench, `python3 -m model.bench`, makes its
-own block runs at the corner that signoff gives it (one half-pump open loop
-at 4.8 and 5.2 V, the comparator's trip points and step delays, and the
-divider's ratio and ramp), through the sign-off's netlists, so the drawn
-cells come from their extraction. It fits the model to them, runs the
-steady bench for the transistors' figure and prints `error`, the model's
-mean output against the transistors' in percent, with the model's own
-figures beside it. Row model_output holds the model's own mean output
+own block runs at the corner that signoff gives it, in each range: one
+half-pump open loop at 4.8 and 5.2 V with three stages, or at 3.1 and 3.5 V
+with two stages and the bypass, the comparator's trip points and step
+delays, and the divider's ratio and ramp at the range's tap. The runs go
+through the sign-off's netlists, so the drawn cells come from their
+extraction. It fits one model to each range, runs the steady and
+steady_3v3 decks for the transistors' figures and prints `error` and
+`error_3v3`, the model's mean output against the transistors' in percent,
+with the model's own figures beside them. Row model_output holds the model's own mean output
 within 4.85 to 5.15 V, so that a slip in a cell, which moves the model and
 the transistors alike, is still caught (design review, R14).
 
