@@ -5,7 +5,7 @@
 * many time points, which cost more than the sequencer's transistors.
 .options klu
 
-* 5.0 V range
-.param range_high=0
+* 5.0 V range, which settles in about 6 us at ss_cold
+.param range_high=0 stop=9.2u
 
 .include common/wake_macro.spice

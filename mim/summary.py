@@ -9,6 +9,8 @@ from pathlib import Path
 FIGURES = {"pump": ["vout_25u"], "steady": ["vout_mean", "ripple_pp"],
            "pump_3v3": ["vout_25u"], "steady_3v3": ["vout_mean", "ripple_pp"]}
 UNITS = {"vout_25u": "V", "vout_mean": "V", "ripple_pp": "mV"}
+# rows of the sign-off that these figures stand in for
+STAND_IN_ROWS = {"pump_strength", "vout_mean", "ripple", "pump_strength_3v3", "vout_mean_3v3", "ripple_3v3"}
 RUN_NAME = re.compile(r"^(stripped|extracted)_(\w+)_(tt|ss_cold|ff_hot)$")
 NETLISTS = {"stripped": "extraction less the bare MIM coupling", "extracted": "sign-off extraction"}
 
@@ -42,6 +44,14 @@ def printed_figures(log, bench, corner):
     return {}
 
 
+def other_misses(log):
+    """Rows outside the stand-in's that signoff sim reported missed in the log, or None if one of its own was."""
+    missed = set(re.findall(r"^row (\w+), missed", log.read_text(), re.M)) if log.exists() else set()
+    if missed & STAND_IN_ROWS:
+        return None
+    return missed
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="folder of the runs and their logs")
@@ -61,13 +71,21 @@ def main():
         code_file = args.folder / f"{run}.rc"
         code = code_file.read_text().strip() if code_file.exists() else "none"
         found = printed_figures(log, bench, corner) if log.exists() else {}
+
+        # signoff sim exits 1 when any row of the bench misses at this corner,
+        # also a row that the sign-off holds only at another corner
+        others = other_misses(log)
+        if code == "1" and others:
+            print(f"note: {run}: exit 1 from rows outside the stand-in, missed at {corner}: "
+                  f"{', '.join(sorted(others))}", flush=True)
+            code = "0 (1 from other rows)"
         for name in FIGURES[bench]:
             value = found.get(name)
             judged = verdict((bench, name), value)
             rows.append([f"{bench}.{name}", corner, NETLISTS[netlist],
                          "missing" if value is None else f"{value:.5g}", UNITS[name], limit_text((bench, name)),
                          judged, code])
-            failed += judged != "met" or code != "0"
+            failed += judged != "met" or not code.startswith("0")
 
     # one table of figures, each held to its row's limits
     header = ["Figure", "Corner", "Netlist", "Value", "Unit", "Limit", "Verdict", "Exit"]

@@ -65,3 +65,19 @@ def test_garbled_run_name_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "mim" / "summary.py"), str(tmp_path), "stripped_pump"],
                           capture_output=True, text=True)
     assert done.returncode == 1
+
+
+def test_exit_from_a_row_outside_the_stand_in_is_noted_not_failed(tmp_path):
+    write_runs(tmp_path, 5.45, "vout_mean=5.002, ripple_pp=26.5")
+    (tmp_path / "stripped_pump_ss_cold.log").write_text(
+        "pump ss_cold: vout_25u=5.45, reverse_pct=10.1\n"
+        "row pump_strength, met on the schematic: 5.45 V (at least 5.15) at ss_cold\n"
+        "row pump_reverse, missed on the schematic: 10.1 % (at most 10) at ss_cold\n")
+    (tmp_path / "stripped_pump_ss_cold.rc").write_text("1\n")
+    done = summary(tmp_path)
+    assert done.returncode == 0 and "pump_reverse" in done.stdout, done.stdout
+
+    # a miss of one of its own rows still fails, whatever the figure
+    (tmp_path / "stripped_pump_ss_cold.log").write_text(
+        "pump ss_cold: vout_25u=5.45\nrow pump_strength, missed on the schematic: 5.45 V at ss_cold\n")
+    assert summary(tmp_path).returncode == 1

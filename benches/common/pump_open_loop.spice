@@ -29,8 +29,10 @@ CW0T p0t 0 5f
 CW1T p1t 0 5f
 
 * half-pump 0 alone into vtarget, its top stage held high in the 3.3 V range
+* Both phases come from OR gates, so that in the 5.0 V range the top stage moves
+* with the others, as P0T does with P0.
 XH2 vd vin2 on_b 0 cp_header
-XBP clk 0 0 vd vd q sky130_fd_sc_hd__buf_2
+XBP clk 0 0 0 vd vd q sky130_fd_sc_hd__or2_2
 XBPT clk low 0 0 vd vd qt sky130_fd_sc_hd__or2_2
 XQ vin2 vout2 q qt low vd 0 half_pump
 VOUT2 vout2 0 {vtarget}

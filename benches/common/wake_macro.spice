@@ -28,20 +28,23 @@ BLOAD vout 0 i = 20u * min(1, max(0, v(vout) / 0.3))
 
 .ic v(vout)=0 v(xdut.fb)=0
 
+.csparam stop={stop}
+.csparam final_from={stop - 1u}
+
 .control
 set num_threads=1
 save v(vout) v(ready) v(clk) v(run) v(low) v(xdut.pump) v(xdut.boost) v(xdut.p0) v(xdut.p1) v(xdut.p0t) v(xdut.p1t) v(xdut.xp0.xb.vh) v(xdut.xp0.xb.g)
-tran 2n 9.2u
+tran 2n $&stop
 meas tran t_ready_s when v(ready)=0.9 rise=1
-meas tran vout_peak max v(vout) from=0.2u to=9.2u
-meas tran vout_final avg v(vout) from=8.2u to=9.2u
+meas tran vout_peak max v(vout) from=0.2u to=$&stop
+meas tran vout_final avg v(vout) from=$&final_from to=$&stop
 let t_ready = (t_ready_s - 0.2u) * 1e6
 print t_ready vout_peak vout_final
 
 * gate drive of half-pump 0's bypass switch, largest after release and at the end
 let bypass_drive = v(xdut.xp0.xb.vh) - v(xdut.xp0.xb.g)
-meas tran bypass_drive_max_v max bypass_drive from=0.2u to=9.2u
-meas tran bypass_drive_v avg bypass_drive from=8.2u to=9.2u
+meas tran bypass_drive_max_v max bypass_drive from=0.2u to=$&stop
+meas tran bypass_drive_v avg bypass_drive from=$&final_from to=$&stop
 print bypass_drive_max_v bypass_drive_v
 wrdata vout.txt v(vout)
 wrdata ready.txt v(ready)

@@ -11,7 +11,7 @@ VCLK clkin 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 XBCLK clkin 0 0 vd vd clk sky130_fd_sc_hd__buf_4
 VON on 0 {vdd}
 XBON on 0 0 vd vd on_b sky130_fd_sc_hd__buf_2
-XBP clk 0 0 vd vd phase sky130_fd_sc_hd__buf_2
+XBP clk 0 0 0 vd vd phase sky130_fd_sc_hd__or2_2
 
 * range, low_range 0 for 5.0 V and 1 for 3.3 V, the top stage held high in the latter
 VLOW lowin 0 {low_range * vdd}
