@@ -2,6 +2,11 @@
 
 .options klu
 
+* Charge and current tolerances as in the macro's transients, which took
+* 40 % off part 0 at ss_cold and moved its latest edge by 22 ps and its
+* shortest pulse by 7 ps (design notes, charge and current tolerances).
+.options chgtol=1e-13 abstol=1e-11
+
 * RUN from the sequencer's flop, clocked through its OR gate with READY low
 VPD pdin 0 pwl(0 {vdd} 13n {vdd} 13.1n 0)
 XBPD pdin 0 0 vd vd pd sky130_fd_sc_hd__buf_2

@@ -2346,3 +2346,13 @@ Charge and current tolerances of the macro's transients
    current moves by 1.3 % at ss_cold and 2.4 % at ff_hot with the tolerance,
    against 215 uA at tt and its limit of 300 uA. The pd bench keeps its own
    tight tolerances, because its figure is a leakage of nanoamperes.
+
+   The same pair of tolerances took 40 % off part 0 of the
+   clock_gen_sweep bench at ss_cold (97 s against 162 s, 16 341 against
+   24 952 points), with no stray or missing edge in either, the latest
+   edge 0.655 against 0.678 ns and the shortest pulse 9.805 against
+   9.812 ns, so that bench takes them too. The pump bench does not: at
+   ss_cold they moved the open-loop output by 24 mV and halved the
+   reverse share, from 8.86 to 4.38 %, which is integrated from a current
+   that is almost all displacement there (``signoff sim`` copies of the
+   CI run of 07aba0e, one thread each on a loaded machine).

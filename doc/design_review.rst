@@ -251,8 +251,8 @@ Review of the plan for the drawn core
 Review of the plan for the second output range and the sign-off cost
 --------------------------------------------------------------------
 
-The 3.3 V range is not built yet. Its rows stand in ``signoff/pending``, and
-R15 to R17 and R20 stay open until the range is built and its benches run.
+The 3.3 V range is built. The figures below come from the clean-clone CI
+run of __CI2__ unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +273,11 @@ R15 to R17 and R20 stay open until the range is built and its benches run.
      - LOW follows RANGE only while PD is high and holds from the fall of
        PD. A range change needs PD high for at least 3 us, which the
        datasheet will state.
-     - Open. The range-change benches (5.0 V to 3.3 V and back through a
-       3 us PD, and a 20 ns PD pulse in the low range) come with the range.
+     - Benches range_down, range_up and pd_pulse_3v3 at ff_hot, held to
+       the wake limits of the range they wake into: peaks of __RD_PEAK__,
+       __RU_PEAK__ and __PP_PEAK__ V against 3.5, 5.3 and 3.5 V, READY after
+       __RD_READY__, __RU_READY__ and __PP_READY__ us, and no stray phase
+       edge. The datasheet states the 3 us rule.
    * - R16
      - LOW taken from a RANGE synchroniser in the cycle in which DISCH falls
        can take 0, an old value or the sample of a runt first edge, each of
@@ -282,8 +285,12 @@ R15 to R17 and R20 stay open until the range is built and its benches run.
      - serious
      - LOW is a latch that PD opens, so it needs no clocked sample after
        release, and RANGE must be steady around the fall of PD.
-     - Open. The logic bench will drive RANGE at random times and check LOW
-       at the fall of PD.
+     - The logic bench drives RANGE at random times, also while READY is
+       high, within 0.5 ns outside the 5 ns window around the fall of PD and
+       with a runt first edge, and checks LOW against RANGE after every fall
+       of PD and that LOW holds while PD is low: 0 failures on the RTL and
+       the gates, and 0 unknown outputs with LOW counted. The flow's setup
+       slack is __SETUP__ ns, its worst path now RANGE to the latch.
    * - R17
      - The low range's steady and psrr decks, as the high range's with
        RANGE high, would start at 5.0 V on the 25-unit ratio and read a mean
@@ -291,8 +298,8 @@ R15 to R17 and R20 stay open until the range is built and its benches run.
      - serious
      - The low range's decks start at 3.3 V with V2 and every tap on the low
        range's values.
-     - Open. Rows on VOUT at the start of each low-range window, as
-       steady_start and psrr_start do in the high range.
+     - Rows steady_3v3_start and psrr_3v3_start: __S3_START__ V at the
+       three corners, inside 3.201 to 3.399 V.
    * - R18
      - A budget of 7,200 CPU-seconds for both ranges cannot be reached with
        the listed levers, which reach about 10,900.
@@ -323,16 +330,20 @@ R15 to R17 and R20 stay open until the range is built and its benches run.
      - The three-stage low range is measured first, and the bypass is kept
        unless three stages meet the ripple row with 5 mV of margin over
        mismatch at ff_hot.
-     - Open. Row ripple_3v3 at ff_hot over mismatch, and the three-stage
-       figures in the design notes.
+     - Three stages gave 28.2 mV at ff_hot and at most 28.9 mV over the 8
+       samples, 11 mV inside the row, so the bypass could have been left
+       out. It is kept for its supply current, 164.9 against 194.7 uA at
+       tt, and for 2.8 mV more margin (design notes, three stages or two).
+       Row ripple_3v3 at ff_hot: __RIPPLE3__ mV, and __RIPPLE3S__ mV over
+       the samples.
 
 Review of the plan for the drawn blocks, with the second range revisited
 -------------------------------------------------------------------------
 
 With the lean clock generator landed, the plan for drawing the remaining
 blocks and the second range was read again against the project's
-schematics, benches and design notes. R21 and R24 belong to work that is
-not built yet, the 3.3 V range and the drawn divider, and stay open.
+schematics, benches and design notes. R24 belongs to the drawn divider,
+which is not built yet, and stays open.
 
 .. list-table::
    :header-rows: 1
@@ -353,9 +364,11 @@ not built yet, the 3.3 V range and the drawn divider, and stay open.
      - No capacitor is switched. FB comes from one of two taps of a fixed,
        compensated chain, or from a second chain, through a selector at the
        comparator's input.
-     - Open. The range-change bench from 5.0 V regulation into the low
-       range, with RANGE changed at the rise of PD and a 3 us PD, comes
-       with the 3.3 V range.
+     - The divider is a fixed chain of 25 units with FB from tap 6 or tap 9
+       through a selector of two nfet_g5v0d10v5 switches, each section
+       with its own capacitor and trim. Bench range_down at ff_hot, RANGE
+       raised 10 ns after PD and a 3 us PD: peak __RD_PEAK__ V, settling
+       __RD_SETTLE__ us, READY __RD_READY__ us.
    * - R22
      - A stray-edge count that took every phase edge more than 1.5 ns after
        a CLK edge as stray would fail on legitimate edges: RUN falling while
@@ -429,6 +442,27 @@ not built yet, the 3.3 V range and the drawn divider, and stay open.
        after the tail was raised to 14 units and the pair widened to
        24 um. The ramp and step delays and the supply current were run
        again at the corners and crossings.
+   * - R26
+     - The plan put the bypass switch's well at VOUT. In the 5.0 V range at
+       ff_hot the idle half-pump's V2 stands 0.17 to 0.20 V above VOUT, so
+       the switch's drain junction would be forward-biased toward
+       conduction and a gate at VOUT would leave it about 0.2 V of Vsg.
+     - serious
+     - The switch's well and its level shifter sit at the higher of V2 and
+       VOUT, selected by two cross-gated pfet_g5v0d10v5, with a third that
+       ties the well to VOUT while the switch is on.
+     - Bench cp_bypass: off current at most __BYP_LEAK__ nA with V2 at
+       5.94 V over VOUT at 5.0 V and at 4.2 V under 5.3 V, every gate at
+       most __BYP_VG__ V. Rows wake_bypass_off (gate drive at most
+       __WAKE_BYP__ V through the 5.0 V wake-up) and wake_3v3_bypass_on.
+   * - R27
+     - A top-stage pump capacitor's top plate follows V2 while its bottom
+       plate is low, so at no load and ff_hot in the 5.0 V range it holds
+       about 5.2 V, above the 5.0 V for which the kit gives the MIM model.
+     - moderate
+     - None yet. The row stands in ``signoff/pending`` as not met.
+     - Bench device_voltage at ff_hot, row device_cap_voltage:
+       __CAPV__ V in the 5.0 V range and __CAPV3__ V in the 3.3 V range.
 
 Repairs of the first cut
 ------------------------
