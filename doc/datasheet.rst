@@ -31,7 +31,7 @@ output then regulates at 3.333 V, 1 % above 3.3 V, from the same fixed
 resistor chain.
 
 Every figure on this page comes from the ``signoff run`` of ``.ci/run`` on a
-clean clone of commit 9aec035 on 2026-12-25, unless another run is named.
+clean clone of commit 45a9b9f on 2026-12-26, unless another run is named.
 The pump stages and their plate drivers (cp_stage, cp_stage_top, cp_driver)
 are simulated from their Magic extraction in every bench that holds them,
 and the header, clock generator, comparator, divider and discharge switch
@@ -114,7 +114,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table gives each row of the specification at the typical corner (tt:
+The first table gives each row of the specification in the 5.0 V range at
+the typical corner (tt:
 1.8 V, 27 C) and its smallest and largest figure over the three corners tt,
 ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff,
 1.98 V, 105 C, resistors and capacitors high). The mismatch row spans the
@@ -137,74 +138,148 @@ the row's corner.
      - Source
    * - Output within 2% of final after PD release
      - ≤ 8 us
-     - 1.981 us
-     - 3.071 us
-     - 6.382 us
+     - 1.912 us
+     - 2.912 us
+     - 5.963 us
      - extraction
    * - READY high after PD release
      - ≤ 8 us
-     - 2.08 us
-     - 3.221 us
-     - 6.721 us
+     - 2.02 us
+     - 3.06 us
+     - 6.281 us
      - extraction
    * - Highest output during wake-up
      - ≤ 5.3 V
-     - 5.003 V
-     - 5.018 V
-     - 5.029 V
+     - 5.005 V
+     - 5.013 V
+     - 5.013 V
      - extraction
    * - Regulated output after wake-up
      - ≥ 4.85 and ≤ 5.15 V
-     - 4.989 V
-     - 5 V
-     - 5.007 V
+     - 4.992 V
+     - 4.996 V
+     - 4.998 V
      - extraction
    * - Mean output at 20 uA
      - ≥ 4.85 and ≤ 5.15 V
-     - 4.993 V
+     - 4.994 V
      - 4.999 V
      - 5.001 V
      - extraction
    * - Mean output at 20 uA, mean and 3 sigma over mismatch
      - ≥ 4.85 and ≤ 5.15 V
-     - 4.954 V
-     - 4.964 to 5.035 V
-     - 5.035 V
+     - 4.975 V
+     - 4.983 to 5.009 V
+     - 5.009 V
      - extraction
    * - Output ripple at 20 uA over 2 us
      - ≤ 40 mV
-     - 19.91 mV
-     - 19.91 mV
-     - 26.32 mV
+     - 20.84 mV
+     - 20.84 mV
+     - 26.79 mV
      - extraction
    * - 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD
      - ≤ 10 mV
-     - 0.9525 mV
-     - 1.191 mV
-     - 3.915 mV
+     - 0.9456 mV
+     - 1.113 mV
+     - 5.023 mV
      - extraction
    * - Supply current at 20 uA load
      - ≤ 300 uA
-     - 185.6 uA at ff_hot, outside the row's corner
-     - 204.3 uA
-     - 248.1 uA at ss_cold, outside the row's corner
+     - 221.5 uA
+     - 221.5 uA
+     - 221.5 uA
      - extraction
    * - Power efficiency at 20 uA load
      - ≥ 50 %
-     - 27.19 %
-     - 27.19 %
-     - 27.19 %
+     - 25.08 %
+     - 25.08 %
+     - 25.08 %
      - extraction
    * - Power-down supply current, CLK running
      - ≤ 1 uA
-     - 0.0008765 uA
-     - 0.001085 to 0.01038 uA
-     - 0.03737 uA
+     - 0.0009084 uA
+     - 0.001091 to 0.01072 uA
+     - 0.03876 uA
      - extraction
 
 The efficiency goal of 50 % is a stretch goal and is not met. The comparator
-and its bias draw 46.3 uA at tt on their own (comparator bench of the
-same run), so the efficiency stays near 27 % at tt.
+and its bias draw 43.3 to 51.8 uA at tt on their own, the larger with its
+output at pump (comparator bench of the same run), so the efficiency stays
+near 25 % at tt.
+
+In the 3.3 V range the output regulates at 3.333 V, the ninth tap of the
+fixed chain of 25 units, 1 % above 3.3 V and well inside the row's
+3.201 to 3.399 V. Each half-pump runs two stages there, and the same rows
+hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - At tt
+     - Max
+     - Source
+   * - Output within 2% of final after PD release, 3.3 V range
+     - ≤ 8 us
+     - 1.292 us
+     - 1.891 us
+     - 3.552 us
+     - extraction
+   * - READY high after PD release, 3.3 V range
+     - ≤ 8 us
+     - 1.36 us
+     - 1.98 us
+     - 3.721 us
+     - extraction
+   * - Highest output during wake-up, 3.3 V range
+     - ≤ 3.5 V
+     - 3.343 V
+     - 3.344 V
+     - 3.351 V
+     - extraction
+   * - Regulated output after wake-up, 3.3 V range
+     - ≥ 3.201 and ≤ 3.399 V
+     - 3.331 V
+     - 3.334 V
+     - 3.337 V
+     - extraction
+   * - Mean output at 20 uA, 3.3 V range
+     - ≥ 3.201 and ≤ 3.399 V
+     - 3.331 V
+     - 3.333 V
+     - 3.336 V
+     - extraction
+   * - Mean output at 20 uA, mean and 3 sigma over mismatch, 3.3 V range
+     - ≥ 3.201 and ≤ 3.399 V
+     - 3.318 V
+     - 3.323 to 3.339 V
+     - 3.342 V
+     - extraction
+   * - Output ripple at 20 uA over 2 us, 3.3 V range
+     - ≤ 40 mV
+     - 17.65 mV
+     - 17.65 mV
+     - 25.38 mV
+     - extraction
+   * - 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD, 3.3 V range
+     - ≤ 10 mV
+     - 0.6186 mV
+     - 1.679 mV
+     - 1.679 mV
+     - extraction
+   * - Supply current at 20 uA load, 3.3 V range
+     - ≤ 300 uA
+     - 164.9 uA
+     - 164.9 uA
+     - 164.9 uA
+     - extraction
+
+The power-down current with RANGE high, so with the 3.3 V range's levels
+latched, is 0.0399 uA at ff_hot and 105 C, where leakage is largest
+(pd_3v3 bench).
 
 Wake-up and power-down
 ----------------------
@@ -270,14 +345,15 @@ macro is not guaranteed to start.
 .. figure:: figures/wake.png
 
    VOUT (solid) and READY (dashed) after PD falls, at tt, ss_cold and
-   ff_hot, from the wake bench of the clean-clone CI run of 9aec035
-   (extraction of the pump core).
+   ff_hot, in the 5.0 V range (wake bench) and the 3.3 V range (wake_3v3
+   bench) of the clean-clone CI run of 45a9b9f (extraction of the pump
+   core). The 3.3 V run ends at 6.2 us.
 
 .. figure:: figures/ripple_ff_hot.png
 
    One microsecond of the regulated output at 20 uA at ff_hot, where the
    charge packets are largest, from the steady bench of the clean-clone CI
-   run of 9aec035 (extraction of the pump core).
+   run of 45a9b9f (extraction of the pump core).
 
 Layout
 ------
@@ -285,8 +361,9 @@ Layout
 The pump core is drawn in Magic from the kit's device generators: the two
 stage cells and the plate driver, which the macro repeats four, two and six
 times. Each is DRC clean in the kit's KLayout deck and in Magic, and matches
-its schematic in LVS. The header, clock generator, comparator, divider and
-discharge switch are not drawn yet, so the macro's outline is not fixed.
+its schematic in LVS. The header, clock generator, comparator, divider,
+discharge switch and top-stage bypass are not drawn yet, so the macro's
+outline is not fixed.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +388,7 @@ discharge switch are not drawn yet, so the macro's outline is not fixed.
 
 The drawn cells take 11785 um2 in all before placement. Areas and
 wiring capacitances are signoff's figures in the drawn core's configuration
-of the clean-clone CI run of 9aec035.
+of the clean-clone CI run of 45a9b9f.
 
 The wiring capacitance of each stage holds 29.3 fF across each of its two
 MIM devices, from the metal 4 plate that the kit's generator draws over the
@@ -320,11 +397,12 @@ plate, although the kit's model already holds the capacitance between the
 two plates, so all but 0.12 fF of it is counted twice. The sign-off
 simulates the extraction as it stands, with pump capacitors 4.4 % larger
 than the model alone at nominal. With the doubled part taken out, both
-half-pumps give 5.450 V open loop at 25 uA at ss_cold (5.495 V from the
+half-pumps give 5.454 V open loop at 25 uA at ss_cold (5.498 V from the
 sign-off's extraction, limit 5.15 V), and the ripple at 20 uA at ff_hot is
-26.5 mV (26.3 mV, limit 40 mV). Both pairs of figures come from one run of
-``make -j2 mim-coupling`` on 2026-12-25 on the design of commit 9aec035,
-and the design notes give the cause in detail.
+28.5 mV (26.8 mV, limit 40 mV). In the 3.3 V range they give 4.221 V
+(4.249 V, limit 3.40 V) and 25.4 mV (25.4 mV). The figures come from
+``make -j4 mim-coupling`` in the clean-clone CI run of 45a9b9f, and the
+design notes give the cause in detail.
 
 .. figure:: figures/cp_stage.png
 
@@ -342,78 +420,107 @@ Model
 -----
 
 ``model/`` holds a model of the regulated pump in Python. Each half-pump is
-a Thevenin source whose open-circuit voltage is VDD plus three times the
-plate swing scaled by a stage's top-plate gain, and the plate swing is VDD
-less what the driver loses into the bottom plate. Its resistance comes from
-one half-pump held at 4.8 V and at 5.2 V with every edge enabled. The
-supply current per edge (drivers and bottom plates) and per delivered
-charge comes from the same runs. The comparator has an offset, a hysteresis,
-a supply coefficient and a delay that falls with the overdrive, from slow
-ramps at two supplies and steps of 2 mV and 10 mV. The divider is its
-static ratio, with the capacitors' ratio at once and a first-order lag to
-the static one, fitted to a 7 V/us ramp. An event loop delivers a packet on
-every enabled clock edge, applies the eight-edge rule for the second
-half-pump, and gives the mean output, the ripple, the wake-up time and the
-output component for a sine on VDD.
+a Thevenin source whose open-circuit voltage is VDD plus the number of its
+running stages times the plate swing scaled by a stage's top-plate gain,
+and the plate swing is VDD less what the driver loses into the bottom
+plate. Its resistance comes from one half-pump held at two output voltages
+with every edge enabled: 4.8 and 5.2 V with three stages for the 5.0 V
+range, 3.1 and 3.5 V with two stages and the bypass for the 3.3 V range.
+The supply current per edge (drivers and bottom plates) and per delivered
+charge comes from the same runs. The comparator has an offset, a
+hysteresis, a supply coefficient and a delay that falls with the
+overdrive, from slow ramps at two supplies and steps of 2 mV and 10 mV.
+The divider is its static ratio at the range's tap, with the capacitors'
+ratio at once and a first-order lag to the static one, fitted to a
+7 V/us ramp. An event loop delivers a packet on every enabled clock edge,
+applies the eight-edge rule for the second half-pump, and gives the mean
+output, the ripple, the wake-up time and the output component for a sine
+on VDD.
 
 The model bench makes these block runs at each corner through the same
 netlists as the sign-off, so the drawn cells come from their extraction,
-and runs the steady bench for the transistors' figure. The model's mean
-output must lie within 1 % of the transistors' at each corner:
+and runs the steady benches of both ranges for the transistors' figures.
+The model's mean output must lie within 1 % of the transistors' at each
+corner in each range (clean-clone CI run of 45a9b9f):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Range, corner
      - Transistors
      - Model
      - Error
      - Model ripple
      - Model wake-up
-   * - tt
-     - 4.9989 V
-     - 4.9942 V
+   * - 5.0 V, tt
+     - 4.9988 V
+     - 4.9940 V
      - 0.095 %
-     - 23.9 mV
-     - 2.23 us
-   * - ss_cold
-     - 4.9935 V
-     - 4.9882 V
-     - 0.105 %
+     - 23.8 mV
+     - 2.17 us
+   * - 5.0 V, ss_cold
+     - 4.9938 V
+     - 4.9887 V
+     - 0.102 %
      - 24.4 mV
-     - 4.55 us
-   * - ff_hot
+     - 4.36 us
+   * - 5.0 V, ff_hot
      - 5.0008 V
-     - 4.9961 V
-     - 0.095 %
-     - 30.3 mV
-     - 1.55 us
+     - 4.9959 V
+     - 0.098 %
+     - 30.7 mV
+     - 1.51 us
+   * - 3.3 V, tt
+     - 3.3330 V
+     - 3.3307 V
+     - 0.070 %
+     - 19.9 mV
+     - 1.73 us
+   * - 3.3 V, ss_cold
+     - 3.3307 V
+     - 3.3298 V
+     - 0.026 %
+     - 21.7 mV
+     - 3.10 us
+   * - 3.3 V, ff_hot
+     - 3.3365 V
+     - 3.3334 V
+     - 0.093 %
+     - 29.0 mV
+     - 1.18 us
 
-Only the mean output is bound. The model's ripple lies 3 to 4 mV above
-the transistors' (19.9, 21.2 and 26.3 mV at tt, ss_cold and ff_hot). Its
-wake-up is shorter than the transistors' (3.07, 6.38 and 1.98 us), because
-the Thevenin fit near 5 V understates what the pump loses at a low output.
-Its 1 MHz output component (0.35, 3.12 and 2.33 mV) is of the same order
-as the transistors' (1.19, 3.92 and 0.95 mV). The model carries the supply
-only through the pump's open-circuit voltage and the comparator's trip
-points, so treat this figure as an estimate.
+Only the mean output is bound. The model's ripple lies up to 4 mV above
+the transistors' in both ranges (20.8, 21.4 and 26.8 mV at tt, ss_cold and
+ff_hot in the 5.0 V range, 17.7, 20.6 and 25.4 mV in the 3.3 V range). Its
+wake-up is shorter than the transistors' (2.91, 5.96 and 1.91 us, and 1.89,
+3.55 and 1.29 us), because a Thevenin fit near the regulated output
+understates what the pump loses at a low output. Its 1 MHz output
+component (0.67, 1.69 and 2.42 mV, and 0.74, 0.50 and 1.22 mV) is of the
+same order as the transistors' (1.11, 5.02 and 0.95 mV, and 1.68, 1.26 and
+0.62 mV). The model carries the supply only through the pump's
+open-circuit voltage and the comparator's trip points, so treat this
+figure as an estimate. The two-stage fit near 3.3 V is a straight line
+through two points, whose open-circuit voltage is where that line meets
+zero current, not the pump's own, so use it only near 3.3 V.
 
 Sweeps too long for CI come from the model, with ``make records RUN=...``
 on a finished sign-off run. ``doc/model_records.rst`` holds them for the
-clean-clone CI run of 9aec035: the output against load current from 0 to
-40 uA, against VDD from 1.62 to 1.98 V, and the output component against
-the frequency of a 100 mV peak-to-peak sine on VDD from 10 kHz to 10 MHz. The supply record
-takes the block runs at each corner's own supply, and the model's equations
-carry them to the other supplies.
+clean-clone CI run of 45a9b9f in both ranges: the output against load
+current from 0 to 40 uA, against VDD from 1.62 to 1.98 V, and the output
+component against the frequency of a 100 mV peak-to-peak sine on VDD from
+10 kHz to 10 MHz. The supply record takes the block runs at each corner's
+own supply, and the model's equations carry them to the other supplies.
 
 .. figure:: figures/model_load.png
 
-   Model: mean output against load current at the three corners, from the
-   model bench's parameters of the clean-clone CI run of 9aec035.
+   Model: mean output against load current at the three corners, 5.0 V
+   range solid and 3.3 V range dashed, from the model bench's parameters of
+   the clean-clone CI run of 45a9b9f.
 
 .. figure:: figures/model_supply.png
 
-   Model: mean output against VDD at 20 uA, from the same parameters.
+   Model: mean output against VDD at 20 uA in both ranges, from the same
+   parameters.
 
 The plots are written by ``make datasheet RUN=...`` (``scripts/datasheet_plots.py``)
 from one finished sign-off run, and the layout pictures by ``make figures``.

@@ -1538,8 +1538,8 @@ Three stages or two
    at the clock generator and at both bypasses, and the steady_3v3 deck
    started with stage 2 at 3 x VDD less 0.2 V (``signoff sim`` of
    steady_3v3, ff_hot with 8 samples and tt, on the work tree after commit
-   c904a6f). The same deck on the built range, two stages with the bypass,
-   gave the second line:
+   c904a6f). The built range, two stages with the bypass, gave the second
+   line in the clean-clone CI run of 45a9b9f:
 
    .. list-table::
       :header-rows: 1
@@ -1557,21 +1557,21 @@ Three stages or two
         - 194.7 uA
         - 21.0 mV
       * - two stages and the bypass
-        - 25.9 mV
-        - in the sign-off run
-        - 3.3364 V
-        - 162.6 uA
-        - 17.6 mV
+        - 25.4 mV
+        - 25.4 to 27.6 mV
+        - 3.3365 V
+        - 164.9 uA
+        - 17.7 mV
 
    Three stages met the ripple row with 11 mV of margin over mismatch at
    ff_hot, more than the 5 mV that would let the bypass be left out. The
-   bypass is kept all the same, because it takes 32 uA, 16 %, off the
-   supply current at tt, stops a third of the drivers, and gives 2.3 mV
-   more ripple margin at ff_hot. With two stages one half-pump delivers
-   0.825 pC per half-period into 3.3 V at ff_hot (row at most 1.0 pC) and
-   both give 4.248 V open loop at 25 uA at ss_cold (row at least 3.40 V),
-   against 0.92 pC and 3.40 V in the plan (``signoff sim`` of pump_3v3 on
-   the work tree after commit c904a6f).
+   bypass is kept all the same, because it takes 30 uA, 15 %, off the
+   supply current at tt, stops a third of the drivers, and gives 2.8 mV
+   more ripple margin at ff_hot and 1.3 mV more over the samples. With two
+   stages one half-pump delivers 0.826 pC per half-period into 3.3 V at
+   ff_hot (row at most 1.0 pC) and both give 4.249 V open loop at 25 uA at
+   ss_cold (row at least 3.40 V), against 0.92 pC and 3.40 V in the plan
+   (CI run of 45a9b9f).
 
 Model of two stages
    The model fits each range's half-pump from its own open-loop runs: three
@@ -1579,11 +1579,12 @@ Model of two stages
    3.5 V. The fit is a straight line through two points, so its
    open-circuit voltage is where that line meets zero current, not the
    pump's own. Near 3.3 V it gives 8.31 V behind 95.9 kohm at tt, where
-   the three-stage fit near 5 V gives 7.40 V behind 57.8 kohm. Both are
-   used only near the point at which they were fitted. At tt the model's
-   mean output lay 0.093 % from the transistors' in the 5.0 V range and
-   0.073 % in the 3.3 V range (``signoff sim`` of the model bench on the
-   work tree after commit c904a6f).
+   the three-stage fit near 5 V gives 7.40 V behind 57.8 kohm (``signoff
+   sim`` of the model bench on the work tree after commit c904a6f). Both
+   are used only near the point at which they were fitted. In the CI run
+   of 45a9b9f the model's mean output lay within 0.095, 0.102 and 0.098 %
+   of the transistors' at tt, ss_cold and ff_hot in the 5.0 V range, and
+   within 0.070, 0.026 and 0.093 % in the 3.3 V range.
 
 Range changes through power-down
    The range-change decks start at the rise of PD with every node at its
@@ -1592,20 +1593,18 @@ Range changes through power-down
    ff_hot the 5.0 V to 3.3 V change with RANGE raised 10 ns after PD gave
    READY 1.380 us and settling 1.291 us after the fall of PD, and a peak of
    3.387 V. The reverse gave 2.020 us, 1.911 us and 5.029 V, and a 20 ns
-   PD pulse in 3.3 V regulation 0.440 us, 0.361 us and 3.365 V. No
+   PD pulse in 3.3 V regulation 0.440 us, 0.361 us and 3.358 V. No
    capacitor is switched, so no charge is left from the other range
-   (``signoff sim`` of range_down, range_up and pd_pulse_3v3 on the work
-   tree after commit 8f75967, range_down after the count ring's mend).
+   (CI run of 45a9b9f).
 
 Voltage across the top stage's capacitors
    At no load and ff_hot in the 5.0 V range the device_voltage bench reads
-   5.195 V across a top-stage pump capacitor, whose top plate follows V2
+   5.197 V across a top-stage pump capacitor, whose top plate follows V2
    while its bottom plate is low. The kit gives its MIM model for at most
    5.0 V across the plates. The top stage's switches and assists see at
    most 1.79 V from gate to any terminal and the bypass and its level
    shifter 3.68 V, against 5.5 V. In the 3.3 V range the three figures are
-   3.341, 0.386 and 3.353 V (``signoff sim`` of device_voltage at ff_hot on
-   the work tree after commit 8f75967). The capacitor row is not met and is
+   3.345, 0.389 and 3.353 V (CI run of 45a9b9f). The capacitor row is not met and is
    listed in ``signoff/pending``; no mend has been tried yet.
 
 Layout

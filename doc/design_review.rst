@@ -252,7 +252,7 @@ Review of the plan for the second output range and the sign-off cost
 --------------------------------------------------------------------
 
 The 3.3 V range is built. The figures below come from the clean-clone CI
-run of __CI2__ unless another run is named.
+run of 45a9b9f unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +274,9 @@ run of __CI2__ unless another run is named.
        PD. A range change needs PD high for at least 3 us, which the
        datasheet will state.
      - Benches range_down, range_up and pd_pulse_3v3 at ff_hot, held to
-       the wake limits of the range they wake into: peaks of __RD_PEAK__,
-       __RU_PEAK__ and __PP_PEAK__ V against 3.5, 5.3 and 3.5 V, READY after
-       __RD_READY__, __RU_READY__ and __PP_READY__ us, and no stray phase
+       the wake limits of the range they wake into: peaks of 3.387,
+       5.029 and 3.358 V against 3.5, 5.3 and 3.5 V, READY after
+       1.380, 2.020 and 0.440 us, and no stray phase
        edge. The datasheet states the 3 us rule.
    * - R16
      - LOW taken from a RANGE synchroniser in the cycle in which DISCH falls
@@ -290,7 +290,7 @@ run of __CI2__ unless another run is named.
        with a runt first edge, and checks LOW against RANGE after every fall
        of PD and that LOW holds while PD is low: 0 failures on the RTL and
        the gates, and 0 unknown outputs with LOW counted. The flow's setup
-       slack is __SETUP__ ns, its worst path now RANGE to the latch.
+       slack is 1.14 ns, its worst path now RANGE to the latch.
    * - R17
      - The low range's steady and psrr decks, as the high range's with
        RANGE high, would start at 5.0 V on the 25-unit ratio and read a mean
@@ -298,7 +298,7 @@ run of __CI2__ unless another run is named.
      - serious
      - The low range's decks start at 3.3 V with V2 and every tap on the low
        range's values.
-     - Rows steady_3v3_start and psrr_3v3_start: __S3_START__ V at the
+     - Rows steady_3v3_start and psrr_3v3_start: 3.337, 3.330 and 3.348 V at the
        three corners, inside 3.201 to 3.399 V.
    * - R18
      - A budget of 7,200 CPU-seconds for both ranges cannot be reached with
@@ -334,7 +334,7 @@ run of __CI2__ unless another run is named.
        samples, 11 mV inside the row, so the bypass could have been left
        out. It is kept for its supply current, 164.9 against 194.7 uA at
        tt, and for 2.8 mV more margin (design notes, three stages or two).
-       Row ripple_3v3 at ff_hot: __RIPPLE3__ mV, and __RIPPLE3S__ mV over
+       Row ripple_3v3 at ff_hot: 25.4 mV, and 25.4 to 27.6 mV over
        the samples.
 
 Review of the plan for the drawn blocks, with the second range revisited
@@ -367,8 +367,8 @@ which is not built yet, and stays open.
      - The divider is a fixed chain of 25 units with FB from tap 6 or tap 9
        through a selector of two nfet_g5v0d10v5 switches, each section
        with its own capacitor and trim. Bench range_down at ff_hot, RANGE
-       raised 10 ns after PD and a 3 us PD: peak __RD_PEAK__ V, settling
-       __RD_SETTLE__ us, READY __RD_READY__ us.
+       raised 10 ns after PD and a 3 us PD: peak 3.387 V, settling
+       1.291 us, READY 1.380 us.
    * - R22
      - A stray-edge count that took every phase edge more than 1.5 ns after
        a CLK edge as stray would fail on legitimate edges: RUN falling while
@@ -451,10 +451,10 @@ which is not built yet, and stays open.
      - The switch's well and its level shifter sit at the higher of V2 and
        VOUT, selected by two cross-gated pfet_g5v0d10v5, with a third that
        ties the well to VOUT while the switch is on.
-     - Bench cp_bypass: off current at most __BYP_LEAK__ nA with V2 at
+     - Bench cp_bypass: off current at most 0.425 nA with V2 at
        5.94 V over VOUT at 5.0 V and at 4.2 V under 5.3 V, every gate at
-       most __BYP_VG__ V. Rows wake_bypass_off (gate drive at most
-       __WAKE_BYP__ V through the 5.0 V wake-up) and wake_3v3_bypass_on.
+       most 4.32 V. Rows wake_bypass_off (gate drive at most
+       0.188 V through the 5.0 V wake-up) and wake_3v3_bypass_on.
    * - R27
      - A top-stage pump capacitor's top plate follows V2 while its bottom
        plate is low, so at no load and ff_hot in the 5.0 V range it holds
@@ -462,7 +462,7 @@ which is not built yet, and stays open.
      - moderate
      - None yet. The row stands in ``signoff/pending`` as not met.
      - Bench device_voltage at ff_hot, row device_cap_voltage:
-       __CAPV__ V in the 5.0 V range and __CAPV3__ V in the 3.3 V range.
+       5.197 V in the 5.0 V range and 3.345 V in the 3.3 V range.
 
 Repairs of the first cut
 ------------------------

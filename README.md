@@ -65,7 +65,7 @@ half-period into 3.3 V at ff_hot.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone
-of commit ec4e2e7 on 2026-12-26 (reports in `build/signoff/noa_lift/` and
+of commit 45a9b9f on 2026-12-26 (reports in `build/signoff/noa_lift/` and
 `build/signoff/drawn/`). The pump stages and their plate drivers
 (cp_stage, cp_stage_top, cp_driver) are drawn, and every bench that holds
 them simulates their Magic extraction; the other blocks are simulated from
@@ -81,107 +81,155 @@ Rows of the specification:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output within 2% of final after PD release | ≤ 8 us | 3.071 us | 6.371 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| READY high after PD release | ≤ 8 us | 3.221 us | 6.701 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Highest output during wake-up | ≤ 5.3 V | 5.014 V | 5.026 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output within 2% of final after PD release, 3.3 V range | ≤ 8 us | not measured | | | pending |
-| READY high after PD release, 3.3 V range | ≤ 8 us | not measured | | | pending |
-| Highest output during wake-up, 3.3 V range | ≤ 3.5 V | not measured | | | pending |
-| Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 5.002 V | 5.002 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 5.002 V | 5.009 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Regulated output after wake-up, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
-| Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.993 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.978 to 5.024 V (3sigma of 8 samples) | 4.972 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 40 mV | 19.14 mV | 27.05 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Output ripple at 20 uA over 2 us | ≤ 20 mV | 19.14 mV | 27.05 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| Mean output at 20 uA, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
-| Mean output at 20 uA, mean and 3 sigma over mismatch, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | not measured | | | pending |
-| Output ripple at 20 uA over 2 us, 3.3 V range | ≤ 40 mV | not measured | | | pending |
-| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.206 mV | 3.913 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD, 3.3 V range | ≤ 10 mV | not measured | | | pending |
-| Supply current at 20 uA load | ≤ 300 uA | 215.7 uA | 215.7 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Supply current at 20 uA load, 3.3 V range | ≤ 300 uA | not measured | | | pending |
-| Power efficiency at 20 uA load | ≥ 50 % | 25.75 % | 25.75 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
-| Power-down supply current, CLK running | ≤ 1 uA | 0.001049 uA (temp=-40), 0.01065 uA (temp=105) | 0.0382 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Model mean output against the transistors | ≤ 1 % | 0.09542 % | 0.1094 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Model mean output against the transistors, 3.3 V range | ≤ 1 % | not measured | | | pending |
+| Output within 2% of final after PD release | ≤ 8 us | 2.912 us | 5.963 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release | ≤ 8 us | 3.06 us | 6.281 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output during wake-up | ≤ 5.3 V | 5.013 V | 5.013 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release, 3.3 V range | ≤ 8 us | 1.891 us | 3.552 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release, 3.3 V range | ≤ 8 us | 1.98 us | 3.721 us, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output during wake-up, 3.3 V range | ≤ 3.5 V | 3.344 V | 3.351 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up, typical corner | ≥ 4.85 and ≤ 5.15 V | 4.996 V | 4.996 V, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up | ≥ 4.85 and ≤ 5.15 V | 4.996 V | 4.992 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Regulated output after wake-up, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | 3.334 V | 3.337 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA, mean and 3 sigma over mismatch | ≥ 4.85 and ≤ 5.15 V | 4.983 to 5.009 V (3sigma of 8 samples) | 4.975 V, ss_cold, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 40 mV | 20.84 mV | 26.79 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us | ≤ 20 mV | 20.84 mV | 26.79 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Mean output at 20 uA, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | 3.333 V | 3.336 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Mean output at 20 uA, mean and 3 sigma over mismatch, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | 3.323 to 3.339 V (3sigma of 8 samples) | 3.342 V, ff_hot, 3sigma of 8 samples | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output ripple at 20 uA over 2 us, 3.3 V range | ≤ 40 mV | 17.65 mV | 25.38 mV, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD | ≤ 10 mV | 1.113 mV | 5.023 mV, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| 1 MHz output component for 100 mV peak to peak at 1 MHz on VDD, 3.3 V range | ≤ 10 mV | 1.679 mV | 1.679 mV, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply current at 20 uA load | ≤ 300 uA | 221.5 uA | 221.5 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply current at 20 uA load, 3.3 V range | ≤ 300 uA | 164.9 uA | 164.9 uA, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power efficiency at 20 uA load | ≥ 50 % | 25.08 % | 25.08 %, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed (stretch) |
+| Power-down supply current, CLK running | ≤ 1 uA | 0.001091 uA (temp=-40), 0.01072 uA (temp=105) | 0.03876 uA, ff_hot temp=105 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output against the transistors | ≤ 1 % | 0.09465 % | 0.1015 %, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Model mean output against the transistors, 3.3 V range | ≤ 1 % | 0.07017 % | 0.09336 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Self-checking sequencer bench, failed checks | ≤ 0 | 0 | 0, tt | configured | met |
 | Unknown outputs after reset | ≤ 0 | 0 | 0, tt | configured | met |
 | Routing and antenna violations after the flow | ≤ 0 | 0 | 0, tt | configured | met |
-| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 4.99 ns | 4.99 ns, tt | configured | met |
+| Worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 1.14 ns | 1.14 ns, tt | configured | met |
 | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.15 ns | 0.15 ns, tt | configured | met |
 
 Rows that the project adds, for the blocks and the design review:
 
 | Row | Limit | At tt | Worst, where | Netlist | Status |
 |---|---|---|---|---|---|
-| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001049 uA (temp=-40), 0.01065 uA (temp=105) | 0.0008768 uA, ss_cold temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.997 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 4.997 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.994 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down supply current drawn from VDD, not returned to it | ≥ 0 uA | 0.001091 uA (temp=-40), 0.01072 uA (temp=105) | 0.0009084 uA, ss_cold temp=-40 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down supply current, CLK running, RANGE high | ≥ 0 and ≤ 1 uA | not run at tt | 0.03988 uA, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Steady bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 5.004 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply rejection bench, VOUT at the start of its window | ≥ 4.85 and ≤ 5.15 V | 5.004 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Steady bench, VOUT at the start of its window, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | 3.337 V | 3.348 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Supply rejection bench, VOUT at the start of its window, 3.3 V range | ≥ 3.201 and ≤ 3.399 V | 3.337 V | 3.348 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Power-down entry bench, VOUT before PD rises | ≥ 4.85 and ≤ 5.15 V | 4.999 V | 4.996 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Discharge bench, VOUT before DISCH rises | ≥ 4.9 and ≤ 5.1 V | 4.996 V | 4.996 V, ss_cold | schematic | met |
 | Stray phase edges, steady bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Stray phase edges, steady bench, every mismatch sample | ≤ 0 edges | 0 edges (sample 1), 0 edges (sample 2), 0 edges (sample 3), 0 edges (sample 4), 0 edges (sample 5), 0 edges (sample 6), 0 edges (sample 7), 0 edges (sample 8) | 0 edges, tt sample 1 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, steady bench, 3.3 V range | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, steady bench, 3.3 V range, every mismatch sample | ≤ 0 edges | 0 edges (sample 1), 0 edges (sample 2), 0 edges (sample 3), 0 edges (sample 4), 0 edges (sample 5), 0 edges (sample 6), 0 edges (sample 7), 0 edges (sample 8) | 0 edges, tt sample 1 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, supply rejection bench, 3.3 V range | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Stray phase edges, supply rejection bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Stray phase edges, wake bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, wake bench, 3.3 V range | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Stray phase edges, power-down entry bench | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release, 3.3 V range after a 3 us power-down from the 5.0 V range, RANGE changed at the rise of PD | ≤ 8 us | not run at tt | 1.291 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release, 3.3 V range after a 3 us power-down from the 5.0 V range, RANGE changed at the rise of PD | ≤ 8 us | not run at tt | 1.38 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output after PD release, 3.3 V range after a 3 us power-down from the 5.0 V range, RANGE changed at the rise of PD | ≤ 3.5 V | not run at tt | 3.387 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, 3.3 V range after a 3 us power-down from the 5.0 V range, RANGE changed at the rise of PD | ≤ 0 edges | not run at tt | 0 edges, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release, 5.0 V range after a 3 us power-down from the 3.3 V range | ≤ 8 us | not run at tt | 1.911 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release, 5.0 V range after a 3 us power-down from the 3.3 V range | ≤ 8 us | not run at tt | 2.02 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output after PD release, 5.0 V range after a 3 us power-down from the 3.3 V range | ≤ 5.3 V | not run at tt | 5.029 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, 5.0 V range after a 3 us power-down from the 3.3 V range | ≤ 0 edges | not run at tt | 0 edges, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Output within 2% of final after PD release, 3.3 V range after a 20 ns power-down pulse | ≤ 8 us | not run at tt | 0.3613 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| READY high after PD release, 3.3 V range after a 20 ns power-down pulse | ≤ 8 us | not run at tt | 0.4405 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Highest output after PD release, 3.3 V range after a 20 ns power-down pulse | ≤ 3.5 V | not run at tt | 3.358 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Stray phase edges, 3.3 V range after a 20 ns power-down pulse | ≤ 0 edges | not run at tt | 0 edges, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Gate drive of the bypass switch after PD release, largest, 5.0 V range | ≤ 0.5 V | 0.1071 V | 0.1877 V, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Gate drive of the bypass switch at the end of the wake-up, 3.3 V range | ≥ 2.5 V | 3.334 V | 3.331 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Model mean output at 20 uA, from the block runs at the same corner | ≥ 4.85 and ≤ 5.15 V | 4.994 V | 4.989 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.496 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.625 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
-| Charge returned through the top stage's assist PMOS, share of the delivered charge, from device currents on the schematic of the top stage | ≤ 1 % | not run at tt | 0.5315 %, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Both half-pumps open loop at 25 uA | ≥ 5.15 V | not run at tt | 5.498 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Both half-pumps open loop at 25 uA, two stages and the bypass, 3.3 V range | ≥ 3.4 V | not run at tt | 4.249 V, ss_cold | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge of half-pump 0 per half-period into 3.3 V, two stages and the bypass | ≤ 1 pC | not run at tt | 0.826 pC, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge flowing back out of VOUT, share of the delivered charge | ≤ 10 % | not run at tt | 2.836 %, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Charge returned through the top stage's assist PMOS, share of the delivered charge, from device currents on the schematic of the top stage | ≤ 1 % | not run at tt | 0.5308 %, ss_cold | schematic; cp_driver, cp_stage extracted | met |
+| Largest voltage across a pump capacitor of half-pump 0, no load | ≤ 5 V | not run at tt | 5.197 V, ff_hot low_range=0 | schematic; cp_driver, cp_stage, cp_stage_top extracted | missed, on the pending list |
+| Largest gate voltage of the top stage's switches and assists to any terminal, no load | ≤ 5.5 V | not run at tt | 1.792 V, ff_hot low_range=0 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| Largest gate voltage of the bypass and its level shifter to any terminal or well, no load | ≤ 5.5 V | not run at tt | 3.682 V, ff_hot low_range=0 | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Plate crossing, side A rising against side B falling | ≥ -100 and ≤ 100 ps | 31.19 ps | -44.31 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate crossing, side A falling against side B rising | ≥ -100 and ≤ 100 ps | 20.02 ps | 33.63 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Plate edge, 10% to 90% | ≤ 300 ps | 48.61 ps | 89.17 ps, ss_cold | schematic; cp_driver, cp_stage extracted | met |
 | Supply current of one driver held in either phase, the larger | ≤ 50 nA | 0.05407 nA | 2.391 nA, ff_hot | schematic; cp_driver, cp_stage extracted | met |
-| CLK at the clock generator to P0 or P1, the larger of both edges, three drivers on each phase | ≤ 0.6 ns | 0.2996 ns | 0.4826 ns, ss_cold | schematic; cp_driver extracted | met |
+| CLK at the clock generator to P0, P1, P0T or P1T, the larger of both edges, with the drivers of each half-pump's stages | ≤ 0.6 ns | 0.3186 ns | 0.4911 ns, ss_cold | schematic; cp_driver extracted | met |
 | Consecutive enabled edges after which BOOST rises, the one furthest from 8 of four runs | ≥ 8 and ≤ 8 edges | 8 edges | 8 edges, tt | schematic; cp_driver extracted | met |
 | CLK edges that BOOST outlasts after the first skipped edge or RUN falling | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver extracted | met |
 | Phase edges missing or extra against the enabled CLK edges of the bench pattern, P0 and P1 | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver extracted | met |
-| Shortest phase pulse, P0 and P1, the first after RUN rises being 9.5 ns | ≥ 9 ns | 9.465 ns | 9.465 ns, tt | schematic; cp_driver extracted | met |
-| Clock generator supply current with RUN low, PUMP high and CLK running | ≤ 100 nA | 8.428 nA | 14.84 nA, ff_hot | schematic; cp_driver extracted | met |
-| Shortest phase pulse, P0 and P1, PUMP edges swept across both CLK edges | ≥ 9 ns | 9.93 ns (part=0), 9.973 ns (part=1) | 9.8 ns, ss_cold part=0 | schematic; cp_driver extracted | met |
+| Shortest phase pulse, P0 and P1, the first after RUN rises being 9.5 ns | ≥ 9 ns | 9.466 ns | 9.453 ns, ff_hot | schematic; cp_driver extracted | met |
+| Top-stage phase edges that differ from P0 and P1 while LOW is low, and every one while LOW is high | ≤ 0 edges | 0 edges | 0 edges, tt | schematic; cp_driver extracted | met |
+| Clock generator supply current with RUN low, PUMP high and CLK running | ≤ 100 nA | 12.05 nA | 21.35 nA, ff_hot | schematic; cp_driver extracted | met |
+| Shortest phase pulse, P0 and P1, PUMP edges swept across both CLK edges | ≥ 9 ns | 9.901 ns (part=0), 9.967 ns (part=1) | 9.805 ns, ss_cold part=0 | schematic; cp_driver extracted | met |
 | Extra phase edges, PUMP edges swept across both CLK edges | ≤ 0 edges | 0 edges (part=0), 0 edges (part=1) | 0 edges, tt part=0 | schematic; cp_driver extracted | met |
 | Missing phase edges, PUMP edges swept across both CLK edges | ≤ 0 edges | 0 edges (part=0), 0 edges (part=1) | 0 edges, tt part=0 | schematic; cp_driver extracted | met |
-| Latest phase edge after its CLK edge, PUMP edges swept across both CLK edges | ≤ 2.5 ns | 0.3847 ns (part=0), 0.3403 ns (part=1) | 0.6833 ns, ss_cold part=0 | schematic; cp_driver extracted | met |
+| Latest phase edge after its CLK edge, PUMP edges swept across both CLK edges | ≤ 2.5 ns | 0.4533 ns (part=0), 0.3875 ns (part=1) | 0.6552 ns, ss_cold part=0 | schematic; cp_driver extracted | met |
 | Delay on the 0.1 mV/ns falling ramp | ≤ 10 ns | 6.731 ns | 8.782 ns, ss_cold | schematic | met |
 | Delay on the 0.2 mV/ns rising ramp | ≤ 10 ns | 6.053 ns | 6.63 ns, ss_cold | schematic | met |
 | Delay for a 2 mV step past the upper trip point | ≤ 5 ns | 3.925 ns | 4.249 ns, ff_hot | schematic | met |
 | Hysteresis at FB | ≥ 1 and ≤ 3 mV | 1.81 mV | 1.55 mV, ss_cold | schematic | met |
 | Offset at FB, mean and 3 sigma over mismatch | ≥ -9 and ≤ 9 mV | -6.687 to 6.022 mV (3sigma of 8 samples) | -6.687 mV, tt, 3sigma of 8 samples | schematic | met |
-| FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02256 V | -0.02602 V, ff_hot | schematic | met |
-| FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | -1.261 mV | -6.911 mV, ff_hot | schematic | met |
-| DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.914 us | 2.274 us, ff_hot | schematic | met |
-| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.135 us | 2.602 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
+| FB lag in VOUT terms on a 7 V/us ramp | ≥ -0.15 and ≤ 0.15 V | -0.02737 V | -0.03851 V, ff_hot | schematic | met |
+| FB error in VOUT terms 1 us after the ramp | ≥ -20 and ≤ 20 mV | 0.9712 mV | 2.934 mV, ss_cold | schematic | met |
+| FB over VOUT at DC, 5.0 V range, within 0.5 % of 6/25 | ≥ 0.2388 and ≤ 0.2412 | 0.2402 | 0.2402, tt | schematic | met |
+| FB behind tap6 at the end of the 7 V/us ramp, 5.0 V range | ≤ 0.5 ns | 0.07284 ns | 0.0829 ns, ff_hot | schematic | met |
+| FB behind up3 at the end of the 7 V/us ramp, 3.3 V range | ≤ 0.5 ns | 0.1231 ns | 0.1413 ns, ff_hot | schematic | met |
+| LOW rising to the gate of the up3 switch at half of VOUT, VOUT at 5.3 V | ≤ 1000 ns | 0.267 ns | 1.926 ns, ss_cold | schematic | met |
+| LOW falling to the gate of the tap6 switch at half of VOUT, VOUT at 5.3 V | ≤ 1000 ns | 0.228 ns | 1.805 ns, ss_cold | schematic | met |
+| FB while VOUT rises at 1 V/us from 0 V to 4.85 V, 5.0 V range | ≤ 1.2 V | 1.165 V | 1.165 V, ff_hot | schematic | met |
+| FB while VOUT rises at 1 V/us from 0 V to 3.201 V, 3.3 V range | ≤ 1.2 V | 1.153 V | 1.154 V, ff_hot | schematic | met |
+| FB lag in VOUT terms on a 7 V/us ramp, 3.3 V range | ≥ -0.15 and ≤ 0.15 V | -0.02609 V | -0.03545 V, ff_hot | schematic | met |
+| FB error in VOUT terms 1 us after the ramp, 3.3 V range | ≥ -20 and ≤ 20 mV | 0.6342 mV | 2.309 mV, ss_cold | schematic | met |
+| FB over VOUT at DC, 3.3 V range, within 0.5 % of 9/25 | ≥ 0.3582 and ≤ 0.3618 | 0.3602 | 0.3602, ss_cold | schematic | met |
+| DISCH high to VOUT below 0.1 V, discharge switch and divider alone | ≤ 4 us | 1.86 us | 2.202 us, ff_hot | schematic | met |
+| PD high from regulation to VOUT below 0.1 V, dark photodiode | ≤ 4 us | 2.081 us | 2.531 us, ff_hot | schematic; cp_driver, cp_stage, cp_stage_top extracted | met |
 | Header on-resistance at 1 mA | ≤ 20 ohm | 12.11 ohm | 15.54 ohm, ss_cold | schematic | met |
+| Bypass on-resistance at 100 uA into 3.3 V | ≤ 250 ohm | 120.4 ohm | 136.7 ohm, ff_hot | schematic | met |
+| Bypass off current in the 5.0 V range, V2 at 5.94 V over 5.0 V and at 4.2 V under 5.3 V, the larger at either pin | ≤ 10 nA | 0.01786 nA | 0.4248 nA, ff_hot | schematic | met |
+| Largest gate to source, drain or body voltage of any bypass device, both ranges and start-up | ≤ 5.5 V | 4.14 V | 4.32 V, ss_cold | schematic | met |
 
 A row that is not met yet, or a part that is not built yet, is listed in
-`signoff/pending`, which CI prints. Every row of the specification in the
-5.0 V range is met. The ten rows of the 3.3 V range are pending, because
-that range is not built yet, so the sign-off of the macro ends in SIGNOFF
-OPEN. The list also holds one row whose reason starts with 'tool:'. The sign-off's extraction counts each MIM
-capacitor's own capacitance a second time as wiring, and `make
-mim-coupling`, which `make check` runs after the sign-off, stands in for it:
-it runs the pump bench at ss_cold and the steady bench at ff_hot without
-that doubled part and holds them to the limits of pump_strength,
-vout_mean and ripple.
+`signoff/pending`, which CI prints. Every row of the specification is met
+in both ranges. One row of the project's own is not met: at no load and
+ff_hot in the 5.0 V range a top-stage pump capacitor holds 5.197 V, above
+the 5.0 V for which the kit gives its MIM model (design notes, voltage
+across the top stage's capacitors), so the sign-off of the macro ends in
+SIGNOFF OPEN. The list also holds one row whose reason starts with
+'tool:'. The sign-off's extraction counts each MIM capacitor's own
+capacitance a second time as wiring, and `make mim-coupling`, which `make
+check` runs after the sign-off, stands in for it: it runs the pump benches
+at ss_cold and the steady benches at ff_hot of both ranges without that
+doubled part and holds them to the limits of pump_strength, vout_mean and
+ripple and of their 3.3 V rows.
 
 ### Mismatch on the extraction
 
-The steady bench runs 8 mismatch samples with fixed seeds at each corner, on
-the extraction of the drawn core. Per sample, in the same CI run:
+The steady benches of both ranges run 8 mismatch samples with fixed seeds
+at each corner, on the extraction of the drawn core. Per sample, in the
+same CI run:
 
-| Corner | Mean output | Mean and 3 sigma | Ripple | Output at the start of the window |
+| Range, corner | Mean output | Mean and 3 sigma | Ripple | Output at the start of the window |
 |---|---|---|---|---|
-| tt | 4.9843 to 5.0238 V | 4.9637 to 5.0349 V | 19.34 to 21.64 mV | 4.9756 to 5.0225 V |
-| ss_cold | 4.9777 to 5.0216 V | 4.9538 to 5.0339 V | 19.89 to 21.81 mV | 4.9745 to 5.0167 V |
-| ff_hot | 4.9867 to 5.0243 V | 4.9683 to 5.0351 V | 22.78 to 28.08 mV | 4.9941 to 5.0311 V |
+| 5.0 V, tt | 4.9906 to 5.0021 V | 4.9833 to 5.0085 V | 19.30 to 21.40 mV | 4.9912 to 5.0079 V |
+| 5.0 V, ss_cold | 4.9842 to 4.9980 V | 4.9749 to 5.0059 V | 19.81 to 21.95 mV | 4.9817 to 4.9989 V |
+| 5.0 V, ff_hot | 4.9935 to 5.0034 V | 4.9874 to 5.0091 V | 22.17 to 28.72 mV | 4.9895 to 5.0069 V |
+| 3.3 V, tt | 3.3280 to 3.3347 V | 3.3228 to 3.3393 V | 17.26 to 18.25 mV | 3.3236 to 3.3369 V |
+| 3.3 V, ss_cold | 3.3249 to 3.3330 V | 3.3180 to 3.3390 V | 19.17 to 21.18 mV | 3.3267 to 3.3320 V |
+| 3.3 V, ff_hot | 3.3321 to 3.3378 V | 3.3273 to 3.3421 V | 25.37 to 27.59 mV | 3.3219 to 3.3497 V |
 
-No sample lost its operating point. The mean output spreads about twice as
-widely as in the run of a302717 (4.9860 to 5.0173 V at tt). The samples are
-not the same draws once the netlist's devices change. The comparator's
-offset and the divider's mismatch account for the wider spread, and 8
-samples give one as narrow as that of a302717 with a probability of about
-2 % (design notes, Comparator, spread of the mean output).
+No sample lost its operating point. The samples are not the same draws
+once the netlist's devices change, and the clock generator and divider
+changed in this run, so the 5.0 V range's spread, 3 sigma of 10.9 to
+15.5 mV, is about a third of that in the run of ec4e2e7 (33.4 to
+40.0 mV). With 8 samples a
+sigma is known only to within a factor of about 0.66 to 2 (design notes,
+spread of the mean output), so neither run is the more likely one.
 
 ### Drawn core
 
@@ -287,9 +335,10 @@ the transistors alike, is still caught (design review, R14).
 supply and supply frequency from the parameters of a finished sign-off run
 and writes `doc/model_records.rst`. Every figure there is a model figure.
 
-In the CI run of 9aec035 the model's mean output lay within 0.095 %,
-0.105 % and 0.095 % of the transistors' at tt, ss_cold and ff_hot (row
-model_agreement, at most 1 %).
+In the CI run of 45a9b9f the model's mean output lay within 0.095 %,
+0.102 % and 0.098 % of the transistors' at tt, ss_cold and ff_hot in the
+5.0 V range, and within 0.070 %, 0.026 % and 0.093 % in the 3.3 V range
+(rows model_agreement and model_agreement_3v3, at most 1 %).
 
 ## Sequencer
 
@@ -357,32 +406,27 @@ the macro's conditions, because the cells are fastest at -40 C. It is at
 1.95 V, below the macro's 1.98 V, because the kit has no sky130_fd_sc_hd
 Liberty at a higher supply.
 
-In the CI run of 9aec035 the logic bench made 28,949 checks, 14,468 on
-the RTL and 14,481 on the gates, with no failure, the reset test found none
-of its 40 output bits unknown (20 on the RTL and 20 on the gates), and the
-flow routed wake_seq with no routing or antenna violation, a worst setup
-slack of 4.99 ns and a worst hold slack of 0.15 ns.
-
-With the range latch, the logic bench on commit c1ff408 made 35,428 checks,
-17,550 on the RTL and 17,878 on the gates, with no failure, and the reset
-test found none of its 48 output bits unknown. The flow bench on commit
-14c8119 routed wake_seq with no routing or antenna violation, a worst setup
-slack of 1.14 ns, on the path from RANGE to the latch's data input at the
-slow corner, and a worst hold slack of 0.15 ns. PD reached the latch's gate
-with 1.49 ns of slack on its bound.
+In the CI run of 45a9b9f, with the range latch, the logic bench found no
+failure on the RTL or the gates, the reset test found none of its 48
+output bits unknown (24 on the RTL and 24 on the gates), and the flow
+routed wake_seq with no routing or antenna violation, a worst setup slack
+of 1.14 ns, on the path from RANGE to the latch's data input at the slow
+corner, and a worst hold slack of 0.15 ns. On commit 14c8119 PD reached
+the latch's gate with 1.49 ns of slack on its bound.
 
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project,
-and each must turn a passing item into a failing one. The run of 9aec035
-caught all four:
+and each must turn a passing item into a failing one. The clean-clone CI
+run of 45a9b9f caught all five:
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | driver_layout_standard_vt | one buffer PMOS of the driver drawn as standard Vt | lvs:cp_driver | LVS mismatch |
 | header_width_dropped_zero | header switch entered as 120 um, not 1200 um | row header_resistance | 205.3 ohm at ss_cold |
-| divider_tap_moved_up | divider tap moved up one unit, 18 above FB and 7 below | row model_output | 4.487 V at ss_cold |
-| release_sync_stage_dropped | BIAS_ON and DISCH from the first stage of the release synchroniser | row logic_bench | 1,163 failed checks, RTL and gates |
+| divider_tap_moved_up | the 5.0 V tap moved up one unit, 18 above it and 7 below | row model_output | 4.479 V at ss_cold |
+| divider_taps_swapped | the two taps swapped at the selector of FB | row divider_ratio | 0.3603 at ss_cold |
+| release_sync_stage_dropped | BIAS_ON and DISCH from the first stage of the release synchroniser | row logic_bench | 1,195 failed checks, RTL and gates |
 
 ## Using the project
 
@@ -401,9 +445,9 @@ Run the main job, the wake bench at the typical corner:
     make setup wake
 
 It simulates the whole macro from PD release to regulation in one ngspice
-run on one core, which took 302 s (5 min) on an otherwise idle machine of
-this session at commit 9aec035 and prints nothing between its command line
-and its figures. Its waveforms go to `build/sim/wake_tt/spec/wake/tt/`.
+run on one core, which took 384 s (6 min) in the CI run of 45a9b9f, with up
+to eight runs at once, and prints nothing between its command line and its
+figures. Its waveforms go to `build/sim/wake_tt/spec/wake/tt/`.
 
 Run the checks that CI runs, as CI runs them:
 
@@ -413,64 +457,77 @@ Run the checks that CI runs, as CI runs them:
 `make check` builds everything and runs the tests, the whole sign-off and
 `make mim-coupling`, the stand-in of the tool row on the MIM coupling.
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit ec4e2e7
-with an empty HOME took 2659 s (44 min), over the aim of 30 minutes. The
-sign-off of the macro took 2060 s for its benches and 394 s for its
-planted faults. Summed over runs, its benches took 15,702 s of elapsed time
-and its faults 395 s, 16,097 s in all, against 4,957 s at 9aec035. Each run
-uses one thread, so elapsed time summed over runs stands for CPU time on a
-loaded machine. The budget for the sign-off of both output ranges is
-10,800 s, so the 5.0 V range alone is now 1.5 times over it, and the wake
-bench at ss_cold, 1028 s, and the steady bench's runs, about 195 s each,
-are the largest items; the wake run is over its budget of 600 s. Since
-9aec035 the clock generator's storage was rebuilt twice, the PUMP sweep
-was added (six runs, 1,737 s) and a steady run grew from about 55 s to
-about 195 s; how much of that each change brought is not isolated yet.
-In scratch runs side by side on an otherwise idle machine, an
-intermediate form of ec4e2e7's keeper window (smaller keepers) made one
-steady run at ff_hot 15 % dearer than the version before it (166 s
-against 145 s). No lever has been tried yet; the budget is part of the
-3.3 V range's work.
+On this machine's 8 cores, `.ci/run` on a clean clone of commit 45a9b9f
+with an empty HOME took 2183 s (36 min), over the aim of 30 minutes. The
+sign-off of the macro took 1459 s for its benches and 488 s for its
+planted faults. Summed over runs, the benches of both ranges took
+11,377 s of elapsed time and the faults 1,321 s, 12,698 s in all, against
+the budget of 10,800 s for both ranges. The longest run, the wake bench at
+tt, took 384 s, inside the 600 s that a run may take. Each run uses one
+thread, so elapsed time summed over runs stands for CPU time on a loaded
+machine.
 
-A clean clone of ce88904, before this round of work, took 1651 s, with
-about 10,100 s summed over its bench runs, on the machine of an earlier
-session. Because machines differ, the two sums are not a measured ratio.
-Run side by side on this machine, the steady bench at ss_cold took 0.56
-and the wake bench at ss_cold 0.58 of their time at ce88904 (design notes,
-sign-off at twice its budget). Earlier clean-clone runs took 2003 s at
-a302717 and 4044 to 4076 s at 102a678 and ce88904 on slower machines.
+The levers taken, each measured on one deck before it counted (design
+notes, charge and current tolerances): chgtol 1e-13 and abstol 1e-11 in
+every whole-macro transient, which took 43 % off a steady run at ss_cold,
+and in the PUMP sweep, 40 %; and the 3.3 V wake deck ends at 6.2 us, 3 us
+before the 5.0 V one, because it settles in 3.6 us at ss_cold. Tried and
+not taken: a largest step of 1 or 2 ns in the steady deck (8 % and 2 %),
+gear integration (slower), trtol 14 or 20 and reltol 1.5e-3 or 2e-3 on
+top of the tolerances (under 2 % fewer points), and the tolerances in the
+pump deck, which moved its reverse share twofold. What is left over the
+budget is set by counts, not by the decks: the mismatch rows of the mean
+output run the steady deck 54 times in the two ranges (4,104 s), the pd
+bench runs at two temperatures at each corner (859 s), and the planted
+divider fault reruns the model bench, with its two steady runs, at three
+corners (1,225 s). A further cut needs fewer devices in every time point,
+which is the work of drawing the remaining blocks.
 
-Each bench's elapsed time in the run of ec4e2e7, typed out by
+Each bench's elapsed time in the run of 45a9b9f, typed out by
 `scripts/bench_times.py`, with up to 8 runs at once. Where a corner has
-several runs (mismatch samples, temperatures), the figure is their sum.
+several runs (mismatch samples, temperatures, ranges), the figure is their
+sum.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| assist | not run | 103 s | 114 s |
-| clock_gen | 262 s | 266 s | 261 s |
-| clock_gen_sweep | 616 s (2 runs) | 605 s (2 runs) | 516 s (2 runs) |
-| comparator | 145 s (9 runs) | 16 s | 16 s |
-| discharge | 4 s | 4 s | 4 s |
-| divider | 27 s | 27 s | 27 s |
-| driver | 6 s | 6 s | 6 s |
-| flow | 78 s | not run | not run |
+| assist | not run | 67 s | 76 s |
+| clock_gen | 112 s | 125 s | 124 s |
+| clock_gen_sweep | 185 s (2 runs) | 189 s (2 runs) | 212 s (2 runs) |
+| comparator | 116 s (9 runs) | 13 s | 12 s |
+| cp_bypass | 2 s | 2 s | 2 s |
+| device_voltage | not run | not run | 80 s (2 runs) |
+| discharge | 2 s | 2 s | 2 s |
+| divider | 18 s | 19 s | 18 s |
+| divider_3v3 | 19 s | 20 s | 22 s |
+| divider_select | 5 s | 5 s | 5 s |
+| divider_start | 7 s | 6 s | 8 s |
+| driver | 6 s | 4 s | 4 s |
+| flow | 57 s | not run | not run |
 | header | 0 s | 0 s | 0 s |
 | logic | 2 s | not run | not run |
-| model | 289 s | 296 s | 282 s |
-| pd | 520 s (2 runs) | 489 s (2 runs) | 498 s (2 runs) |
-| pd_entry | 249 s | 247 s | 235 s |
-| psrr | 339 s | 367 s | 325 s |
-| pump | not run | 220 s | 201 s |
-| steady | 1757 s (9 runs) | 1776 s (9 runs) | 1618 s (9 runs) |
-| wake | 988 s | 1028 s | 867 s |
+| model | 265 s | 264 s | 263 s |
+| pd | 301 s (2 runs) | 280 s (2 runs) | 278 s (2 runs) |
+| pd_3v3 | not run | not run | 151 s |
+| pd_entry | 120 s | 118 s | 116 s |
+| pd_pulse_3v3 | not run | not run | 104 s |
+| psrr | 125 s | 123 s | 108 s |
+| psrr_3v3 | 111 s | 112 s | 116 s |
+| pump | not run | 100 s | 102 s |
+| pump_3v3 | not run | 110 s | 108 s |
+| range_down | not run | not run | 252 s |
+| range_up | not run | not run | 224 s |
+| steady | 683 s (9 runs) | 692 s (9 runs) | 734 s (9 runs) |
+| steady_3v3 | 678 s (9 runs) | 703 s (9 runs) | 614 s (9 runs) |
+| wake | 384 s | 351 s | 379 s |
+| wake_3v3 | 243 s | 270 s | 247 s |
 
 The drawn core's configuration, run first, took under a minute in all:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| plate_edge | 3 s | 3 s | 3 s |
-| stage_current | 0 s | 0 s | 0 s |
-| stage_top_current | 1 s | 1 s | 1 s |
+| plate_edge | 3 s | 4 s | 4 s |
+| stage_current | 1 s | 1 s | 1 s |
+| stage_top_current | 1 s | 1 s | 2 s |
 
 Every run stays inside half of its time-out: the wake bench has 60 minutes
 and every other run 30. `make crossings` runs the block benches at the
