@@ -115,10 +115,10 @@ Electrical characteristics
 --------------------------
 
 The first table gives each row of the specification in the 5.0 V range at
-the typical corner (tt:
-1.8 V, 27 C) and its smallest and largest figure over the three corners tt,
-ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff,
-1.98 V, 105 C, resistors and capacitors high). The mismatch row spans the
+the typical corner (tt: 1.8 V, 27 C) and its smallest and largest figure
+over the three corners tt, ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors low) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors
+high). The mismatch row spans the
 mean less and plus three sigma of 8 fixed-seed samples at each corner. The
 power-down current is taken at -40 C and 105 C at each process corner. The
 table was typed out from that run by ``scripts/results_table.py

@@ -498,9 +498,10 @@ Toggle latches with no loop while they hold
 
 Charge tolerance pair
    ``make tolerance`` (``make -j2 tolerance`` runs both at once) runs the
-   steady bench at ff_hot from the sign-off configuration and from
-   ``tolerance/tolerance.toml``, which adds chgtol 1e-16, and compares the
-   phase edges of the two runs. The regulation loop decides differently
+   steady bench at ff_hot from the sign-off configuration and, from
+   ``tolerance/tolerance.toml``, the same deck with chgtol 1e-16 and abstol
+   at its default set after the macro's own wider tolerances, and compares
+   the phase edges of the two runs. The regulation loop decides differently
    in the two runs whenever a comparator trip lands near a CLK edge, so the
    skip pattern drifts apart and the edges cannot be paired in order over
    the whole run. They are paired by the CLK half-period that they fall
@@ -545,6 +546,16 @@ Charge tolerance pair
    edge. On the version before ec4e2e7 the pair had matched 65 P0 edges
    within 5.3 ps; one pair is a sample, and ``make async`` and the
    stray-edge rows at every corner and sample carry the rest.
+
+   With the macro's transients at chgtol 1e-13 and abstol 1e-11, the
+   top-stage phases and the mended count ring, the pair on the work tree
+   of commit ea2c1e8 gave 63 P0 edges in each run and no P1 edge, no
+   stray, missing or second edge in either, 15 P0 edges paired within
+   44.2 ps, and 96 half-periods in which the loop decided differently; the
+   runs took 57.8 s and 145.8 s of CPU. ``make async`` on the same tree
+   gave no stray edge in its 36 runs and a shortest pulse of 9.451 ns
+   (ff_hot, period 41.37 ns, steepness 10, offset 33.3 ns), in 1,539 s of
+   CPU and 216 s on 8 cores.
 
 Latch held half-way in the PUMP sweep
    The first sweep of a version with larger latch inputs but the first
@@ -802,12 +813,15 @@ Top-stage phases for the low range
         - 0.490 ns
 
    A wider NOR stack loads M and slows every phase, and the transmission
-   gate adds its resistance into the top stage's driver. As built, with
-   210 transistors, the clock_gen bench gives the largest delay of any
+   gate adds its resistance into the top stage's driver. In that form,
+   with 210 transistors, the clock_gen bench gave the largest delay of any
    phase as 0.319, 0.491 and 0.300 ns at tt, ss_cold and ff_hot, every
    top-stage edge equal to P0 and P1 while LOW is low and none while it is
    high, and run current 34.3, 29.9 and 40.6 uA (``signoff sim`` of the
-   clock_gen bench on the work tree after commit c904a6f).
+   clock_gen bench on the work tree after commit c904a6f). With the count
+   ring's mend (above), 224 transistors, the clean-clone CI run of 45a9b9f
+   gave 0.319, 0.491 and 0.280 ns and a leakage with RUN low of 12.1, 8.0
+   and 21.4 nA (row at most 100 nA).
 
 Comparator
 ----------
@@ -1957,6 +1971,68 @@ Reverse charge at ss_hot
    case stays as row pump_reverse_ss_hot in the crossings configuration. Its
    figures in the runs of ``make crossings`` after the change are in the
    table above.
+
+The blocks that the 3.3 V range added or changed were run again at the same
+five crossings: cp_bypass, the divider benches of both ranges, pump_3v3,
+and the clock_gen and clock_gen_sweep benches of the clock generator with
+its top-stage phases and its mended count ring (30 runs of ``make
+crossing-...`` on the work tree of commit ea2c1e8, summed by
+``crossings/summary.py``). All 120 rows were met, at worst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the crossings
+   * - bypass_resistance
+     - at most 250 ohm
+     - 150.4 ohm, ss_hot
+   * - bypass_leakage
+     - at most 10 nA
+     - 0.425 nA, ff_hot_rc_low
+   * - bypass_gate_voltage
+     - at most 5.5 V
+     - 4.34 V, ff_hot_1v62
+   * - divider_lag and divider_lag_3v3
+     - -0.15 to 0.15 V
+     - -0.0396 and -0.0365 V, ff_cold
+   * - divider_tail and divider_tail_3v3
+     - -20 to 20 mV
+     - 3.89 and 2.76 mV, ff_hot_rc_low
+   * - divider_ratio and divider_ratio_3v3
+     - within 0.5 % of 6/25 and 9/25
+     - 0.2402 and 0.3602 at every crossing
+   * - divider_selector_delay and divider_selector_delay_3v3
+     - at most 0.5 ns
+     - 0.099 and 0.168 ns, ss_hot
+   * - pump_strength_3v3
+     - at least 3.40 V
+     - 4.227 V, ss_hot
+   * - pump_packet_3v3
+     - at most 1.0 pC
+     - 0.721 pC, ff_cold
+   * - clock_gen_delay
+     - at most 0.6 ns
+     - 0.491 ns, ss_cold_rc_high
+   * - clock_gen_pulse
+     - at least 9 ns
+     - 9.441 ns, ss_hot
+   * - clock_gen_top_edges, clock_gen_edges, clock_gen_boost_drop
+     - 0 edges
+     - 0 at every crossing
+   * - clock_gen_leakage
+     - at most 100 nA
+     - 21.4 nA, ff_hot_rc_low
+   * - clock_gen_sweep_pulse
+     - at least 9 ns
+     - 9.805 ns, ss_cold_rc_high
+   * - clock_gen_late
+     - at most 2.5 ns
+     - 0.657 ns, ss_hot
+   * - clock_gen_sweep_stray and clock_gen_sweep_missing
+     - 0 edges
+     - 0 at every crossing
 
 Simulation
 ----------

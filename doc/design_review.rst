@@ -417,7 +417,12 @@ which is not built yet, and stays open.
        clock_gen_sweep_* and clock_gen_late met at every corner in that run
        and at the five crossings (``make crossing-clock_gen_sweep_CORNER``
        on ec4e2e7; design notes, clock-to-phase delay), and the stray-edge
-       rows of R22.
+       rows of R22. With the top-stage phases and the count ring held by
+       long keepers and gate capacitance (design notes, count ring flipped
+       in one time step), the clean-clone CI run of 45a9b9f gave 0.491 ns
+       at ss_cold, every stray-edge row 0 in both ranges, and ``make
+       tolerance`` and ``make async`` on ea2c1e8 gave no stray edge, the
+       pair's edges within 44.2 ps.
    * - R24
      - A divider drawn with equal MIM units in the strings' ratio would lose
        the trim that cancels the units' substrate charge, and FB would read

@@ -299,8 +299,8 @@ leakage with RUN low. The clock_gen_sweep bench moves each polarity of a
 PUMP edge across both CLK edges in 50 ps steps, from about 1 ns before
 each to 1 ns after it, with RUN from the sequencer's own flip-flop, and
 judges every phase edge, the shortest pulse and the latest edge after its
-CLK edge. `make tolerance` runs the steady bench at ff_hot at the default
-charge tolerance and at 1e-16 and pairs their phase edges (design notes,
+CLK edge. `make tolerance` runs the steady bench at ff_hot at the macro's
+own charge tolerance, 1e-13, and at 1e-16 and pairs their phase edges (design notes,
 charge tolerance pair). `make async` runs the clock generator with a PUMP
 that has no breakpoints, whose edges drift across the whole CLK period, so
 that the simulator takes PUMP edges in long steps as it does in the
