@@ -12,7 +12,8 @@ RLOGIC vlogic0 vlogic 1
 VREF vref0 0 {vref}
 RREF vref0 vref 1k
 
-* feedback node, 16.7 pF standing in for the divider's speed-up capacitance
+* feedback node, 16.7 pF standing in for the speed-up capacitance that a tap of
+* the divider carries, the selector's switch of under 1 kohm left out
 * The pattern is written in volts from VTRIP, which holds VREF while the trip
 * points are found and the upper trip point afterwards, so every sample sees the
 * same overdrives.

@@ -8,8 +8,6 @@ RRAMP ramp vout 100
 CLOAD vout 0 50p
 
 * divider on its own supply ammeter
-VSUP sup 0 {vdd}
-RSUP sup vdd 1
 VIDD vdd vdd_div 0
 XDIV vout fb low vdd_div 0 divider
 
@@ -17,21 +15,7 @@ XDIV vout fb low vdd_div 0 divider
 VLOW low_src 0 PWL(0 0 4u 0 4.01u {vdd} 6u {vdd} 6.01u 0)
 XBLOW low_src 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-* comparator on FB, biased as in regulation
-VREF vref_src 0 {vref}
-RREF vref_src vref 1k
-VBIAS bias 0 {vdd}
-XBBIAS bias 0 0 vdd vdd bias_on sky130_fd_sc_hd__buf_2
-XCMP fb vref bias_on pump above vdd 0 comparator
-CPUMP pump 0 10f
-CFB fb 0 20f
-
-* start the resistor chain at 0 V, its behavioural bodies find no operating point of their own
-.ic v(vout)=0 v(fb)=0 v(xdiv.tap6)=0
-+ v(xdiv.up1)=0 v(xdiv.up2)=0 v(xdiv.up3)=0 v(xdiv.up4)=0 v(xdiv.up5)=0 v(xdiv.up6)=0
-+ v(xdiv.up7)=0 v(xdiv.up8)=0 v(xdiv.up9)=0 v(xdiv.up10)=0 v(xdiv.up11)=0 v(xdiv.up12)=0
-+ v(xdiv.up13)=0 v(xdiv.up14)=0 v(xdiv.up15)=0 v(xdiv.up16)=0 v(xdiv.up17)=0 v(xdiv.up18)=0
-+ v(xdiv.lo1)=0 v(xdiv.lo2)=0 v(xdiv.lo3)=0 v(xdiv.lo4)=0 v(xdiv.lo5)=0
+.include common/divider_comparator.spice
 
 .control
 set num_threads=1

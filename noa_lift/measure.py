@@ -254,6 +254,11 @@ def main(arguments=None):
     if options.command == "phases":
         try:
             time, signals = read_phases(options.file)
+
+            # Every deck of the macro writes the top-stage phases, so a file
+            # without them is a deck that misses them, not an older format.
+            if "p0t" not in signals:
+                raise MeasureError(f"{options.file}: no top-stage phases P0T and P1T, or no LOW")
             found = phase_edges(time, signals, options.vdd / 2)
         except MeasureError as error:
             print(f"Error: {options.prefix}: {error}", file=sys.stderr)

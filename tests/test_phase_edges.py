@@ -228,9 +228,10 @@ def test_run_never_high_fails():
 
 def test_command_prints_counts(tmp_path, capsys):
     pattern = Pattern()
+    pattern.low = [(0, 0)]
     signals = pattern.signals()
     path = tmp_path / "phases.txt"
-    names = ["clk", "run", "pump", "boost", "p0", "p1"]
+    names = ["clk", "run", "pump", "boost", "p0", "p1", "p0t", "p1t", "low"]
     np.savetxt(path, np.column_stack([pattern.time] + [signals[name] for name in names]),
                header="time " + " ".join(f"v({name})" for name in names), comments=" ")
     assert measure.main(["phases", str(path), "--vdd", str(VDD), "--prefix", "phase"]) == 0
@@ -249,3 +250,14 @@ def test_high_intervals_open_at_either_end():
     assert intervals[0][1] == pytest.approx(30.025e-9, abs=5e-12)
     assert intervals[1][0] == pytest.approx(60.025e-9, abs=5e-12)
     assert measure.high_intervals(time, np.zeros_like(time), VDD / 2) == []
+
+
+def test_command_fails_without_top_stage_phases(tmp_path, capsys):
+    pattern = Pattern()
+    signals = pattern.signals()
+    path = tmp_path / "phases.txt"
+    names = ["clk", "run", "pump", "boost", "p0", "p1"]
+    np.savetxt(path, np.column_stack([pattern.time] + [signals[name] for name in names]),
+               header="time " + " ".join(f"v({name})" for name in names), comments=" ")
+    assert measure.main(["phases", str(path), "--vdd", str(VDD), "--prefix", "phase"]) == 1
+    assert "top-stage" in capsys.readouterr().out

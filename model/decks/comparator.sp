@@ -11,7 +11,8 @@ VLOGIC vlogic 0 {vdd}
 VREF vref0 0 {vref}
 RREF vref0 vref 1k
 
-* FB from a stiff source beside 16.7 pF, the divider's speed-up capacitance
+* FB from a stiff source beside 16.7 pF, as a tap of the divider, the selector's
+* switch of under 1 kohm left out
 * The pattern is in volts from VCENTRE. Slow ramps of 3 mV/us find the trip
 * points, up from 6 mV below VREF and back down.
 VPATTERN fbpat 0 PWL(0 -6m 0.2u -6m 4.2u 6m 4.4u 6m 8.4u -6m)

@@ -44,8 +44,9 @@ come from a level shifter on VOUT, passes the selected tap to FB. A hold
 device keeps FB at VSS while VOUT is below about one threshold, where the
 level shifter holds no state. cp_bypass is a 60 um pfet_g5v0d10v5 from V2 to
 VOUT whose well and level shifter sit at the higher of V2 and VOUT, because
-an idle half-pump's V2 stands about 0.2 V above VOUT at ff_hot in the
-5.0 V range (design notes, top-stage bypass).
+an idle half-pump's V2 stood 0.17 to 0.20 V above VOUT at ff_hot in the
+5.0 V range, in a copy of the steady bench run on commit d22b3f5 (design
+notes, top-stage bypass).
 
 The 3.3 V range has its own benches, steady_3v3, psrr_3v3 and wake_3v3,
 which share the 5.0 V benches' sources, loads and control pins through
